@@ -1,0 +1,45 @@
+# JORDS build, tests and benches
+
+CELLS := head_n head_p keeper tail outdrv
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+PYTHON ?= python3
+CONFIG := signoff/jords.toml
+
+.PHONY: all build netlists noise main test sweep signoff clean
+
+all: main
+
+build: netlists noise seq
+
+netlists: $(NETLISTS)
+
+# xschem writes nothing when HOME has no .xschem, and runs that start together
+# need the undo buffer in memory.
+build/xschem/%.spice: xschem/%.sch
+	mkdir -p $(@D) $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
+	test -s $@
+
+noise: build/noise/.stamp
+
+build/noise/.stamp: tests/cases/noisegen.py
+	$(PYTHON) tests/cases/noisegen.py set build/noise
+	touch $@
+
+include mk/seq.mk
+
+main: build
+	signoff sim $(CONFIG) main --corner tt
+
+test: build seq-test
+	$(PYTHON) -m pytest -q tests
+
+sweep: build
+	$(PYTHON) tools/cosizing.py
+
+signoff: build
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,63 @@
+* head_charge: swing of head_n's node X for a strike and for a noise peak
+.include ../netlist/jords_core.spice
+.include wells.spice
+
+.param vdd=1.8
+.param qstrike=20f ipeak=0
+.param tr_strike=10p tf_strike=100p
+
+Vdd VDD 0 {vdd}
+Vwell VDDW 0 {vdd}
+Vrst rst_src 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
+Rrst rst_src RST 1k
+Ven en_src 0 {vdd}
+Ren en_src EN 1k
+Vpd pd_src 0 0
+Rpd pd_src PD 1k
+
+Xcore VDD 0 PD PW NW RST EN FLAG jords_core
+Xpw PW VDDW 0 well_pw
+Xnw NW VDDW 0 well_nw
+Cflag FLAG 0 20f
+
+Istrike 0 PW exp(0 {qstrike/(tf_strike-tr_strike)} 6n {tr_strike} 6n {tf_strike})
+
+* A 4.5 sigma white-noise peak is taken as two consecutive 50 ps samples at
+* 4.5 times 25 uA, with the generator's 5 ps ramps.
+Ipeak 0 PW pwl(0 0 6n 0 6.005n {ipeak} 6.1n {ipeak} 6.105n 0)
+
+.control
+set num_threads=1
+
+* Results are carried in shell variables, since each analysis starts a new plot.
+
+* comparator trip: X where the comparator output crosses mid-supply, large strike
+alterparam qstrike=40f
+reset
+tran 2p 9n
+meas tran vsup find v(vdd) at=1n
+let half = vsup/2
+meas tran x0 find v(xcore.xhead_n.x) at=5.5n
+meas tran xtrip find v(xcore.xhead_n.x) when v(xcore.xhead_n.y)=$&half rise=1
+set x0 = "$&x0"
+set xtrip = "$&xtrip"
+
+* 20 fC strike
+alterparam qstrike=20f
+reset
+tran 2p 9n
+meas tran xmin_strike min v(xcore.xhead_n.x) from=6n to=9n
+set xmin_strike = "$&xmin_strike"
+
+* noise peak, no strike
+alterparam qstrike=0
+alterparam ipeak=112.5u
+reset
+tran 2p 9n
+meas tran xmin_noise min v(xcore.xhead_n.x) from=6n to=9n
+
+let qx_strike_ratio = ($x0 - $xmin_strike)/($x0 - $xtrip)
+let qx_noise_ratio = ($x0 - xmin_noise)/($x0 - $xtrip)
+print qx_strike_ratio qx_noise_ratio
+.endc
+.end

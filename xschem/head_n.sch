@@ -1,0 +1,134 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -1400 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -400 -1360 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -400 -1320 0 0 {name=p3 lab=PD}
+C {devices/iopin.sym} -400 -1280 0 0 {name=p4 lab=PW}
+C {devices/iopin.sym} -400 -1240 0 0 {name=p5 lab=LN}
+C {devices/iopin.sym} -400 -1200 0 0 {name=p6 lab=IBN}
+T {head_n: shunt, replica-biased sense, comparator and line driver} -400 -100 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mh1 L=1.0 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=PW}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=VDD}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
+T {shunt: 4.3 kohm at tt, length from the co-sizing sweep} 60 -60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=Mpd L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 lab=PW}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=PD}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l8 lab=VSS}
+T {PD clamp, parallel to the shunt} 460 -60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=Cc model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 -30 0 0 {name=l9 lab=G}
+C {devices/lab_pin.sym} 800 30 0 0 {name=l10 lab=PW}
+T {coupling, about 180 fF: 0.85 of the well swing reaches G (bottom plate on PW)} 860 -60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 0 0 0 {name=Rb L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 -30 0 0 {name=l11 lab=R}
+C {devices/lab_pin.sym} 1200 30 0 0 {name=l12 lab=G}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l13 lab=VSS}
+T {bias resistor, about 18 kohm: high-pass near 1 ns with Cc} 1260 -60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=Cr model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 270 0 0 {name=l14 lab=R}
+C {devices/lab_pin.sym} 0 330 0 0 {name=l15 lab=VSS}
+T {replica decoupling, above 10 Cc} 60 240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=Mr L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 270 0 0 {name=l16 lab=R}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l17 lab=R}
+C {devices/lab_pin.sym} 420 330 0 0 {name=l18 lab=VSS}
+C {devices/lab_pin.sym} 420 300 0 0 {name=l19 lab=VSS}
+T {replica, one unit of the sense} 460 240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=Ms1 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 270 0 0 {name=l20 lab=XC}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l21 lab=G}
+C {devices/lab_pin.sym} 820 330 0 0 {name=l22 lab=VSS}
+C {devices/lab_pin.sym} 820 300 0 0 {name=l23 lab=VSS}
+T {sense unit 1 of 4} 860 240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=Ms2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 270 0 0 {name=l24 lab=XC}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l25 lab=G}
+C {devices/lab_pin.sym} 1220 330 0 0 {name=l26 lab=VSS}
+C {devices/lab_pin.sym} 1220 300 0 0 {name=l27 lab=VSS}
+T {sense unit 2 of 4} 1260 240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=Ms3 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l28 lab=XC}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l29 lab=G}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l30 lab=VSS}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l31 lab=VSS}
+T {sense unit 3 of 4} 60 540 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=Ms4 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 570 0 0 {name=l32 lab=XC}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l33 lab=G}
+C {devices/lab_pin.sym} 420 630 0 0 {name=l34 lab=VSS}
+C {devices/lab_pin.sym} 420 600 0 0 {name=l35 lab=VSS}
+T {sense unit 4 of 4, 4 um2 in all} 460 540 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=Mc L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 570 0 0 {name=l36 lab=X}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l37 lab=VDD}
+C {devices/lab_pin.sym} 820 630 0 0 {name=l38 lab=XC}
+C {devices/lab_pin.sym} 820 600 0 0 {name=l39 lab=VSS}
+T {cascode keeps the sense drains off X} 860 540 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=Mb L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 630 0 0 {name=l40 lab=IBN}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l41 lab=IBN}
+C {devices/lab_pin.sym} 1220 570 0 0 {name=l42 lab=VDD}
+C {devices/lab_pin.sym} 1220 600 0 0 {name=l43 lab=VDD}
+T {bias diode, IBN drawn by the keeper} 1260 540 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=Mf L=2.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 930 0 0 {name=l44 lab=R}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l45 lab=IBN}
+C {devices/lab_pin.sym} 20 870 0 0 {name=l46 lab=VDD}
+C {devices/lab_pin.sym} 20 900 0 0 {name=l47 lab=VDD}
+T {replica feed, about 1.4 x IBN} 60 840 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=Ml L=0.5 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 930 0 0 {name=l48 lab=X}
+C {devices/lab_pin.sym} 380 900 0 0 {name=l49 lab=IBN}
+C {devices/lab_pin.sym} 420 870 0 0 {name=l50 lab=VDD}
+C {devices/lab_pin.sym} 420 900 0 0 {name=l51 lab=VDD}
+T {X load, about 2 x the sense current, so X rests at VDD} 460 840 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=Mq L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 930 0 0 {name=l52 lab=Y}
+C {devices/lab_pin.sym} 780 900 0 0 {name=l53 lab=X}
+C {devices/lab_pin.sym} 820 870 0 0 {name=l54 lab=VDD}
+C {devices/lab_pin.sym} 820 900 0 0 {name=l55 lab=VDD}
+T {comparator pfet; a low-threshold one leaks past the sink at ff_hot} 860 840 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=Mk L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 870 0 0 {name=l56 lab=Y}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l57 lab=R}
+C {devices/lab_pin.sym} 1220 930 0 0 {name=l58 lab=VSS}
+C {devices/lab_pin.sym} 1220 900 0 0 {name=l59 lab=VSS}
+T {comparator sink, one replica unit: sets the trip and the line release} 1260 840 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=Mi2p L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=l60 lab=YB}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l61 lab=Y}
+C {devices/lab_pin.sym} 20 1170 0 0 {name=l62 lab=VDD}
+C {devices/lab_pin.sym} 20 1200 0 0 {name=l63 lab=VDD}
+T {inverter skewed low} 60 1140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=Mi2n L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1170 0 0 {name=l64 lab=YB}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l65 lab=Y}
+C {devices/lab_pin.sym} 420 1230 0 0 {name=l66 lab=VSS}
+C {devices/lab_pin.sym} 420 1200 0 0 {name=l67 lab=VSS}
+T {inverter skewed low} 460 1140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=Mi3p L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1230 0 0 {name=l68 lab=YD}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l69 lab=YB}
+C {devices/lab_pin.sym} 820 1170 0 0 {name=l70 lab=VDD}
+C {devices/lab_pin.sym} 820 1200 0 0 {name=l71 lab=VDD}
+T {driver buffer} 860 1140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=Mi3n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1170 0 0 {name=l72 lab=YD}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l73 lab=YB}
+C {devices/lab_pin.sym} 1220 1230 0 0 {name=l74 lab=VSS}
+C {devices/lab_pin.sym} 1220 1200 0 0 {name=l75 lab=VSS}
+T {driver buffer} 1260 1140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=Md L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1470 0 0 {name=l76 lab=LN}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l77 lab=YD}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l78 lab=VSS}
+C {devices/lab_pin.sym} 20 1500 0 0 {name=l79 lab=VSS}
+T {line driver, no static current} 60 1440 0 0 0.25 0.25 {}
