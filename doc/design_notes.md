@@ -1,0 +1,59 @@
+# Design failures met in the first cut
+
+Each note gives what failed, why, and what was changed. Figures are from the schematic at tt unless a corner is named.
+
+## Common-source sense starved of charge
+
+The head was first built as the plan draws it: Nh2 biased just below turn-on by the replica, loaded by a current source of k times I0 at node X, with X driving an inverter. A 20 fC strike moved X by only 0.1 to 0.2 V with I0 up to 0.6 uA. The sense devices run at about 41 mV per e-fold in this kit, not 26, so a 100 mV gate step raises the current about tenfold, and the sense drains and the inverter's gate put 5 to 10 fF on X. We cascoded the sense so its drains stay off X, made the comparator a single pfet against a sink, and raised I0 to 0.7 uA. A common-gate pfet sense was also tried, since a source-driven device should see 1/Vt, but with its body at VDD the pfet showed 46 mV per e-fold and gave nothing extra.
+
+## Low-threshold comparator on at ff_hot
+
+With a pfet_01v8_lvt comparator in head_n, FLAG was set at the operating point at ff_hot (1.98 V, 125 C). X rests 90 mV below VDD, and the lvt pfet carried 0.7 uA there, more than the comparator's sink. The comparators are now pfet_01v8 and nfet_01v8, at a cost of about 1 fC in sensitivity.
+
+## head_p tripped by a mismatch sample
+
+A mismatch sample at tt drew 56 uA from VDD, with LP held high against the keeper. head_p's X load was set only 5 percent above the sense current to gain sensitivity, so the sample's mismatch turned it below. Both heads now load X with about twice the sense current, and X rests within 80 mV of its rail.
+
+## Line held for 50 ns after a strike
+
+The comparator's node Y is discharged only by its sink, which first was a few tens of nA, so LN stayed low for 50 ns and a read-clear 10 ns after the strike set FLAG again as RST fell. The sink is now one replica unit, which releases LN about 20 ns after the strike. The main bench reads the flag 30 ns after each strike.
+
+## Bisection state lost between analyses
+
+In the strike and charge benches, vectors made with `let` before a `tran` were gone after it, because each analysis makes a new plot and `let` writes into the current one. The bookkeeping now lives in shell variables (`set`), which outlast the plots.
+
+## Strike skipped by a long transient
+
+In the power-up bench the 20 fC strike gave 1 mV on PW. With a 1 ns step limit over 16 us, ngspice sets no breakpoint for an EXP source and stepped over the 100 ps pulse. A pulse source on a spare node now puts a breakpoint every 2.5 ps from just before READY.
+
+## Timestep too small in long runs
+
+Six of ten wake runs and three noise runs stopped with "timestep too small" on the well diodes or VDDW, at a clock edge or at the end of a noise record. Gear integration (`method=gear` for every simulation) runs them through.
+
+## Well diode steps its charge at 0.1 V
+
+The grounded n+ diffusion of the p-well load made the transient stop as PW passed 0.1 V. ngspice builds the forward sidewall charge with the area junction's term, and with this card the charge steps by about 1 fC there. The grounded half's sidewall is now a capacitor at the card's density, within 0.2 percent of the diode's.
+
+## Noise record starts with a step
+
+The first white-noise sample was held at the operating point, which put 93 mV on the well at t = 0, about four times the noise RMS. The generator now starts each record at zero and ramps into the first sample over 5 ps.
+
+## Tail not in reset at the operating point
+
+ngspice solves the operating point before Icarus has given any output, so every output bridge started at 0 and RST was low at t = 0. The sequencer now drives RST inverted through an inverting bridge, so the operating point is the power-down state.
+
+## One co-simulation per ngspice session
+
+A second `tran` after `reset`, or a second sequencer instance, finds Icarus already finished and gets no outputs. The wake bench therefore makes its four wake-ups inside one transient.
+
+## Long devices fail at ss
+
+nfet and pfet_01v8 at W=0.42 L=20 stop ngspice at the ss corner with "Pclm is not positive". The keeper's reference uses 14 devices of L=15 in series.
+
+## Mirror ratios by width
+
+A W=2 L=4 pfet has a 43 mV higher threshold than a W=1 one in these models, so a 2:1 mirror by width gave half the current. The keeper's outputs repeat W=1 units.
+
+## outdrv slow at ss_cold
+
+With a W=2 output pfet, FLAG reached 90 percent in 304 ps at ss_cold. The output pfet is now W=3 and the NAND's nfets 1.26, which gives 226 ps.
