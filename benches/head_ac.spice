@@ -26,7 +26,10 @@ set num_threads=1
 ac dec 40 1meg 10g
 let ratio = mag(v(xcore.xhead_n.g))/mag(v(pw))
 meas ac coupling find ratio at=1g
-let hp_level = 0.7071*coupling
+
+* The corner is taken against the plateau above 1 GHz, which 1 GHz has not quite reached.
+meas ac plateau max ratio from=1g to=10g
+let hp_level = 0.7071*plateau
 meas ac fhp when ratio=$&hp_level rise=1
 let hp_corner_mhz = fhp/1e6
 print coupling hp_corner_mhz

@@ -58,6 +58,10 @@ meas tran xmin_noise min v(xcore.xhead_n.x) from=6n to=9n
 
 let qx_strike_ratio = ($x0 - $xmin_strike)/($x0 - $xtrip)
 let qx_noise_ratio = ($x0 - xmin_noise)/($x0 - $xtrip)
-print qx_strike_ratio qx_noise_ratio
+if time[length(time) - 1] > 8.999e-9
+  print qx_strike_ratio qx_noise_ratio
+else
+  echo "charge run void: the transient stopped early"
+end
 .endc
 .end

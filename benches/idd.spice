@@ -25,8 +25,16 @@ Cflag FLAG 0 20f
 set num_threads=1
 tran 10p 210n
 meas tran iavg avg i(vdd) from=10n to=210n
+meas tran vsup find v(vdd) at=1n
+let fmax = -1
 meas tran fmax max v(flag) from=10n to=210n
-let armed_ua = -iavg*1e6
-print armed_ua
+
+* a set latch or a stopped transient is not the idle state
+if fmax >= 0 and fmax < vsup/2 and time[length(time) - 1] > 209.999e-9
+  let armed_ua = -iavg*1e6
+  print armed_ua
+else
+  echo "idle current void: FLAG set or the transient stopped"
+end
 .endc
 .end

@@ -69,8 +69,10 @@ if tpw < 0
   echo "p-well strike missed"
   let failures = failures + 1
 else
-  if tpw - 19.1e-9 > 2e-9
-    echo "p-well strike late"
+  let held1 = -1
+  meas tran held1 min v(flag) from=23n to=49n
+  if tpw - 19.1e-9 > 2e-9 or held1 < high
+    echo "p-well strike late or FLAG not held"
     let failures = failures + 1
   end
 end
@@ -93,8 +95,10 @@ if tnw < 0
   echo "n-well strike missed"
   let failures = failures + 1
 else
-  if tnw - 60e-9 > 2e-9
-    echo "n-well strike late"
+  let held2 = -1
+  meas tran held2 min v(flag) from=64n to=93n
+  if tnw - 60e-9 > 2e-9 or held2 < high
+    echo "n-well strike late or FLAG not held"
     let failures = failures + 1
   end
 end
@@ -109,6 +113,10 @@ if flag2 < 0 or late < 0 or late > low
   let failures = failures + 1
 end
 
-print failures
+if time[length(time) - 1] < 103.999e-9
+  echo "main run void: the transient stopped early"
+else
+  print failures
+end
 .endc
 .end

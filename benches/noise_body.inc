@@ -43,7 +43,7 @@ foreach seed 1 2 3
   let fmax = -1
   meas tran fmax max v(flag) from=0.3n to=500n
   meas tran vsup find v(vdd) at=0.1n
-  if fmax >= 0
+  if fmax >= 0 and time[length(time) - 1] > 499.999e-9
     let runs = $runs + 1
     set runs = "$&runs"
     if fmax > 0.5*vsup

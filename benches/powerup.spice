@@ -61,6 +61,10 @@ else
     let failures = failures + 1
   end
 end
-print failures
+if time[length(time) - 1] < 16.0199e-6
+  echo "power-up run void: the transient stopped early"
+else
+  print failures
+end
 .endc
 .end

@@ -44,7 +44,8 @@ meas tran vsup find v(vdd) at=1n
 let vhalf = vsup/2
 set vhalf = "$&vhalf"
 set vsup = "$&vsup"
-if fmax < $vhalf
+* a transient that stopped early reads as no flag, so it voids the search
+if fmax < $vhalf or time[length(time) - 1] < 8.999e-9
   set broken = 1
 end
 alterparam qstrike=4e-15
@@ -52,7 +53,7 @@ reset
 tran 2p 9n
 let fmax = -1
 meas tran fmax max v(flag) from=5.9n to=9n
-if fmax < 0 or fmax > $vhalf
+if fmax < 0 or fmax > $vhalf or time[length(time) - 1] < 8.999e-9
   set broken = 1
 end
 
@@ -72,7 +73,7 @@ while $steps < 7
   let rnow = -1
   meas tran fmax max v(flag) from=5.9n to=9n
   meas tran rnow find v(xcore.xhead_n.r) at=5.5n
-  if fmax < 0 or rnow < 0
+  if fmax < 0 or rnow < 0 or time[length(time) - 1] < 8.999e-9
     set broken = 1
   end
   if $rref < 0

@@ -74,7 +74,7 @@ while k < 4
   let k = k + 1
 end
 
-if runs = 4
+if runs = 4 and time[length(time) - 1] > 472.999e-9
   let ready_ns = ready_worst*1e9
   print ready_ns spurious_flags
 else

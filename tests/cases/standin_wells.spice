@@ -1,0 +1,13 @@
+* Stand-in wells, each a shunt resistor and a capacitance
+
+.param standin_rpw=2.25k standin_cpw=66f standin_rnw=2.7k standin_cnw=55f
+
+.subckt well_pw PW VDD VSS
+Rshunt PW VSS {standin_rpw}
+Cwell PW VSS {standin_cpw}
+.ends well_pw
+
+.subckt well_nw NW VDD VSS
+Rshunt NW VDD {standin_rnw}
+Cwell NW VSS {standin_cnw}
+.ends well_nw

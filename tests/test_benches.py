@@ -1,0 +1,491 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+SERIAL = {**os.environ, "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1"}
+
+# strike of the benches, and the bisection's step in fC
+RISE, FALL = 10e-12, 100e-12
+STEP = 36 / 128
+
+WELLS = {"rpw": 2.25e3, "cpw": 66e-15, "rnw": 2.7e3, "cnw": 55e-15}
+WELL_RC = {"pw": (WELLS["rpw"], WELLS["cpw"]), "nw": (WELLS["rnw"], WELLS["cnw"])}
+
+# stand-in output stage: FLAG starts to ramp this long after the trip
+LATCH_DELAY, FLAG_RISE = 200e-12, 500e-12
+
+# CLK of main and wake crosses mid-supply at 2 + 4k ns
+CLOCK_FIRST, CLOCK_PERIOD = 2e-9, 4e-9
+
+
+# Trees and runs
+
+def standin(name, **values):
+    text = (CASES / f"standin_{name}.spice").read_text()
+    for key, value in values.items():
+        text, count = re.subn(rf"(?m)^(\.param\b.*\bstandin_{key})=\S+", rf"\g<1>={value}", text)
+        assert count == 1, f"standin_{name}.spice has no parameter standin_{key}"
+    return text
+
+
+def simulate(tmp_path, bench, core=None, wells=None, seq=None, noise="all", timeout=120):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    root = tmp_path / "tree"
+    # ngspice lowers the case of the paths in model lines
+    assert str(root) == str(root).lower(), f"{root} has capitals, which d_cosim and filesource would lose"
+    benches, netlist, build = root / "benches", root / "netlist", root / "build"
+    for folder in (benches, netlist, build):
+        folder.mkdir(parents=True)
+
+    deck = (ROOT / "benches" / f"{bench}.spice").read_text().replace("$ROOT", str(root))
+    shutil.copy(ROOT / "benches" / "noise_body.inc", benches)
+    (benches / ".spiceinit").write_text(SPICEINIT)
+    (netlist / "jords_core.spice").write_text(core or standin("core"))
+    (benches / "wells.spice").write_text(wells or standin("wells", **WELLS))
+
+    # sequencer: the real one in Icarus with stand-in transistors, the real one without
+    # its build, or a stand-in
+    if seq in (None, "missing"):
+        if seq is None:
+            vvp = ROOT / "build" / "seq" / "jords_seq.vvp"
+            assert vvp.is_file(), f"{vvp} is missing, run make seq"
+            (build / "seq").symlink_to(vvp.parent)
+        wrapper = (ROOT / "netlist" / "jords_seq_io.spice").read_text().replace("$ROOT", str(root))
+        (netlist / "jords_seq_io.spice").write_text(wrapper)
+        (benches / "standin_kit.spice").write_text(standin("kit"))
+        title, rest = deck.split("\n", 1)
+        deck = f"{title}\n.include standin_kit.spice\n{rest}"
+    else:
+        (netlist / "jords_seq_io.spice").write_text(seq)
+
+    # noise records, all of them or all but one
+    records = ROOT / "build" / "noise"
+    assert (records / "white25_pw_1.pwl").is_file(), f"{records} is incomplete, run make noise"
+    (build / "noise").mkdir()
+    for record in records.glob("*.pwl"):
+        if record.name != noise:
+            (build / "noise" / record.name).symlink_to(record)
+
+    (benches / f"{bench}.spice").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", f"{bench}.spice"], cwd=benches, stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True, timeout=timeout, env=SERIAL)
+    return done.returncode, done.stdout + done.stderr
+
+
+def figures(log):
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", log):
+        try:
+            found.setdefault(name, []).append(float(value))
+        except ValueError:
+            pass
+    return found
+
+
+def figure(log, name):
+    found = figures(log)
+    assert name in found, f"{name} was not printed\n{log}"
+    return found[name][-1]
+
+
+def clean(returncode, log):
+    assert returncode == 0, log
+    assert not re.search(r"(?i)error|cannot open|fatal|aborted", log), log
+
+
+def void(returncode, log, *names):
+    """The simulation ran, and the bench printed none of the figures or ngspice failed"""
+    assert "No. of Data Rows" in log, f"the fault kept the simulation from running\n{log}"
+    printed = [name for name in names if name in figures(log)]
+    assert returncode != 0 or not printed, f"{printed} printed\n{log}"
+
+
+# Independent answers
+
+def strike_voltage(time, charge, resistance, capacitance):
+    """Double-exponential strike into a parallel RC, in closed form"""
+    tau = resistance * capacitance
+    amplitude = charge / (FALL - RISE)
+
+    def part(constant):
+        return constant / (constant - tau) * (math.exp(-time / constant) - math.exp(-time / tau))
+
+    return amplitude * resistance * (part(FALL) - part(RISE))
+
+
+def strike_peak(charge, resistance, capacitance):
+    times = np.arange(0, 2e-9, 1e-12)
+    best = times[int(np.argmax([strike_voltage(t, charge, resistance, capacitance) for t in times]))]
+    low, high = max(best - 1e-12, 0), best + 1e-12
+    for _ in range(80):
+        first, second = low + (high - low) / 3, high - (high - low) / 3
+        if strike_voltage(first, charge, resistance, capacitance) < strike_voltage(second, charge, resistance, capacitance):
+            low = first
+        else:
+            high = second
+    return strike_voltage(low, charge, resistance, capacitance)
+
+
+def strike_crossing(level, charge, resistance, capacitance):
+    time = 0.0
+    while strike_voltage(time, charge, resistance, capacitance) < level:
+        time += 1e-12
+        assert time < 2e-9, "the strike never reaches the level"
+    low, high = time - 1e-12, time
+    for _ in range(60):
+        middle = (low + high) / 2
+        if strike_voltage(middle, charge, resistance, capacitance) < level:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+def trip_for(charge_fc, well):
+    """Trip level at which charge_fc is exactly the least charge that sets FLAG"""
+    return charge_fc * strike_peak(1e-15, *WELL_RC[well])
+
+
+def segment_peaks(times, currents, resistance, capacitance):
+    """Highest voltage in each segment of a piecewise-linear current into a parallel RC"""
+    tau = resistance * capacitance
+    spans = np.diff(times)
+    slopes = np.diff(currents) / spans
+    decay = np.exp(-spans / tau)
+    offsets = resistance * (currents - np.append(slopes, 0) * tau)
+    voltages = np.zeros(len(times))
+    for k in range(len(spans)):
+        voltages[k + 1] = offsets[k] + resistance * slopes[k] * spans[k] + (voltages[k] - offsets[k]) * decay[k]
+
+    # Inside a segment v = R (i + s t - s tau) + a exp(-t / tau), with a turning point where
+    # exp(-t / tau) = R s tau / a.
+    weights = voltages[:-1] - offsets[:-1]
+    peaks = np.maximum(voltages[:-1], voltages[1:])
+    with np.errstate(divide="ignore", invalid="ignore"):
+        turns = -tau * np.log(resistance * slopes * tau / weights)
+        inner = offsets[:-1] + resistance * slopes * turns + weights * np.exp(-turns / tau)
+    inside = (turns > 0) & (turns < spans)
+    peaks[inside] = np.maximum(peaks[inside], inner[inside])
+    return times[:-1], peaks
+
+
+def excursion(level, well, index):
+    """Per-segment peak of PW above VSS, or of NW below VDD, for one noise record"""
+    table = np.loadtxt(ROOT / "build" / "noise" / f"{level}_{well}_{index}.pwl", comments="#")
+    sign = 1 if well == "pw" else -1
+    return segment_peaks(table[:, 0], sign * table[:, 1], *WELL_RC[well])
+
+
+def pwl_mean(points, start, stop):
+    times, values = zip(*points)
+    knots = sorted({start, stop, *(t for t in times if start < t < stop)})
+    levels = np.interp(knots, times, values)
+    return float(np.sum(np.diff(knots) * (levels[:-1] + levels[1:]) / 2) / (stop - start))
+
+
+def crossings(deck_text, source):
+    """Mid-supply crossings (falls, rises) of a PWL source in a bench"""
+    line = re.search(rf"(?ms)^{source} .*?pwl\((.*?)\)", deck_text)[1]
+    words = line.replace("+", " ").replace("{vdd}", "1.8").split()
+    times = [float(word.rstrip("n")) * 1e-9 for word in words[0::2]]
+    values = [float(word) for word in words[1::2]]
+    falls, rises = [], []
+    for k in range(1, len(times)):
+        if (values[k - 1] - 0.9) * (values[k] - 0.9) < 0:
+            time = times[k - 1] + (0.9 - values[k - 1]) / (values[k] - values[k - 1]) * (times[k] - times[k - 1])
+            (falls if values[k] < values[k - 1] else rises).append(time)
+    return falls, rises
+
+
+# Strike benches
+
+@pytest.mark.parametrize("well, charge_fc, delay_charge_fc", [("pw", 13.4, 20), ("nw", 23.8, 30)])
+def test_strike_least_charge_and_delay(tmp_path, well, charge_fc, delay_charge_fc):
+    # Put the true least charge halfway between two bisection points.
+    least = 4 + (math.floor((charge_fc - 4) / STEP) + 0.5) * STEP
+    trip = trip_for(least, well)
+    returncode, log = simulate(tmp_path, f"strike_{well}", core=standin("core", **{f"trip_{well}": trip}))
+    clean(returncode, log)
+
+    assert least <= figure(log, "qmin_fc") <= least + STEP
+
+    delay = strike_crossing(trip, delay_charge_fc * 1e-15, *WELL_RC[well]) + LATCH_DELAY + 0.9 * FLAG_RISE
+    assert figure(log, "flag_delay_ns") == pytest.approx(delay * 1e9, abs=0.02)
+
+
+@pytest.mark.parametrize("well, charge_fc", [("pw", 25.1), ("nw", 35.1)])
+def test_strike_missed_at_delay_charge(tmp_path, well, charge_fc):
+    returncode, log = simulate(tmp_path, f"strike_{well}", core=standin("core", **{f"trip_{well}": trip_for(charge_fc, well)}))
+    assert returncode == 0, log
+
+    assert charge_fc <= figure(log, "qmin_fc") <= charge_fc + STEP
+    assert "flag_delay_ns" not in figures(log)
+
+
+@pytest.mark.parametrize("well", ["pw", "nw"])
+@pytest.mark.parametrize("fault", ["never", "always", "moving", "unread", "stalled"])
+def test_strike_void(tmp_path, well, fault):
+    rest = {"pw": 0.5, "nw": 1.3}[well]
+    if fault == "never":
+        core = standin("core", **{f"trip_{well}": trip_for(45, well)})
+    elif fault == "always":
+        core = standin("core", **{f"trip_{well}": trip_for(3, well)})
+    elif fault == "moving":
+        # the replica follows the strike charge, 1 mV per fC
+        core = standin("core", **{f"trip_{well}": trip_for(13.4, well), f"replica_{well}": f"{{{rest}+qstrike*1e12}}"})
+    elif fault == "unread":
+        core = standin("core", **{f"trip_{well}": trip_for(13.4, well)})
+        core = core.replace("Rbias g r ", "Rbias g bias ").replace("Vreplica r VSS", "Vreplica bias VSS")
+    else:
+        # the first halving, at 22 fC, stops 0.2 ns after the strike
+        core = standin("core", **{f"trip_{well}": trip_for(13.4, well), "stall": "{(abs(qstrike-22e-15)<1e-17)*6.2e-9}"})
+    returncode, log = simulate(tmp_path, f"strike_{well}", core=core)
+    void(returncode, log, "qmin_fc", "flag_delay_ns")
+
+
+# Noise benches
+
+def test_noise_counts_false_flags(tmp_path):
+    peaks = {}
+    for well in ("pw", "nw"):
+        for index in (1, 2, 3):
+            times, values = excursion("white25", well, index)
+            peaks[well, index] = values[times >= 0.2e-9].max()
+
+    # Each well's trip sits between its two highest records, so one record flags on each.
+    trips, flagged = {}, set()
+    for well in ("pw", "nw"):
+        ranked = sorted((1, 2, 3), key=lambda index: peaks[well, index], reverse=True)
+        highest, second = peaks[well, ranked[0]], peaks[well, ranked[1]]
+        assert highest > 1.03 * second
+        trips[well] = math.sqrt(highest * second)
+        flagged.add(ranked[0])
+    assert len(flagged) == 2
+
+    core = standin("core", trip_pw=trips["pw"], trip_nw=trips["nw"])
+    returncode, log = simulate(tmp_path, "noise_white", core=core)
+    clean(returncode, log)
+    assert figure(log, "false_flags") == len(flagged)
+
+
+def test_noise_void_when_a_record_stops(tmp_path):
+    returncode, log = simulate(tmp_path, "noise_white", core=standin("core", stall="{scale2*100e-9}"))
+    void(returncode, log, "false_flags")
+
+
+def test_noise_missing_record_fails(tmp_path):
+    returncode, log = simulate(tmp_path, "noise_white", noise="white25_nw_2.pwl")
+    assert "cannot open file" in log, log
+    assert "false_flags" not in figures(log), log
+
+
+# Power-down clamp and supply current
+
+def test_pd_clamp_offsets(tmp_path):
+    clamp = 3e3
+    returncode, log = simulate(tmp_path, "pd_clamp", core=standin("core", rclamp=clamp))
+    clean(returncode, log)
+
+    def parallel(first, second):
+        return first * second / (first + second)
+
+    assert figure(log, "pw_offset_mv") == pytest.approx(10e-6 * parallel(WELLS["rpw"], clamp) * 1e3, rel=1e-3)
+    assert figure(log, "nw_offset_mv") == pytest.approx(10e-6 * parallel(WELLS["rnw"], clamp) * 1e3, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(1e-6, 3e-6), (3e-6, 1e-6)])
+def test_idd_mean(tmp_path, first, second):
+    start, step = 40e-6, 70e-9
+    core = standin("core", start=start, first=first, second=second, step=step)
+    returncode, log = simulate(tmp_path, "idd", core=core)
+    clean(returncode, log)
+
+    points = [(0, start), (5e-9, start), (5.1e-9, first), (step, first), (step + 0.1e-9, second), (1, second)]
+    assert figure(log, "armed_ua") == pytest.approx(pwl_mean(points, 10e-9, 210e-9) * 1e6, rel=2e-3)
+
+
+@pytest.mark.parametrize("fault", [{"trip_pw": -0.1}, {"stall": 100e-9}], ids=["flag_set", "stalled"])
+def test_idd_void(tmp_path, fault):
+    core = standin("core", first=1e-6, second=1e-6, **fault)
+    returncode, log = simulate(tmp_path, "idd", core=core)
+    void(returncode, log, "armed_ua")
+
+
+# Sense gate
+
+@pytest.mark.parametrize("corner", [100e6, 350e6], ids=["100mhz", "350mhz"])
+def test_head_ac_coupling_and_corner(tmp_path, corner):
+    couple, gate = 40e-15, 10e-15
+    bias = 1 / (2 * math.pi * corner * (couple + gate))
+    core = standin("core", cc=couple, cg=gate, rb=bias)
+    returncode, log = simulate(tmp_path, "head_ac", core=core)
+    clean(returncode, log)
+
+    ratio = 1e9 / corner
+    assert figure(log, "coupling") == pytest.approx(couple / (couple + gate) * ratio / math.hypot(1, ratio), rel=2e-3)
+    assert figure(log, "hp_corner_mhz") == pytest.approx(corner / 1e6, rel=0.02)
+
+
+def test_head_ac_without_gate_fails(tmp_path):
+    core = standin("core").replace("Ccouple e g ", "Ccouple e sense ").replace("Cgate g ", "Cgate sense ")
+    core = core.replace("Rbias g r", "Rbias sense r")
+    returncode, log = simulate(tmp_path, "head_ac", core=core)
+    void(returncode, log, "coupling", "hp_corner_mhz")
+
+
+def test_head_charge_ratios(tmp_path):
+    trip = 0.12
+    returncode, log = simulate(tmp_path, "head_charge", core=standin("core", trip_pw=trip))
+    clean(returncode, log)
+
+    # X moves 5 V per volt of PW, so each ratio is a PW peak over the trip.
+    strike = strike_peak(20e-15, *WELL_RC["pw"])
+    times = np.array([0, 6e-9, 6.005e-9, 6.1e-9, 6.105e-9, 9e-9])
+    currents = np.array([0, 0, 112.5e-6, 112.5e-6, 0, 0])
+    noise = segment_peaks(times, currents, *WELL_RC["pw"])[1].max()
+    assert figure(log, "qx_strike_ratio") == pytest.approx(strike / trip, rel=5e-3)
+    assert figure(log, "qx_noise_ratio") == pytest.approx(noise / trip, rel=5e-3)
+
+
+def test_head_charge_without_trip_fails(tmp_path):
+    returncode, log = simulate(tmp_path, "head_charge", core=standin("core", trip_pw=0.5))
+    void(returncode, log, "qx_strike_ratio", "qx_noise_ratio")
+
+
+def test_head_charge_void_when_noise_run_stops(tmp_path):
+    core = standin("core", trip_pw=0.12, stall="{(ipeak>0)*6.05e-9}")
+    returncode, log = simulate(tmp_path, "head_charge", core=core)
+    void(returncode, log, "qx_noise_ratio")
+
+
+# Whole circuit with the sequencer
+
+MAIN_TRIPS = {"trip_pw": trip_for(13.4, "pw"), "trip_nw": trip_for(23.8, "nw")}
+
+
+# FLAG reaches 90 % about 1.6 ns after each strike with a 1.1 ns latch delay, and 2.6 ns with 2.1 ns.
+@pytest.mark.parametrize("change, failures", [
+    ({"delay": 1.1e-9}, 0),
+    ({"delay": 2.1e-9}, 2),
+    ({"trip_nw": trip_for(45, "nw")}, 1),
+    ({"trip_pw": -0.1}, 5),
+], ids=["on_time", "late", "nw_missed", "always_set"])
+def test_main_counts_failed_steps(tmp_path, change, failures):
+    returncode, log = simulate(tmp_path, "main", core=standin("core", **{**MAIN_TRIPS, **change}))
+    if not failures:
+        clean(returncode, log)
+    assert figure(log, "failures") == failures
+
+
+# The p-well strike must land 0.7 to 1.3 ns after READY.
+@pytest.mark.parametrize("ready, failures", [(18.1e-9, 0), (17.5e-9, 1), (18.6e-9, 1)], ids=["on_time", "early", "late"])
+def test_main_ready_before_strike(tmp_path, ready, failures):
+    times = {"up1": ready, "down1": 1, "up2": 2, "down2": 3, "up3": 4, "down3": 5, "up4": 6,
+             "clear1": 50e-9, "clear2": 94e-9}
+    returncode, log = simulate(tmp_path, "main", core=standin("core", **MAIN_TRIPS), seq=standin("seq_io", **times))
+    clean(returncode, log)
+    assert figure(log, "failures") == failures
+
+
+@pytest.mark.parametrize("fault", [{"hold": 3e-9}, {"stall": 30e-9}], ids=["unheld", "stalled"])
+def test_main_fails(tmp_path, fault):
+    returncode, log = simulate(tmp_path, "main", core=standin("core", **{**MAIN_TRIPS, **fault}))
+    found = figures(log)
+    if "stall" in fault:
+        # a stopped transient prints no count at all
+        assert "failures" not in found, log
+    else:
+        assert found["failures"][-1] > 0, log
+
+
+def test_main_fails_without_sequencer(tmp_path):
+    # Without its .vvp file, d_cosim leaves ngspice waiting for ever in about half of the runs.
+    try:
+        returncode, log = simulate(tmp_path, "main", seq="missing", timeout=15)
+    except subprocess.TimeoutExpired:
+        return
+    found = figures(log)
+    assert "failures" not in found or found["failures"][-1] > 0, log
+
+
+def spurious(windows, trips):
+    """Armed windows in which the first noise record of either well crosses its trip"""
+    def hits(scale, edge):
+        found = []
+        for start, stop in windows:
+            hit = False
+            for well, trip in trips.items():
+                times, values = excursion("white25", well, 1)
+                inside = (times >= start + edge) & (times <= stop - edge)
+                hit |= bool(np.any(values[inside] > scale * trip))
+            found.append(hit)
+        return found
+
+    nominal = hits(1, 0)
+    for scale in (0.99, 1.01):
+        for edge in (-1e-9, 1e-9):
+            assert hits(scale, edge) == nominal, "a noise peak sits too close to a trip or to a window edge"
+    return sum(nominal)
+
+
+def wake_times(delays):
+    """Stand-in sequencer times for READY rising these delays after each fall of PD in the wake bench"""
+    falls, rises = crossings((ROOT / "benches" / "wake.spice").read_text(), "Vpd")
+    times = {f"up{k + 1}": fall + delay * 1e-9 for k, (fall, delay) in enumerate(zip(falls, delays))}
+    times.update({f"down{k + 1}": rise for k, rise in enumerate(rises)})
+    return falls, times
+
+
+def test_wake_with_sequencer(tmp_path):
+    falls, _ = crossings((ROOT / "benches" / "wake.spice").read_text(), "Vpd")
+    edges = [CLOCK_FIRST + CLOCK_PERIOD * math.floor((fall - CLOCK_FIRST) / CLOCK_PERIOD + 1) for fall in falls]
+    readies = [edge + 2 * CLOCK_PERIOD for edge in edges]
+    trips = {"pw": 0.084, "nw": 0.110}
+
+    core = standin("core", trip_pw=trips["pw"], trip_nw=trips["nw"])
+    returncode, log = simulate(tmp_path, "wake", core=core)
+    clean(returncode, log)
+
+    # READY also carries the drivers' delay after the third edge.
+    worst = max(ready - fall for ready, fall in zip(readies, falls))
+    assert 0 <= figure(log, "ready_ns") - worst * 1e9 < 0.2
+    assert figure(log, "spurious_flags") == spurious([(ready, ready + 100e-9) for ready in readies], trips)
+
+
+# Each wake-up is the slowest once. With a 2.5 ns delay the first armed window
+# closes 3 ns before an n-well noise peak, which the longer delays take in.
+@pytest.mark.parametrize("delays", [
+    (12.5, 9.0, 10.0, 11.0),
+    (2.5, 12.7, 11.0, 10.0),
+    (10.0, 9.0, 12.9, 11.0),
+    (9.0, 10.0, 11.0, 13.0),
+])
+def test_wake_worst_delay_and_flags(tmp_path, delays):
+    falls, times = wake_times(delays)
+    trips = {"pw": 0.080, "nw": 0.094}
+    core = standin("core", trip_pw=trips["pw"], trip_nw=trips["nw"])
+    returncode, log = simulate(tmp_path, "wake", core=core, seq=standin("seq_io", **times))
+    clean(returncode, log)
+
+    assert figure(log, "ready_ns") == pytest.approx(max(delays), abs=1e-3)
+    windows = [(fall + delay * 1e-9, fall + delay * 1e-9 + 100e-9) for fall, delay in zip(falls, delays)]
+    assert figure(log, "spurious_flags") == spurious(windows, trips)
+
+
+@pytest.mark.parametrize("fault", ["ready", "stall"])
+def test_wake_void(tmp_path, fault):
+    # READY stays low in the third wake-up, or the run stops inside the last window
+    _, times = wake_times((10.0,) * 4)
+    seq = standin("seq_io", on3=0, **times) if fault == "ready" else standin("seq_io", **times)
+    core = standin("core", stall=440e-9 if fault == "stall" else 0)
+    returncode, log = simulate(tmp_path, "wake", core=core, seq=seq)
+    void(returncode, log, "ready_ns", "spurious_flags")
