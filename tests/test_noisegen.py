@@ -20,8 +20,12 @@ def generate(*arguments):
 
 
 def written(path):
+    """The record itself, after checking the 5 ps ramp to zero and the 1 ns of zero that close the file"""
     table = np.loadtxt(path, comments="#")
-    return table[:, 0], table[:, 1]
+    times, values = table[:, 0], table[:, 1]
+    assert np.rint((times[-2:] - times[-3]) * 1e12).tolist() == [5, 1000]
+    assert values[-2:].tolist() == [0.0, 0.0]
+    return times[:-2], values[:-2]
 
 
 def exact_rms(times, values):

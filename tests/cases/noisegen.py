@@ -64,6 +64,12 @@ def waveform(kind, rms, duration, seed):
 
 def write(path, kind, rms, duration, seed):
     times, values = waveform(kind, rms, duration, seed)
+
+    # After the record the file ramps to zero and holds it for 1 ns. ngspice's
+    # filesource beyond its last point made the transient stop at the very end.
+    end = int(times[-1])
+    times = np.append(times, [end + RAMP_PS, end + 1000])
+    values = np.append(values, [0.0, 0.0])
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     heading = (f"# {kind} noise, {rms:g} A RMS over {duration:g} s, seed {seed}\n"

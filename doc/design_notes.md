@@ -28,7 +28,7 @@ In the power-up bench the 20 fC strike gave 1 mV on PW. With a 1 ns step limit o
 
 ## Timestep too small in long runs
 
-Six of ten wake runs and three noise runs stopped with "timestep too small" on the well diodes or VDDW, at a clock edge or at the end of a noise record. Gear integration (`method=gear` for every simulation) runs them through.
+Six of ten wake runs and three noise runs stopped with "timestep too small" on the well diodes or VDDW, at a clock's falling edge or at the very end of a noise record, and second-order Gear still stopped the wake bench and the power-up ramp. Two changes run them through: every simulation integrates with first-order Gear (backward Euler, `method=gear maxord=1`), and each noise file closes with a 5 ps ramp to zero and 1 ns of zero, so the transient never reads past the record. Backward Euler damps a little: the least detected p-well charge at tt reads 18.3 fC against 17.5 fC with the trapezoidal rule.
 
 ## Well diode steps its charge at 0.1 V
 
