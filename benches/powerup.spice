@@ -9,9 +9,11 @@
 .param tstrike={tready + 1n}
 .param tr_strike=10p tf_strike=100p
 
-* supplies ramp together, the wells' too
+* The well loads' supply ramps after the macro's. Ramped together, NW lags VDD
+* until the shunt turns on, the kit's p+ diodes at VDDW go forward, their charge
+* steps and the transient stops at ss_cold.
 Vdd VDD 0 pwl(0 0 {tramp} {vdd})
-Vwell VDDW 0 pwl(0 0 {tramp} {vdd})
+Vwell VDDW 0 pwl(0 0 {tramp} 0 {2*tramp} {vdd})
 
 * PD follows the supply until it is released. RST and EN stand in for the
 * sequencer at its slowest wake-up: READY three edges (12 ns) after PD falls.
