@@ -46,7 +46,7 @@ with ``signoff run signoff/jords.toml`` and ``signoff sim`` at the corner named.
        The first cut needed a longer shunt than the plan's 100 to 200 ps to
        reach 20 fC at the power the heads are allowed.
      - make sweep (doc/cosizing.csv), detect_pw_20fc at ss_hot
-     - open: 23.7 fC at ss_hot
+     - open: up to 26.2 fC at ss_hot
    * - F4
      - A bias gated by PD is still settling when READY rises.
      - serious
@@ -60,8 +60,8 @@ with ``signoff run signoff/jords.toml`` and ``signoff sim`` at the corner named.
        sense gate falls to a few MHz.
      - serious
      - Cr is above 10 Cc, so the replica is shorted at the strike's
-       frequencies and Rb alone sets the corner. The coupling is 0.87 to 0.91
-       at 1 GHz over the corners. The corner sits at 39 to 67 MHz, below its
+       frequencies and Rb alone sets the corner. The coupling is 0.87 to 0.92
+       at 1 GHz over the corners. The corner sits at 40 to 69 MHz, below its
        100 MHz target, because Cc grew to 180 fF for sensitivity.
      - head_coupling, head_highpass (head_ac)
      - coupling met, high-pass open
@@ -70,7 +70,7 @@ with ``signoff run signoff/jords.toml`` and ``signoff sim`` at the corner named.
      - serious
      - Relies on the high-pass of F5.
      - quiet_lp_5ua
-     - open: one false flag in three records at ss_cold
+     - open: up to 3 false flags in three records (ff_cold)
    * - F7
      - A model whose threshold is written from the transistors' bisection
        cannot fail the agreement row.
@@ -92,7 +92,7 @@ with ``signoff run signoff/jords.toml`` and ``signoff sim`` at the corner named.
      - Samples as in the locked limits. Each configuration's wall time is
        printed by .ci/run.
      - .ci/run
-     - a whole run took 15 min of wall time on 8 shared cores
+     - a whole run took 10 to 15 min of wall time on 8 cores
    * - S1
      - An I0 inversely proportional to the shunt's resistance against a fixed
        load current moves the trip by only a few mV at ss_cold and ff_hot,
@@ -102,8 +102,8 @@ with ``signoff run signoff/jords.toml`` and ``signoff sim`` at the corner named.
        about twofold from -40 to 125 C and rises in slow process, the trip
        tabulated against all five windows, the reference's current, start-up
        and any loop budgeted) stands on the pending list. The first cut shows
-       the same corner behaviour: 23.7 fC at ss_hot, flags at 4 fC in some
-       ff_cold samples.
+       the same corner behaviour: up to 26.2 fC at ss_hot, flags at 4 fC in
+       some ff_cold samples.
      - detect_pw_20fc, quiet_white_25ua, trip_tracking
      - still open, listed
    * - S2

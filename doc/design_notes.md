@@ -57,3 +57,11 @@ A W=2 L=4 pfet has a 43 mV higher threshold than a W=1 one in these models, so a
 ## outdrv slow at ss_cold
 
 With a W=2 output pfet, FLAG reached 90 percent in 304 ps at ss_cold. The output pfet is now W=3 and the NAND's nfets 1.26, which gives 226 ps.
+
+## Co-simulation crash at the start of a wake run
+
+In each of two whole sign-off runs, both ss_cold wake runs stopped within a second of starting, with a general protection fault inside malloc. The same decks passed when run again by hand, alone, 10 at a time and 10 at a time beside 16 busy processes, and through `signoff sim` at every corner, and no main run has crashed. ngspice's Icarus shim hands control between its own thread and Icarus's with condition variables that are waited on once, with no predicate and, on the Icarus side, without holding the mutex, so a race under load is a likely cause. Nothing in the project works around it; a run that crashes gives no value and its rows fail.
+
+## Sweep's noise figure set by head_p
+
+The sweep first bisected FLAG with the same noise on both wells, and head_p set almost every false flag, so the white-noise figure did not move with Nh1's length. The sweep now moves each well's noise on its own and judges it against its own head's line, then checks FLAG at the lower of the two.
