@@ -23,7 +23,7 @@ Every figure below comes from one whole run of `signoff run signoff/jords.toml` 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
 | main_tt: wake-up, two strikes, two read-clears with the sequencer | 0 failed steps | 0 | | met (schematic) |
-| main_corners | 0 failed steps | 0 nominal, 1 in one sample | 2 at ss_hot | pending |
+| main_corners | 0 failed steps | 0 and 1 in the two samples | 2 at ss_hot | pending |
 | detect_pw_20fc: least p-well charge | 20 fC | 17.5 to 19.8 fC | 26.2 fC at ss_hot | pending |
 | detect_nw_30fc: least n-well charge | 30 fC | 23.1 to 29.6 fC | 38.0 fC at ss_hot | pending |
 | flag_delay_pw at 20 fC | 2 ns | 1.25 to 1.67 ns | no flag at ss_hot | pending |

@@ -60,7 +60,7 @@ With a W=2 output pfet, FLAG reached 90 percent in 304 ps at ss_cold. The output
 
 ## Co-simulation crash at the start of a wake run
 
-In each of two whole sign-off runs, both ss_cold wake runs stopped within a second of starting, with a general protection fault inside malloc. The same decks passed when run again by hand, alone, 10 at a time and 10 at a time beside 16 busy processes, and through `signoff sim` at every corner, and no main run has crashed. ngspice's Icarus shim hands control between its own thread and Icarus's with condition variables that are waited on once, with no predicate and, on the Icarus side, without holding the mutex, so a race under load is a likely cause. Nothing in the project works around it; a run that crashes gives no value and its rows fail.
+In each of three whole sign-off runs, two wake runs stopped within a second of starting, with a general protection fault inside malloc: both ss_cold samples in two runs and both ss_hot samples in the third. The same decks passed when run again by hand, alone, 10 at a time and 10 at a time beside 16 busy processes, and through `signoff sim` at every corner, and no main run has crashed. ngspice's Icarus shim hands control between its own thread and Icarus's with condition variables that are waited on once, with no predicate and, on the Icarus side, without holding the mutex, so a race under load is a likely cause. Nothing in the project works around it; a run that crashes gives no value and its rows fail.
 
 ## Sweep's noise figure set by head_p
 
