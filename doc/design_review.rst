@@ -110,10 +110,11 @@ with ``signoff run signoff/jords.toml`` and ``signoff sim`` at the corner named.
      - If every bisection step drew a new mismatch sample, the search could end
        on a sample that misses 20 fC.
      - serious
-     - The sign-off tool keeps one mismatch sample across alterparam and reset
-       within a run. The strike benches also read head_n's or head_p's replica
-       gate before each strike and void the bisection if it moves by more than
-       10 uV. In the whole run no bisection was voided for that reason.
+     - The case does not arise here, since the sign-off tool keeps one
+       mismatch sample across alterparam and reset within a run. The strike
+       benches still read head_n's or head_p's replica gate before each strike
+       and void the bisection if it moves by more than 10 uV. In a whole run
+       every one of the 55 strike runs read a single value.
      - strike_pw, strike_nw
      - handled
    * - S3
