@@ -1,6 +1,6 @@
 # Design failures met in the first cut
 
-Each note gives what failed, why, and what was changed. Figures are from the schematic at tt unless a corner is named.
+Each note gives what failed, why, and what was changed. Figures are from the schematic at tt unless a corner is named, taken from `signoff sim` and whole `signoff run signoff/jords.toml` runs, or, while the heads were being sized, from plain ngspice runs of the macro at one corner outside the sign-off tool.
 
 ## Common-source sense starved of charge
 
