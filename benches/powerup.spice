@@ -24,6 +24,14 @@ Rrst rst_src RST 1k
 Ven en_src 0 pwl(0 0 {tready} 0 {tready + 50p} {vdd})
 Ren en_src EN 1k
 
+* This bench alone integrates with backward Euler (first-order Gear). While
+* VDD ramps, PW and NW float until the clamps turn on and the kit's well diodes
+* go a little forward; their charge steps near 0.1 V (doc/design_notes.md, "Well
+* diode steps its charge at 0.1 V"), and second-order Gear stopped at ss_cold
+* with "timestep too small" on PW. The deck has no XSPICE bridge, so the heap
+* overflow of first-order Gear with bridges does not arise here.
+.option method=gear maxord=1
+
 Xcore VDD 0 PD PW NW RST EN FLAG jords_core
 Xpw PW VDDW 0 well_pw
 Xnw NW VDDW 0 well_nw

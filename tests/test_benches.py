@@ -47,7 +47,8 @@ def simulate(tmp_path, bench, core=None, wells=None, seq=None, noise="all", time
         folder.mkdir(parents=True)
 
     deck = (ROOT / "benches" / f"{bench}.spice").read_text().replace("$ROOT", str(root))
-    shutil.copy(ROOT / "benches" / "noise_body.inc", benches)
+    for body in (ROOT / "benches").glob("*.inc"):
+        shutil.copy(body, benches)
     (benches / ".spiceinit").write_text(SPICEINIT)
     (netlist / "jords_core.spice").write_text(core or standin("core"))
     (benches / "wells.spice").write_text(wells or standin("wells", **WELLS))

@@ -28,7 +28,15 @@ In the power-up bench the 20 fC strike gave 1 mV on PW. With a 1 ns step limit o
 
 ## Timestep too small in long runs
 
-Six of ten wake runs and three noise runs stopped with "timestep too small" on the well diodes or VDDW, at a clock's falling edge or at the very end of a noise record, and second-order Gear still stopped the wake bench and the power-up ramp. Two changes run them through: every simulation integrates with first-order Gear (backward Euler, `method=gear maxord=1`), and each noise file closes with a 5 ps ramp to zero and 1 ns of zero, so the transient never reads past the record. Backward Euler damps a little: the least detected p-well charge at tt reads 18.3 fC against 17.5 fC with the trapezoidal rule.
+Six of ten wake runs and three noise runs stopped with "timestep too small" on the well diodes or VDDW, at a clock's falling edge or at the very end of a noise record. The end of the record is fixed in the generator: each noise file closes with a 5 ps ramp to zero and 1 ns of zero, so the transient never reads past the record. The clock-edge stops had another cause, below ("Noise breakpoints on clock crossings"). For a while every run integrated with first-order Gear to get past them, which led to the heap overflow below; runs now use second-order Gear.
+
+## Heap overflow under first-order Gear
+
+With `method=gear maxord=1` the main bench at tt aborted with "corrupted size vs. prev_size" in every run by hand, and in CI with exit codes -11 and -6; earlier whole runs lost wake runs to a fault in malloc. Under valgrind, ngspice 45 writes past the end of a state vector at the first time point of the transient, in the main thread, not in the Icarus thread. A likely cause, inferred from the report and not checked in ngspice's source: the state vectors are sized for the devices, then grown when the XSPICE bridges add their states, and with maxord=1 one vector that the transient still fills at its first point is not grown. The strike and noise benches have no bridge. With maxord=2 the same deck runs clean under valgrind. Fix: second-order Gear for every run (signoff/jords.toml); the project keeps no workaround in ngspice.
+
+## Noise breakpoints on clock crossings
+
+Under second-order Gear and under the trapezoidal rule, wake runs at ss_cold still stopped with "timestep too small" (trouble at vwell#branch) at the start of a CLK fall, at 459.975 ns or 25.975 ns. CLK crosses its bridge's threshold on the 2 ns grid, which is also a sample edge of the noise records (every 50 ps), and the run stops on two breakpoints at one instant. The same deck with the records shifted by 12.5 ps ran through with each integration method, and its three spurious flags at ss_cold sample 1 went to zero, so those flags came from the collision, not from the noise. Fix: the wake bench shifts both noise records by 12.5 ps (filesource timeoffset), so no sample edge falls on a 25 ps grid point.
 
 ## Well diode steps its charge at 0.1 V
 
@@ -60,7 +68,7 @@ With a W=2 output pfet, FLAG reached 90 percent in 304 ps at ss_cold. The output
 
 ## Co-simulation crash at the start of a wake run
 
-In each of three whole sign-off runs, two wake runs stopped within a second of starting, with a general protection fault inside malloc: both ss_cold samples in two runs and both ss_hot samples in the third. The same decks passed when run again by hand, alone, 10 at a time and 10 at a time beside 16 busy processes, and through `signoff sim` at every corner, and no main run has crashed. ngspice's Icarus shim hands control between its own thread and Icarus's with condition variables that are waited on once, with no predicate and, on the Icarus side, without holding the mutex, so a race under load is a likely cause. Nothing in the project works around it; a run that crashes gives no value and its rows fail.
+In each of three whole sign-off runs, two wake runs stopped within a second of starting with a fault inside malloc. The cause was the heap overflow under first-order Gear above, not the Icarus thread: the overflow happens in ngspice's own transient, and whether it breaks malloc at once depends on the heap's layout. It is gone with second-order Gear.
 
 ## Sweep's noise figure set by head_p
 
