@@ -30,17 +30,14 @@ Xnw NW VDDW 0 well_nw
 Cflag FLAG 0 20f
 Cready READY 0 20f
 
-* 25 uA RMS white noise on both wells. The records are shifted by 12.5 ps so
-* that no sample edge (every 50 ps, ramp 5 ps) falls on a CLK or PD threshold
-* crossing (every 25 ps grid point): a noise breakpoint on the same instant as
-* the bridge's crossing stopped the run with "timestep too small"
-* (doc/design_notes.md, "Noise breakpoints on clock crossings").
-a_pw [%id(0 PW)] noise_pw
-a_nw [%id(0 NW)] noise_nw
-.model noise_pw filesource (file="$ROOT/build/noise/white25_pw_1.pwl" amploffset=[0] amplscale=[1]
-+ timeoffset=12.5p timescale=1 timerelative=false amplstep=false)
-.model noise_nw filesource (file="$ROOT/build/noise/white25_nw_1.pwl" amploffset=[0] amplscale=[1]
-+ timeoffset=12.5p timescale=1 timerelative=false amplstep=false)
+* 25 uA RMS white noise on both wells, from the generator's PWL subcircuits.
+* Their corners are breakpoints: with the filesource model, which sets none, runs
+* stopped with "timestep too small" at the start of a CLK edge
+* (doc/design_notes.md, "Noise without breakpoints beside the co-simulation").
+.include $ROOT/build/noise/white25_pw_1.inc
+.include $ROOT/build/noise/white25_nw_1.inc
+Xnoise_pw 0 PW noise_white25_pw_1
+Xnoise_nw 0 NW noise_white25_nw_1
 
 .control
 set num_threads=1

@@ -112,9 +112,10 @@ with ``signoff run signoff/jords.toml`` and ``signoff sim`` at the corner named.
      - serious
      - The case does not arise here, since the sign-off tool keeps one
        mismatch sample across alterparam and reset within a run. The strike
-       benches still read head_n's or head_p's replica gate before each strike
-       and void the bisection if it moves by more than 10 uV. In a whole run
-       every one of the 55 strike runs read a single value.
+       benches still read both heads' replica gates in the first run (the
+       delay run) and before each bisection strike, and void the bisection if
+       either moves by more than 10 uV. In the whole run of 320e864 every one
+       of the 55 strike runs read a single value.
      - strike_pw, strike_nw
      - handled
    * - S3

@@ -70,10 +70,11 @@ def simulate(tmp_path, bench, core=None, wells=None, seq=None, noise="all", time
 
     # noise records, all of them or all but one
     records = ROOT / "build" / "noise"
-    assert (records / "white25_pw_1.pwl").is_file(), f"{records} is incomplete, run make noise"
+    for name in ("white25_pw_1.pwl", "white25_pw_1.inc"):
+        assert (records / name).is_file(), f"{records} is incomplete, run make noise"
     (build / "noise").mkdir()
-    for record in records.glob("*.pwl"):
-        if record.name != noise:
+    for record in records.iterdir():
+        if record.suffix in (".pwl", ".inc") and record.name != noise:
             (build / "noise" / record.name).symlink_to(record)
 
     (benches / f"{bench}.spice").write_text(deck)
@@ -287,6 +288,13 @@ def test_noise_missing_record_fails(tmp_path):
     returncode, log = simulate(tmp_path, "noise_white", noise="white25_nw_2.pwl")
     assert "cannot open file" in log, log
     assert "false_flags" not in figures(log), log
+
+
+def test_wake_missing_record_fails(tmp_path):
+    returncode, log = simulate(tmp_path, "wake", noise="white25_nw_1.inc")
+    assert returncode != 0, log
+    assert "white25_nw_1.inc" in log, log
+    assert "ready_ns" not in figures(log) and "spurious_flags" not in figures(log), log
 
 
 # Power-down clamp and supply current

@@ -28,15 +28,15 @@ In the power-up bench the 20 fC strike gave 1 mV on PW. With a 1 ns step limit o
 
 ## Timestep too small in long runs
 
-Six of ten wake runs and three noise runs stopped with "timestep too small" on the well diodes or VDDW, at a clock's falling edge or at the very end of a noise record. The end of the record is fixed in the generator: each noise file closes with a 5 ps ramp to zero and 1 ns of zero, so the transient never reads past the record. The clock-edge stops had another cause, below ("Noise breakpoints on clock crossings"). For a while every run integrated with first-order Gear to get past them, which led to the heap overflow below; runs now use second-order Gear.
+Six of ten wake runs and three noise runs stopped with "timestep too small" on the well diodes or VDDW, at a clock's falling edge or at the very end of a noise record. The end of the record is fixed in the generator: each noise file closes with a 5 ps ramp to zero and 1 ns of zero, so the transient never reads past the record. The clock-edge stops had another cause, below ("Noise without breakpoints beside the co-simulation"). For a while every run integrated with first-order Gear to get past them, which led to the heap overflow below; runs now use second-order Gear.
 
 ## Heap overflow under first-order Gear
 
 With `method=gear maxord=1` the main bench at tt aborted with "corrupted size vs. prev_size" in every run by hand, and in CI with exit codes -11 and -6; earlier whole runs lost wake runs to a fault in malloc. Under valgrind, ngspice 45 writes past the end of a state vector at the first time point of the transient, in the main thread, not in the Icarus thread. A likely cause, inferred from the report and not checked in ngspice's source: the state vectors are sized for the devices, then grown when the XSPICE bridges add their states, and with maxord=1 one vector that the transient still fills at its first point is not grown. The strike and noise benches have no bridge. With maxord=2 the same deck runs clean under valgrind. Fix: second-order Gear for every run (signoff/jords.toml); the project keeps no workaround in ngspice.
 
-## Noise breakpoints on clock crossings
+## Noise without breakpoints beside the co-simulation
 
-Under second-order Gear and under the trapezoidal rule, wake runs at ss_cold still stopped with "timestep too small" (trouble at vwell#branch) at the start of a CLK fall, at 459.975 ns or 25.975 ns. CLK crosses its bridge's threshold on the 2 ns grid, which is also a sample edge of the noise records (every 50 ps), and the run stops on two breakpoints at one instant. The same deck with the records shifted by 12.5 ps ran through with each integration method, and its three spurious flags at ss_cold sample 1 went to zero, so those flags came from the collision, not from the noise. Fix: the wake bench shifts both noise records by 12.5 ps (filesource timeoffset), so no sample edge falls on a 25 ps grid point.
+Under second-order Gear and under the trapezoidal rule, wake runs still stopped with "timestep too small" at the start of a CLK edge (25.975 ns, 333.975 ns, 459.975 ns and others; the node named varied between vwell#branch, vpd#branch and a keeper device), in 4 of the 10 wake runs of a whole run (CI clone of 0f7ca43). A run of tt sample 1 cut to 30 ns showed it in 4 s. It went away with the p-well noise off, but stayed with the n-well noise off, with other bridge delays, other DAC ramps, a finer print step, another ABSTOL or VNTOL; it also went away with CHGTOL = 1e-16, with the co-simulation delay at 10 ps and with the noise records shifted by 12.5 ps, each for that one run only (the shift lost other runs in the whole run). The filesource model sets no breakpoint at the corners of its record, so the solver steps across them, and the d_cosim model, which cannot abandon a timestep, runs beside it. Fix: the generator also writes each record as a subcircuit with a PWL current source (NAME.inc, same points as NAME.pwl), whose corners are breakpoints, and the wake bench uses those. All ten wake runs of that whole run then ran through by hand (ngspice with the sign-off tool's start-up file), at about three times the run time, so the bench's time-out is now 20 minutes. The noise benches, which have no co-simulation and have not stopped this way, still use filesource.
 
 ## Well diode steps its charge at 0.1 V
 
@@ -68,7 +68,7 @@ With a W=2 output pfet, FLAG reached 90 percent in 304 ps at ss_cold. The output
 
 ## Co-simulation crash at the start of a wake run
 
-In each of three whole sign-off runs, two wake runs stopped within a second of starting with a fault inside malloc. The cause was the heap overflow under first-order Gear above, not the Icarus thread: the overflow happens in ngspice's own transient, and whether it breaks malloc at once depends on the heap's layout. It is gone with second-order Gear.
+In each of three whole sign-off runs, two wake runs stopped within a second of starting with a fault inside malloc. The cause was the heap overflow under first-order Gear above, not the Icarus thread: the overflow happens in ngspice's own transient, and whether it breaks malloc at once depends on the heap's layout. In the first whole run with second-order Gear (CI clone of 0f7ca43) no run crashed.
 
 ## Sweep's noise figure set by head_p
 
