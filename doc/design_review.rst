@@ -46,7 +46,7 @@ with ``signoff run signoff/jords.toml`` and ``signoff sim`` at the corner named.
        The first cut needed a longer shunt than the plan's 100 to 200 ps to
        reach 20 fC at the power the heads are allowed.
      - make sweep (doc/cosizing.csv), detect_pw_20fc at ss_hot
-     - open: up to 26.2 fC at ss_hot
+     - open: up to 25.7 fC at ss_hot (whole run of 4330467)
    * - F4
      - A bias gated by PD is still settling when READY rises.
      - serious
@@ -85,7 +85,8 @@ with ``signoff run signoff/jords.toml`` and ``signoff sim`` at the corner named.
      - The sense is four separate 1 um2 units (4 um2) against a one-unit
        replica, and the mirrors run at 4 um length.
      - detect and noise rows with mismatch samples
-     - open: the 5 tt samples detect 20 fC, the other corners do not
+     - open: 4 of the 5 tt samples detect 20 fC and the fifth reads 20.0 fC
+       (whole run of 4330467); the other corners do not
    * - F9
      - The first run counts came to about 9,600 CPU-seconds.
      - minor
@@ -102,8 +103,8 @@ with ``signoff run signoff/jords.toml`` and ``signoff sim`` at the corner named.
        about twofold from -40 to 125 C and rises in slow process, the trip
        tabulated against all five windows, the reference's current, start-up
        and any loop budgeted) stands on the pending list. The first cut shows
-       the same corner behaviour: up to 26.2 fC at ss_hot, flags at 4 fC in
-       some ff_cold samples.
+       the same corner behaviour: up to 25.7 fC at ss_hot, flags at 4 fC in
+       some ff_cold samples (whole run of 4330467).
      - detect_pw_20fc, quiet_white_25ua, trip_tracking
      - still open, listed
    * - S2
@@ -114,8 +115,8 @@ with ``signoff run signoff/jords.toml`` and ``signoff sim`` at the corner named.
        mismatch sample across alterparam and reset within a run. The strike
        benches still read both heads' replica gates in the first run (the
        delay run) and before each bisection strike, and void the bisection if
-       either moves by more than 10 uV. In the whole run of 320e864 every one
-       of the 55 strike runs read a single value.
+       either moves by more than 10 uV. In the whole run of 4330467 each of
+       the 55 strike runs printed one value of each gate in all eight reads.
      - strike_pw, strike_nw
      - handled
    * - S3

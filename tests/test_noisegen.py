@@ -155,6 +155,17 @@ def test_bad_arguments_fail(tmp_path, arguments):
     assert not out.exists()
 
 
+def run_deck(folder, text):
+    """Run a deck in ngspice and return the figures it printed; any error fails"""
+    deck = folder / "playback.spice"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120, cwd=folder, env=SERIAL)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log
+    assert not re.search(r"(?i)error|cannot open|failed", log), log
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", log)}
+
+
 DECK = """* filesource playback into a resistor
 .param noise_scale=1
 a_noise [%id(0 well)] noise_src
@@ -178,15 +189,7 @@ meas tran double_rms rms v(well) from=0 to=500n
 def test_ngspice_playback(tmp_path):
     path = tmp_path / "white.pwl"
     assert generate("write", "white", 25e-6, 7, path).returncode == 0
-    deck = tmp_path / "playback.spice"
-    deck.write_text(DECK.format(path=path))
-
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120, cwd=tmp_path, env=SERIAL)
-    log = done.stdout + done.stderr
-    assert done.returncode == 0, log
-    assert not re.search(r"(?i)error|cannot open|failed", log), log
-
-    measured = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", log)}
+    measured = run_deck(tmp_path, DECK.format(path=path))
     _, values = written(path)
 
     # current flows into the node, so the hold reads +R times the first sample
@@ -232,15 +235,7 @@ meas tran sub_ramp find v(well) at=52.5p
 def test_ngspice_subcircuit_playback(tmp_path):
     path = tmp_path / "white.pwl"
     assert generate("write", "white", 25e-6, 7, path).returncode == 0
-    deck = tmp_path / "subckt.spice"
-    deck.write_text(SUBCKT_DECK.format(path=path.with_suffix(".inc")))
-
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120, cwd=tmp_path, env=SERIAL)
-    log = done.stdout + done.stderr
-    assert done.returncode == 0, log
-    assert not re.search(r"(?i)error|cannot open|failed", log), log
-
-    measured = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", log)}
+    measured = run_deck(tmp_path, SUBCKT_DECK.format(path=path.with_suffix(".inc")))
     _, values = written(path)
 
     # the source drives its current from p (ground) into n (the well): +R times the sample

@@ -18,27 +18,27 @@ JORDS is a single-event-transient detector macro for SKY130 at 1.8 V. It watches
 
 ## Results
 
-Every figure below comes from one whole run of `signoff run signoff/jords.toml` on the schematic netlists of the leaves (estimated wire loads, no layout yet), with mismatch samples as the locked limits ask. The first cut meets the main function at the typical corner. Its head does not yet track the shunt over the corners, so most rows still stand in signoff/pending.
+Every figure below comes from the whole run of `signoff run signoff/jords.toml` that `.ci/run` made on a clean clone of commit 4330467, on the schematic netlists of the leaves (estimated wire loads, no layout yet), with mismatch samples as the locked limits ask. The first cut meets the main function at the typical corner. Its head does not yet track the shunt over the corners, so most rows still stand in signoff/pending.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
 | main_tt: wake-up, two strikes, two read-clears with the sequencer | 0 failed steps | 0 | | met (schematic) |
-| main_corners | 0 failed steps | 0 and 1 in the two samples | 2 at ss_hot | pending |
-| detect_pw_20fc: least p-well charge | 20 fC | 17.5 to 19.8 fC | 26.2 fC at ss_hot | pending |
+| main_corners | 0 failed steps | 0 in both samples | 2 at ss_hot and ss_cold | pending |
+| detect_pw_20fc: least p-well charge | 20 fC | 17.2 to 20.0 fC | 25.7 fC at ss_hot | pending |
 | detect_nw_30fc: least n-well charge | 30 fC | 23.1 to 29.6 fC | 38.0 fC at ss_hot | pending |
-| flag_delay_pw at 20 fC | 2 ns | 1.25 to 1.67 ns | no flag at ss_hot | pending |
-| flag_delay_nw at 30 fC | 2 ns | 1.13 to 1.79 ns | no flag at ss_hot | pending |
-| quiet_white_25ua: false flags, 3 x 500 ns | 0 | 0 | 3 at ss_cold, ff_cold, ff_hot | pending |
-| quiet_lp_5ua: false flags, 3 x 500 ns | 0 | up to 2 | 3 at ff_cold | pending |
-| ready_20ns: PD falling to READY | 20 ns | 12.07 ns | 12.11 ns; both ss_cold runs crashed inside ngspice (doc/design_notes.md) | met in the runs that finished (schematic) |
-| wake_no_flag | 0 | 0 | 4 at ss_cold | pending |
+| flag_delay_pw at 20 fC | 2 ns | 1.25 to 1.34 ns; no flag in one sample | no flag at ss_hot | pending |
+| flag_delay_nw at 30 fC | 2 ns | 1.13 to 1.76 ns | no flag at ss_hot | pending |
+| quiet_white_25ua: false flags, 3 x 500 ns | 0 | 0 and 1 | 3 at ss_cold, ff_cold, ff_hot | pending |
+| quiet_lp_5ua: false flags, 3 x 500 ns | 0 | 0 and 2 | 3 at ff_cold | pending |
+| ready_20ns: PD falling to READY | 20 ns | 12.06 to 12.07 ns | 12.12 ns at ss_cold | met (schematic) |
+| wake_no_flag | 0 | 0 | 4 at ss_cold and ff_cold | pending |
 | pd_clamp_pw, pd_clamp_nw at ss_hot | 50 mV | | 13.1 mV, 10.2 mV | met (schematic) |
 | idd_armed | 2 uA | 2.01 to 2.18 uA | | pending |
 | powerup_strike: strike after a supply ramp and 15 us of PD | 0 | 0 | 1 at ss_hot and ss_cold | pending |
-| detect_pw_12fc (stretch) | 12 fC | 18.3 fC | 24.0 fC at ss_hot | stretch, missed |
+| detect_pw_12fc (stretch) | 12 fC | 17.8 fC | 23.7 fC at ss_hot | stretch, missed |
 | quiet_white_40ua (stretch) | 0 | 3 | | stretch, missed |
 
-The project's own rows: the well loads are 66.6 fF (PW) and 55.4 fF (NW) at 1.8 V, the sense gate follows the p-well with a coupling of 0.87 to 0.92 at 1 GHz, and a 4.5 sigma noise peak moves X 0.2 times its trip distance. A 20 fC strike moves X only 0.62 times past the trip (the budget asks for 2), and the high-pass at the sense gate sits at 40 to 69 MHz against 100 MHz. The model, the sequencer's flow and the layouts are not built yet.
+The project's own rows, from the same run: the well loads are 66.6 fF (PW) and 55.4 fF (NW) at 1.8 V, the sense gate follows the p-well with a coupling of 0.87 to 0.91 at 1 GHz, and a 4.5 sigma noise peak moves X 0.21 to 0.23 times its trip distance. A 20 fC strike moves X only 0.62 times past the trip (the budget asks for 2), and the high-pass at the sense gate sits at 40 to 69 MHz against 100 MHz. The model, the sequencer's flow and the layouts are not built yet.
 
 The circuit's own device noise is not in these transient benches, which carry only the injected substrate current, and it has not been estimated with .noise yet.
 

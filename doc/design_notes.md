@@ -36,7 +36,7 @@ With `method=gear maxord=1` the main bench at tt aborted with "corrupted size vs
 
 ## Noise without breakpoints beside the co-simulation
 
-Under second-order Gear and under the trapezoidal rule, wake runs still stopped with "timestep too small" at the start of a CLK edge (25.975 ns, 333.975 ns, 459.975 ns and others; the node named varied between vwell#branch, vpd#branch and a keeper device), in 4 of the 10 wake runs of a whole run (CI clone of 0f7ca43). A run of tt sample 1 cut to 30 ns showed it in 4 s. It went away with the p-well noise off, but stayed with the n-well noise off, with other bridge delays, other DAC ramps, a finer print step, another ABSTOL or VNTOL; it also went away with CHGTOL = 1e-16, with the co-simulation delay at 10 ps and with the noise records shifted by 12.5 ps, each for that one run only (the shift lost other runs in the whole run). The filesource model sets no breakpoint at the corners of its record, so the solver steps across them, and the d_cosim model, which cannot abandon a timestep, runs beside it. Fix: the generator also writes each record as a subcircuit with a PWL current source (NAME.inc, same points as NAME.pwl), whose corners are breakpoints, and the wake bench uses those. All ten wake runs of that whole run then ran through by hand (ngspice with the sign-off tool's start-up file), at about three times the run time, so the bench's time-out is now 20 minutes. The noise benches, which have no co-simulation and have not stopped this way, still use filesource.
+Under second-order Gear and under the trapezoidal rule, wake runs still stopped with "timestep too small" at the start of a CLK edge (25.975 ns, 333.975 ns, 459.975 ns and others; the node named varied between vwell#branch, vpd#branch and a keeper device), in 4 of the 10 wake runs of a whole run (CI clone of 0f7ca43). A run of tt sample 1 cut to 30 ns showed it in 4 s. It went away with the p-well noise off, but stayed with the n-well noise off, with other bridge delays, other DAC ramps, a finer print step, another ABSTOL or VNTOL; it also went away with CHGTOL = 1e-16, with the co-simulation delay at 10 ps and with the noise records shifted by 12.5 ps, each for that one run only (the shift lost other runs in the whole run). The filesource model sets no breakpoint at the corners of its record, so the solver steps across them, and the d_cosim model, which cannot abandon a timestep, runs beside it. Fix: the generator also writes each record as a subcircuit with a PWL current source (NAME.inc, same points as NAME.pwl), whose corners are breakpoints, and the wake bench uses those. All ten wake runs of that whole run then ran through by hand (ngspice with the sign-off tool's start-up file), at about three times the run time, so the bench's time-out is now 20 minutes. In the whole run of 4330467 every wake run finished. The noise benches, which have no co-simulation and have not stopped this way, still use filesource.
 
 ## Well diode steps its charge at 0.1 V
 
@@ -68,7 +68,7 @@ With a W=2 output pfet, FLAG reached 90 percent in 304 ps at ss_cold. The output
 
 ## Co-simulation crash at the start of a wake run
 
-In each of three whole sign-off runs, two wake runs stopped within a second of starting with a fault inside malloc. The cause was the heap overflow under first-order Gear above, not the Icarus thread: the overflow happens in ngspice's own transient, and whether it breaks malloc at once depends on the heap's layout. In the first whole run with second-order Gear (CI clone of 0f7ca43) no run crashed.
+In each of three whole sign-off runs, two wake runs stopped within a second of starting with a fault inside malloc. The likely cause is the heap overflow under first-order Gear above, which corrupts the heap in ngspice's own transient, so that malloc fails later or not at all depending on the heap's layout; it was not traced run by run. In the whole runs with second-order Gear (CI clones of 0f7ca43 and 4330467) no run crashed.
 
 ## Sweep's noise figure set by head_p
 

@@ -1,6 +1,6 @@
 # detect_pw_20fc (20 fC on the p-well at every corner and sample)
 
-Best figure: 17.5 fC nominal and 16.7 to 19.5 fC over five samples at tt, 23.7 fC at ss_hot, and no bracket at ff_cold where some samples flag at 4 fC (schematic, whole sign-off run).
+Best figure: 17.8 fC nominal and 17.2 to 20.0 fC over five samples at tt, 23.4 to 25.7 fC at ss_hot, and no bracket at ff_cold where one sample flags at 4 fC (schematic, whole sign-off run by .ci/run on a clean clone of 4330467, second-order Gear). Under backward Euler, in earlier whole runs, the nominal read 17.5 fC.
 
 | Attempt | What was tried | Figure at tt | Why it missed |
 |---|---|---|---|
