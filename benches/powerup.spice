@@ -28,8 +28,8 @@ Ren en_src EN 1k
 * VDD ramps, PW and NW float until the clamps turn on and the kit's well diodes
 * go a little forward; their charge steps near 0.1 V (doc/design_notes.md, "Well
 * diode steps its charge at 0.1 V"), and second-order Gear stopped at ss_cold
-* with "timestep too small" on PW. The deck has no XSPICE bridge, so the heap
-* overflow of first-order Gear with bridges does not arise here.
+* with "timestep too small" on PW. The heap overflow of first-order Gear was
+* seen only in decks with XSPICE bridges, and this deck has none.
 .option method=gear maxord=1
 
 Xcore VDD 0 PD PW NW RST EN FLAG jords_core

@@ -31,6 +31,7 @@ with ``signoff run signoff/jords.toml`` and ``signoff sim`` at the corner named.
        to detect 20 fC at tt.
      - head_charge_strike, head_charge_noise, detect and delay rows
      - open: X moves 0.62 times its trip distance for 20 fC at tt, against 2
+       (whole run of 4330467)
    * - F2
      - With one reference the trip scales with absolute temperature and leaves
        the ss_cold and ff_hot windows.
@@ -60,9 +61,10 @@ with ``signoff run signoff/jords.toml`` and ``signoff sim`` at the corner named.
        sense gate falls to a few MHz.
      - serious
      - Cr is above 10 Cc, so the replica is shorted at the strike's
-       frequencies and Rb alone sets the corner. The coupling is 0.87 to 0.92
+       frequencies and Rb alone sets the corner. The coupling is 0.87 to 0.91
        at 1 GHz over the corners. The corner sits at 40 to 69 MHz, below its
-       100 MHz target, because Cc grew to 180 fF for sensitivity.
+       100 MHz target, because Cc grew to 180 fF for sensitivity (whole run of
+       4330467).
      - head_coupling, head_highpass (head_ac)
      - coupling met, high-pass open
    * - F6
@@ -93,7 +95,8 @@ with ``signoff run signoff/jords.toml`` and ``signoff sim`` at the corner named.
      - Samples as in the locked limits. Each configuration's wall time is
        printed by .ci/run.
      - .ci/run
-     - a whole run took 10 to 15 min of wall time on 8 cores
+     - the sign-off took 809 s of wall time on 8 cores in the whole run of
+       4330467
    * - S1
      - An I0 inversely proportional to the shunt's resistance against a fixed
        load current moves the trip by only a few mV at ss_cold and ff_hot,

@@ -202,7 +202,7 @@ def subcircuit_points(path):
     """Name and corner points of the PWL source in a written .inc file"""
     text = path.read_text()
     name = re.search(r"(?m)^\.subckt (\S+) p n$", text)[1]
-    assert re.search(r"(?m)^Inoise p n pwl\($", text) and text.rstrip().endswith("+ )\n.ends".rstrip())
+    assert re.search(r"(?m)^Inoise p n pwl\($", text) and text.endswith("+ )\n.ends\n")
     numbers = [float(word) for line in text.splitlines() if line.startswith("+ ") for word in line[2:].split() if word != ")"]
     return name, np.array(numbers[0::2]), np.array(numbers[1::2])
 
