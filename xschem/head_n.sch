@@ -31,17 +31,17 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1200 0 0 0 {name=Rb L=20 model=res_high_po
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l11 lab=R}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l12 lab=G}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l13 lab=VSS}
-T {bias resistor, about 18 kohm: high-pass near 1 ns with Cc} 1260 -60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=Cr model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+T {bias resistor, about 19 kohm: with Cc, a 3.1 ns high-pass (about 50 MHz)} 1260 -60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=Cr model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l14 lab=R}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l15 lab=VSS}
-T {replica decoupling, above 10 Cc} 60 240 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=Mr L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {replica decoupling, 1.7 pF: ten times Cc, on the sense sources' rail} 60 240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=Mr1 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l16 lab=R}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l17 lab=R}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l19 lab=VSS}
-T {replica, one unit of the sense} 460 240 0 0 0.25 0.25 {}
+T {replica unit 1 of 4, as many units as the sense} 460 240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=Ms1 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l20 lab=XC}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l21 lab=G}
@@ -78,12 +78,12 @@ C {devices/lab_pin.sym} 1180 600 0 0 {name=l41 lab=IBN}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l42 lab=VDD}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l43 lab=VDD}
 T {bias diode, IBN drawn by the keeper} 1260 540 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=Mf L=2.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=Mf1 L=2.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l44 lab=R}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l45 lab=IBN}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l46 lab=VDD}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l47 lab=VDD}
-T {replica feed, about 1.4 x IBN} 60 840 0 0 0.25 0.25 {}
+T {replica feed 1 of 4, one per replica unit} 60 840 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=Ml L=0.5 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 930 0 0 {name=l48 lab=X}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l49 lab=IBN}
@@ -132,3 +132,35 @@ C {devices/lab_pin.sym} -20 1500 0 0 {name=l77 lab=YD}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l79 lab=VSS}
 T {line driver, no static current} 60 1440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=Mr2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1770 0 0 {name=l100 lab=R}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l101 lab=R}
+C {devices/lab_pin.sym} 20 1830 0 0 {name=l102 lab=VSS}
+C {devices/lab_pin.sym} 20 1800 0 0 {name=l103 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=Mf2 L=2.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2130 0 0 {name=l104 lab=R}
+C {devices/lab_pin.sym} -20 2100 0 0 {name=l105 lab=IBN}
+C {devices/lab_pin.sym} 20 2070 0 0 {name=l106 lab=VDD}
+C {devices/lab_pin.sym} 20 2100 0 0 {name=l107 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=Mr3 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1770 0 0 {name=l108 lab=R}
+C {devices/lab_pin.sym} 380 1800 0 0 {name=l109 lab=R}
+C {devices/lab_pin.sym} 420 1830 0 0 {name=l110 lab=VSS}
+C {devices/lab_pin.sym} 420 1800 0 0 {name=l111 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2100 0 0 {name=Mf3 L=2.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2130 0 0 {name=l112 lab=R}
+C {devices/lab_pin.sym} 380 2100 0 0 {name=l113 lab=IBN}
+C {devices/lab_pin.sym} 420 2070 0 0 {name=l114 lab=VDD}
+C {devices/lab_pin.sym} 420 2100 0 0 {name=l115 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=Mr4 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1770 0 0 {name=l116 lab=R}
+C {devices/lab_pin.sym} 780 1800 0 0 {name=l117 lab=R}
+C {devices/lab_pin.sym} 820 1830 0 0 {name=l118 lab=VSS}
+C {devices/lab_pin.sym} 820 1800 0 0 {name=l119 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2100 0 0 {name=Mf4 L=2.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 2130 0 0 {name=l120 lab=R}
+C {devices/lab_pin.sym} 780 2100 0 0 {name=l121 lab=IBN}
+C {devices/lab_pin.sym} 820 2070 0 0 {name=l122 lab=VDD}
+C {devices/lab_pin.sym} 820 2100 0 0 {name=l123 lab=VDD}
+T {replica units 2 to 4} 60 1740 0 0 0.25 0.25 {}
+T {replica feeds 2 to 4} 60 2040 0 0 0.25 0.25 {}
