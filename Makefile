@@ -6,11 +6,11 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/jords.toml
 
-.PHONY: all build netlists noise main test sweep signoff clean
+.PHONY: all build netlists layout noise main test sweep signoff clean
 
 all: main
 
-build: netlists noise seq
+build: netlists layout noise seq
 
 netlists: $(NETLISTS)
 
@@ -20,6 +20,18 @@ build/xschem/%.spice: xschem/%.sch
 	mkdir -p $(@D) $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	test -s $@
+
+# leaf layouts, one Magic run for every drawn leaf
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/layout/tail.gds build/layout/keeper.gds
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/core.tcl
+	mkdir -p build/layout
+	rm -f $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+	for gds in $(LAYOUTS); do test -s $$gds; done
 
 noise: build/noise/.stamp
 

@@ -176,7 +176,7 @@ proc tail {} {
         MPrst 2.0  MNrst 0.42
     }
     set pitch 1.7
-    set y_p 4.2
+    set y_p 4.4
     set y_n 0.0
     set x 0.0
     foreach {mp wp mn wn} $columns {
@@ -196,7 +196,7 @@ proc tail {} {
     }
 
     # rails
-    set y_vdd 6.3
+    set y_vdd 6.5
     set y_vss -1.3
     set x_left -1.2
     set x_right [expr {$x_last + 1.2}]
@@ -217,23 +217,23 @@ proc tail {} {
 
     # channel tracks, top down
     set tracks {
+        Q   {{MPq GB} {MPqb L} {MNqb R} {MNrst L}}
         LNB {{MPinv R} {MNinv R} {MPlnb GB}}
         QB  {{MPlnb L} {MNlnb L} {MNlp R} {MNq L} {MPqb GB}}
-        Q   {{MPq GB} {MPqb L} {MNqb R} {MNrst L}}
     }
-    set y 2.2
+    set y 2.4
     foreach {name terminals} $tracks {
         set track($name) [list $y [net $y $terminals]]
-        set y [expr {$y - 0.5}]
+        set y [expr {$y - 0.6}]
     }
 
     # ports, in the schematic's order: the inputs on their gate lines
     set x_port [expr {$x_left + 0.15}]
     port_label VDD 1 metal1 $x_port $y_vdd
     port_label VSS 2 metal1 $x_port $y_vss
-    port_label LN 3 metal1 [lindex [pin MPinv GB] 0] 1.45
-    port_label LP 4 metal1 [lindex [pin MPlp GB] 0] 1.45
-    port_label RST 5 metal1 [lindex [pin MPrst GB] 0] 1.45
+    port_label LN 3 metal1 [lindex [pin MPinv GB] 0] 1.5
+    port_label LP 4 metal1 [lindex [pin MPlp GB] 0] 1.5
+    port_label RST 5 metal1 [lindex [pin MPrst GB] 0] 1.5
     lassign $track(Q) y x_min
     hwire metal2 $y [expr {$x_min - 0.6}] $x_min
     port_label Q 6 metal2 [expr {$x_min - 0.5}] $y
