@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/jords.toml
 
-.PHONY: all build netlists layout noise main test sweep signoff clean
+.PHONY: all build netlists layout layout-png noise main test sweep signoff clean
 
 all: main
 
@@ -32,6 +32,13 @@ $(LAYOUTS) &: layout/core.tcl
 	rm -f $(LAYOUTS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
 	for gds in $(LAYOUTS); do test -s $$gds; done
+
+# pictures of the leaf layouts in doc/, through KLayout's Python module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout-png: $(LAYOUTS)
+	$(KLAYOUT_PYTHON) tools/layout_png.py build/layout/tail.gds doc/layout_tail.png
+	$(KLAYOUT_PYTHON) tools/layout_png.py build/layout/keeper.gds doc/layout_keeper.png
 
 noise: build/noise/.stamp
 

@@ -1,12 +1,6 @@
 # JORDS leaf layouts, drawn from the PDK's device generators
-#
-# Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
-# Every leaf has pfets in one row over an nwell with the VDD rail and ntap on
-# top, nfets in a row with the VSS rail and ptap below, and a channel between
-# the rows. Inside the channel each net owns one horizontal metal2 track, and
-# every terminal reaches its track on a vertical metal1 line through a via.
 
-set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set out_dir build/layout
 file mkdir $out_dir
 snap internal
 
@@ -87,6 +81,13 @@ proc escape_x {name side} {
 
 # half the room a device takes in its row, out to its escape via
 proc half_width {l} { return [expr {$l / 2.0 + 0.675}] }
+
+# Rows and channel
+#
+# Every leaf has its pfets in a row in one nwell under the VDD rail, its nfets
+# in a row over the VSS rail, and a channel between the rows. In the channel
+# each net that leaves its column owns one horizontal metal2 track, and every
+# terminal reaches its track on a vertical metal1 line through a via.
 
 # terminal to a horizontal level: a metal1 line, and a via when the level is a track
 proc drop {name side y {via 1}} {
@@ -255,6 +256,12 @@ proc keeper {} {
     load keeper -force
     snap internal
 
+    # bias part: mirror units in row order, and the reference chain
+    set nfet_units {MNout1 MNdiode MNmir MNout2}
+    set pfet_units {MPout1 MPdiode MPout2}
+    set chain_length 14
+    if {$chain_length % 2} { error "the reference chain must be of even length, to end on its left side" }
+
     set y_p 5.1
     set y_n 0.0
     set y_vdd 7.0
@@ -285,29 +292,30 @@ proc keeper {} {
     set unit_pitch [expr {2 * [half_width 4] + 0.3}]
     set x_mirror [expr {$x + $half_last + [half_width 4] + 0.4}]
     set x_unit $x_mirror
-    foreach name {MNout1 MNdiode MNmir MNout2} {
+    foreach name $nfet_units {
         device $name nfet $x_unit $y_n 1 4
         set x_unit [expr {$x_unit + $unit_pitch}]
     }
     set x_unit [expr {[escape_x MNmir L] - $unit_pitch}]
-    foreach name {MPout1 MPdiode MPout2} {
+    foreach name $pfet_units {
         device $name pfet $x_unit $y_p 1 4
         set x_unit [expr {$x_unit + $unit_pitch}]
     }
-    set x_mirror_end [escape_x MNout2 R]
+    set x_mirror_end [escape_x [lindex $nfet_units end] R]
 
     # reference chain, from VDD at the bottom to NBIAS at the top
     set chain_half [half_width 15]
     set x_chain [expr {$x_mirror_end + 1.0 + $chain_half}]
     set y_chain [expr {$y_vdd + 1.8}]
     set chain_pitch 1.8
-    for {set k 1} {$k <= 14} {incr k} {
+    set last MPref$chain_length
+    for {set k 1} {$k <= $chain_length} {incr k} {
         device MPref$k pfet $x_chain [expr {$y_chain + ($k - 1) * $chain_pitch}] 0.42 15
     }
-    set y_chain_top [expr {$y_chain + 13 * $chain_pitch}]
+    set y_chain_top [expr {$y_chain + ($chain_length - 1) * $chain_pitch}]
 
     # the chain's series links alternate sides
-    for {set k 1} {$k < 14} {incr k} {
+    for {set k 1} {$k < $chain_length} {incr k} {
         set side [expr {$k % 2 ? "R" : "L"}]
         set next MPref[expr {$k + 1}]
         set x_link [escape_x MPref$k $side]
@@ -317,7 +325,7 @@ proc keeper {} {
     }
 
     # chain gates: a metal1 spine, then metal2 over the VDD rail to VSS
-    vwire metal1 $x_chain [lindex [pin MPref1 GB] 1] [lindex [pin MPref14 GT] 1]
+    vwire metal1 $x_chain [lindex [pin MPref1 GB] 1] [lindex [pin $last GT] 1]
     set y_spine_via [expr {$y_vdd + 0.75}]
     vwire metal1 $x_chain $y_spine_via [lindex [pin MPref1 GB] 1]
     via1 $x_chain $y_spine_via
@@ -361,13 +369,13 @@ proc keeper {} {
     }
 
     # NBIAS leaves the chain's top on metal2, down its left side to the track
-    lassign [pin MPref14 L] x_top y_top
-    set x_down [escape_x MPref14 L]
+    lassign [pin $last L] x_top y_top
+    set x_down [escape_x $last L]
     hwire metal1 $y_top $x_top $x_down 0.32
     via1 $x_down $y_top
     lassign $track(NBIAS) y_nbias
     vwire metal2 $x_down $y_top $y_nbias
-    hwire metal2 $y_nbias [lindex [pin MNout2 GT] 0] $x_down
+    hwire metal2 $y_nbias [lindex [pin [lindex $nfet_units end] GT] 0] $x_down
 
     # ports, in the schematic's order
     set x_port [expr {$x_left + 0.15}]

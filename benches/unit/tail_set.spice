@@ -33,10 +33,15 @@ set num_threads=1
 tran 1p 14n
 meas tran vsup find v(vdd) at=1n
 let vhalf = vsup/2
-* The second rise of Q exists only if the read-clear brought Q down.
-meas tran tq when v(q)=$&vhalf rise=2
-meas tran tln when v(ln)=$&vhalf fall=2
-let tq_ln_ps = (tq - tln)*1e12
-print tq_ln_ps
+* Q can rise after the read-clear only if the read-clear brought it down. A
+* failed measure keeps the value set before it, so no figure is printed then.
+let tq = -1
+let tln = -1
+meas tran tq when v(q)=$&vhalf rise=1 td=8.1n
+meas tran tln when v(ln)=$&vhalf fall=1 td=9n
+if tq > 0 and tln > 0
+  let tq_ln_ps = (tq - tln)*1e12
+  print tq_ln_ps
+end
 .endc
 .end

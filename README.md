@@ -38,7 +38,7 @@ Every figure below comes from the whole run of `signoff run signoff/jords.toml` 
 | detect_pw_12fc (stretch) | 12 fC | 17.8 fC | 23.7 fC at ss_hot | stretch, missed |
 | quiet_white_40ua (stretch) | 0 | 3 | | stretch, missed |
 
-The project's own rows, from the same run: the well loads are 66.6 fF (PW) and 55.4 fF (NW) at 1.8 V, the sense gate follows the p-well with a coupling of 0.87 to 0.91 at 1 GHz, and a 4.5 sigma noise peak moves X 0.21 to 0.23 times its trip distance. A 20 fC strike moves X only 0.62 times past the trip (the budget asks for 2), and the high-pass at the sense gate sits at 40 to 69 MHz against 100 MHz. The model, the sequencer's flow and the layouts are not built yet.
+The project's own rows, from the same run: the well loads are 66.6 fF (PW) and 55.4 fF (NW) at 1.8 V, the sense gate follows the p-well with a coupling of 0.87 to 0.91 at 1 GHz, and a 4.5 sigma noise peak moves X 0.21 to 0.23 times its trip distance. A 20 fC strike moves X only 0.62 times past the trip (the budget asks for 2), and the high-pass at the sense gate sits at 40 to 69 MHz against 100 MHz. The model, the sequencer's flow and the heads' layouts are not built yet. The table above was taken before the keeper and the tail were drawn, so it is on their schematics.
 
 The circuit's own device noise is not in these transient benches, which carry only the injected substrate current, and it has not been estimated with .noise yet.
 
@@ -59,6 +59,31 @@ At the nominal load (schematic, `make sweep` at tt):
 
 A longer shunt or a smaller well lowers both the charge that sets FLAG and the noise that trips the head, and the ratio of the two depends on tau alone. It is best at short tau (2.1 uA of white noise per fC at 60 ps, 1.5 at 580 ps), as the design review expected. With the present head only L = 1.0 um detects 20 fC at the nominal load, so the first cut uses it (tau 288 ps, outside the 100 to 200 ps that the review asks for). A tau near 150 ps needs a head that trips on about a third less charge. head_p sets the macro's low-passed immunity at every point (6.3 to 6.5 uA on one seed).
 
+## Layout
+
+layout/core.tcl draws the drawn leaves in Magic, one procedure per leaf, from the PDK's own device generators (sky130::sky130_fd_pr__nfet_01v8 and pfet_01v8). Every leaf is laid out the same way: pfets in a row inside one n-well under the VDD rail and its n-tap, nfets in a row over the VSS rail and its p-tap, and a channel between the rows. A pfet and the nfet under it share a gate line on metal1. In the channel each net that leaves its column owns one horizontal metal2 track, and every terminal reaches its track on a vertical metal1 line with a via. Source and drain sides are chosen so that a pfet's drop and an nfet's rise never overlap on different nets, and diffusion pads of the same net that face each other are joined directly. VSS is the only net that taps the substrate. `make layout` (part of `make build`) runs Magic in batch and writes build/layout/tail.gds and build/layout/keeper.gds.
+
+In the keeper the three pfet mirror units are placed as output, diode, output and the four nfet units as output, diode, copy, output, so each pair of outputs has its centroid on the middle of its row. MPdiode sits straight above the drain of MNmir, both on PBIAS. The 14 pfets of the reference chain (W = 0.42 um, L = 15 um) form one column to the right, with a tap strip on each side to keep every pdiff within the latch-up distance of an n-tap, and their gates on one metal1 spine that reaches VSS on metal2. The bias part may still change, and its units, their order and the chain's length are plain lists at the top of its procedure.
+
+Each drawn leaf has a configuration of kind analog with tt, ss_cold and ff_hot and one row of its own, judged on its extracted netlist. signoff/jords.toml gives both leaves their layout with parasitics = "c", so every bench of the macro simulates their extracted netlists. The estimated wire loads in netlist/jords_core.spice are between blocks and stay until the top level is drawn.
+
+| Configuration | Row | Limit | tt | ss_cold | ff_hot | DRC, LVS | Run time |
+|---|---|---|---|---|---|---|---|
+| signoff/tail.toml | tail_set_after_clear: LN falling to Q rising on the set after a read-clear, Q into outdrv's input | 200 ps | 191.5 ps | 302.2 ps | 143.6 ps | clean, 12 devices match | 10 s |
+| signoff/keeper.toml | keeper_hold_10x: keeper current with its line 10 % off the rail, over one line driver's off leakage | at least 10 | 40800 | 1.8e6 | 48.2 | clean, 27 devices match | 6 s |
+
+These are extracted figures from `signoff run signoff/tail.toml` and `signoff run signoff/keeper.toml` on this tree. The keeper is signed off. The tail misses its row at ss_cold. Its schematic gives 112.9, 85.8 and 173.2 ps at the same corners, so the extracted wiring (18 fF in all, 3.6 fF of it on QB) costs about 100 ps at ss_cold, because QB and LNB are pulled by W = 0.42 um nfets. The row stands in signoff/pending. The tail's configuration also plants one layout fault, tests/faults/tail_lnb_gate_open.patch, which leaves the gates of MPlnb and MNlnb off LNB and must fail LVS.
+
+With both leaves extracted, `signoff sim signoff/jords.toml strike_pw --corner tt --samples 0` gives a least p-well charge of 17.8 fC and a flag delay of 1.379 ns at 20 fC, against 17.8 fC and 1.294 ns with `--schematic`.
+
+![tail layout](doc/layout_tail.png)
+
+doc/layout_tail.png: the tail as drawn by layout/core.tcl, plotted by `make layout-png` (tools/layout_png.py). The LN inverter is on the left, then the set gate's LNB, LP and Q inputs, then the output gate's QB and RST inputs.
+
+![keeper layout](doc/layout_keeper.png)
+
+doc/layout_keeper.png: the keeper as drawn by layout/core.tcl, plotted by `make layout-png` (tools/layout_png.py). The PD and PDB columns are on the left, the mirror rows in the middle and the reference chain on the right.
+
 ## Using it
 
 Two commands do all the set-up:
@@ -68,9 +93,9 @@ Two commands do all the set-up:
 | `make` | netlists the leaf schematics, writes the noise records, compiles the sequencer, then runs the main bench at the typical corner and prints what happened |
 | `make test` | the noise generator's, the bench measurements' and the sweep's tests (pytest) and the sequencer's self-checking Icarus testbench |
 
-`make sweep` runs the co-sizing sweep and rewrites doc/cosizing.csv and doc/cosizing.png. `make signoff` runs the whole sign-off, as CI does.
+`make sweep` runs the co-sizing sweep and rewrites doc/cosizing.csv and doc/cosizing.png. `make layout-png` plots the leaf layouts into doc/ (it needs KLayout's Python module, found through `PYTHON_EXE` or `KLAYOUT_PYTHON`). `make signoff` runs the whole sign-off, as CI does.
 
-The project needs ngspice 45 (with XSPICE and the Icarus co-simulation library), xschem, Icarus Verilog, Python 3 with numpy and pytest, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/jords.toml` judges every row of the specification at every corner, and only a last line of SIGNOFF PASS is signed off. Until then the run ends SIGNOFF OPEN, and every row or part that is not met or not built stands with its reason in signoff/pending.
+The project needs ngspice 45 (with XSPICE and the Icarus co-simulation library), xschem, Magic, Icarus Verilog, Python 3 with numpy and pytest, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/jords.toml` judges every row of the specification at every corner, and only a last line of SIGNOFF PASS is signed off. Until then the run ends SIGNOFF OPEN, and every row or part that is not met or not built stands with its reason in signoff/pending.
 
 ## Repository
 
@@ -80,7 +105,8 @@ The project needs ngspice 45 (with XSPICE and the Icarus co-simulation library),
 | netlist/ | jords_core.spice (the leaves with estimated wire loads), jords_seq_io.spice (the sequencer in ngspice) |
 | benches/ | ngspice testbenches and the well loads; benches/unit/ holds the leaf cells' own benches |
 | rtl/, tb/ | jords_seq.sv and its Icarus testbench |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | the noise generator (tests/cases/noisegen.py), stand-ins for the bench tests, and the tests |
-| tools/ | the co-sizing sweep |
+| layout/ | core.tcl, the Magic script that draws the leaf layouts |
+| signoff/ | the sign-off configurations (jords for the macro, keeper and tail for the drawn leaves), the locked limits and the pending list |
+| tests/ | the noise generator (tests/cases/noisegen.py), stand-ins for the bench tests, the planted faults (tests/faults) and the tests |
+| tools/ | the co-sizing sweep and the layout plots |
 | doc/ | the design review table, design notes, attempt records and the sweep's results |
