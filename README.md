@@ -69,12 +69,12 @@ Each drawn leaf has a configuration of kind analog with tt, ss_cold and ff_hot a
 
 | Configuration | Row | Limit | tt | ss_cold | ff_hot | DRC, LVS | Run time |
 |---|---|---|---|---|---|---|---|
-| signoff/tail.toml | tail_set_after_clear: LN falling to Q rising on the set after a read-clear, Q into outdrv's input | 200 ps | 191.5 ps | 302.2 ps | 143.6 ps | clean, 12 devices match | 10 s |
-| signoff/keeper.toml | keeper_hold_10x: keeper current with its line 10 % off the rail, over one line driver's off leakage | at least 10 | 40800 | 1.8e6 | 48.2 | clean, 27 devices match | 6 s |
+| signoff/tail.toml | tail_set_after_clear: LN falling to Q rising on the set after a read-clear, Q into outdrv's input | 200 ps | 191.5 ps | 302.2 ps | 143.6 ps | clean, 12 devices match | 15 s |
+| signoff/keeper.toml | keeper_hold_10x: keeper current with its line 10 % off the rail, over one line driver's off leakage | at least 10 | 40800 | 1.8e6 | 48.2 | clean, 27 devices match | 13 s |
 
-These are extracted figures from `signoff run signoff/tail.toml` and `signoff run signoff/keeper.toml` on this tree. The keeper is signed off. The tail misses its row at ss_cold. Its schematic gives 112.9, 85.8 and 173.2 ps at the same corners, so the extracted wiring (18 fF in all, 3.6 fF of it on QB) costs about 100 ps at ss_cold, because QB and LNB are pulled by W = 0.42 um nfets. The row stands in signoff/pending. The tail's configuration also plants one layout fault, tests/faults/tail_lnb_gate_open.patch, which leaves the gates of MPlnb and MNlnb off LNB and must fail LVS.
+These are extracted figures from `signoff run signoff/tail.toml` and `signoff run signoff/keeper.toml` on a clean clone of commit 7aca9e0, and the run times are their wall times there. The keeper is signed off. The tail misses its row at ss_cold. Its schematic gives 112.9, 85.8 and 173.2 ps at the same corners, so the extracted wiring (18 fF in all, 3.6 fF of it on QB) costs about 100 ps at ss_cold, because QB and LNB are pulled by W = 0.42 um nfets. The row stands in signoff/pending. The tail's configuration also plants one layout fault, tests/faults/tail_lnb_gate_open.patch, which leaves the gates of MPlnb and MNlnb off LNB and must fail LVS.
 
-With both leaves extracted, `signoff sim signoff/jords.toml strike_pw --corner tt --samples 0` gives a least p-well charge of 17.8 fC and a flag delay of 1.379 ns at 20 fC, against 17.8 fC and 1.294 ns with `--schematic`.
+With both leaves extracted, `signoff sim signoff/jords.toml strike_pw --corner tt --samples 0` on commit 6c95118 gives a least p-well charge of 17.8 fC and a flag delay of 1.379 ns at 20 fC, against 17.8 fC and 1.294 ns with `--schematic`, and the main bench (`signoff sim signoff/jords.toml main --corner tt --samples 0`) ends with 0 failed steps. Neither figure has been taken at the other corners or with mismatch samples on the extracted leaves yet.
 
 ![tail layout](doc/layout_tail.png)
 
