@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/jords.toml
 
-.PHONY: all build netlists noise main test sweep signoff clean
+.PHONY: all build netlists noise main test sweep crossings signoff clean
 
 all: main
 
@@ -37,6 +37,29 @@ test: build seq-test
 
 sweep: build
 	$(PYTHON) tools/cosizing.py
+
+# Crossings: each block's shortest bench once at the corners between the signed
+# off ones, outside CI. The configuration sits outside signoff/ so that CI never
+# runs it, and every run is a single nominal sample.
+CROSSINGS_CONFIG := benches/unit/crossings.toml
+CROSSINGS := ss_cold_lowv ff_hot_lowv ss_low_rc ff_high_rc
+CROSSING_BENCHES := outdrv_unit tail_unit keeper_unit strike_pw strike_nw
+
+# The tail and keeper benches set their own temperature, which signoff refuses,
+# so they run from copies without that line.
+build/unit/%_unit.spice: benches/unit/%_unit.spice
+	mkdir -p $(@D)
+	sed '/^\.temp/d' $< > $@
+
+crossings: build build/unit/tail_unit.spice build/unit/keeper_unit.spice
+	@mkdir -p build/crossings; failed=""; \
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  log=build/crossings/$$bench.$$corner.log; start=$$(date +%s); \
+	  signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner --samples 0 > $$log 2>&1 || failed="$$failed $$bench@$$corner"; \
+	  echo "$$bench at $$corner, $$(( $$(date +%s) - start )) s:"; cat $$log; \
+	done; done; \
+	if [ -n "$$failed" ]; then echo "crossings missed or not run:$$failed"; exit 1; fi; \
+	echo "crossings: every bench met at every crossing"
 
 signoff: build
 	signoff run $(CONFIG)
