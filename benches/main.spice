@@ -40,6 +40,13 @@ Inw NW 0 exp(0 {30f/(tf_strike-tr_strike)} {nw_strike} {tr_strike} {nw_strike} {
 
 .control
 set num_threads=1
+
+* Without its build the co-simulation hangs in about half of the runs, so the
+* run stops here first: source fails once the gate file has been removed.
+shell touch sequencer_gate.cir
+shell test -f $ROOT/build/seq/jords_seq.vvp || rm -f sequencer_gate.cir
+source sequencer_gate.cir
+
 tran 5p 104n 0 10p
 
 meas tran vsup find v(vdd) at=1n
@@ -48,11 +55,12 @@ let high = 0.9*vsup
 let low = 0.1*vsup
 let failures = 0
 
-* wake-up: READY within 20 ns of PD, the strike 1 ns after READY, no FLAG before it
+* wake-up: READY within 20 ns of PD, the strike 1 ns after READY, no FLAG
+* before the strike's onset at 19.1 ns
 let tready = -1
 let early = -1
 meas tran tready when v(ready)=$&half rise=1
-meas tran early max v(flag) from=0 to=19n
+meas tran early max v(flag) from=0 to=19.1n
 if tready < 0 or early < 0
   let failures = failures + 1
 else
@@ -64,7 +72,7 @@ end
 
 * p-well strike sets FLAG within 2 ns
 let tpw = -1
-meas tran tpw when v(flag)=$&high rise=1 from=19n
+meas tran tpw when v(flag)=$&high rise=1 from=19.1n
 if tpw < 0
   echo "p-well strike missed"
   let failures = failures + 1
@@ -88,18 +96,26 @@ if flag1 < 0 or flag1 > low or ready1 < high
   let failures = failures + 1
 end
 
-* n-well strike sets FLAG within 2 ns
+* n-well strike sets FLAG within 2 ns, and FLAG stays low from the read-clear
+* to the strike's onset at 60 ns
 let tnw = -1
-meas tran tnw when v(flag)=$&high rise=1 from=59.9n
-if tnw < 0
-  echo "n-well strike missed"
+let early2 = -1
+meas tran tnw when v(flag)=$&high rise=1 from=60n
+meas tran early2 max v(flag) from=56n to=60n
+if early2 < 0 or early2 > half
+  echo "FLAG before the n-well strike"
   let failures = failures + 1
 else
-  let held2 = -1
-  meas tran held2 min v(flag) from=64n to=93n
-  if tnw - 60e-9 > 2e-9 or held2 < high
-    echo "n-well strike late or FLAG not held"
+  if tnw < 0
+    echo "n-well strike missed"
     let failures = failures + 1
+  else
+    let held2 = -1
+    meas tran held2 min v(flag) from=64n to=93n
+    if tnw - 60e-9 > 2e-9 or held2 < high
+      echo "n-well strike late or FLAG not held"
+      let failures = failures + 1
+    end
   end
 end
 

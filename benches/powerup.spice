@@ -53,11 +53,11 @@ let half = vsup/2
 let high = 0.9*vsup
 let failures = 0
 
-* no FLAG before the strike, FLAG within 2 ns of it
+* no FLAG before the strike's onset at 16.013 us, FLAG within 2 ns of it
 let early = -1
 let tflag = -1
-meas tran early max v(flag) from=1u to=16.0125u
-meas tran tflag when v(flag)=$&high rise=1 from=16.0125u
+meas tran early max v(flag) from=1u to=16.013u
+meas tran tflag when v(flag)=$&high rise=1 from=16.013u
 if early < 0 or early > half
   echo "FLAG before the strike"
   let failures = failures + 1

@@ -1,5 +1,4 @@
 * Well capacitance at the idle rails
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include wells.spice
 
 .param vdd=1.8

@@ -67,6 +67,9 @@ def simulate(tmp_path, bench, core=None, wells=None, seq=None, noise="all", time
         deck = f"{title}\n.include standin_kit.spice\n{rest}"
     else:
         (netlist / "jords_seq_io.spice").write_text(seq)
+        # main checks that the sequencer's build exists before its transient
+        (build / "seq").mkdir()
+        (build / "seq" / "jords_seq.vvp").write_text("stand-in sequencer\n")
 
     # noise records, all of them or all but one
     records = ROOT / "build" / "noise"
@@ -417,13 +420,33 @@ def test_main_fails(tmp_path, fault):
 
 
 def test_main_fails_without_sequencer(tmp_path):
-    # Without its .vvp file, d_cosim leaves ngspice waiting for ever in about half of the runs.
-    try:
-        returncode, log = simulate(tmp_path, "main", seq="missing", timeout=15)
-    except subprocess.TimeoutExpired:
-        return
-    found = figures(log)
-    assert "failures" not in found or found["failures"][-1] > 0, log
+    # The bench must stop before the transient, where d_cosim can hang; a time-out fails the test.
+    returncode, log = simulate(tmp_path, "main", seq="missing", timeout=15)
+    assert returncode != 0, log
+    assert "sequencer_gate.cir" in log, log
+    assert not re.search(r"(?m)^failures\s*=\s*0", log), log
+    assert "failures" not in figures(log), log
+
+
+def plant_flag(core, well, onset):
+    """Core with an extra 40 fC strike that takes FLAG through mid-supply 50 ps before onset"""
+    charge = 40e-15
+    trip = MAIN_TRIPS[f"trip_{well}"]
+    start = onset - 50e-12 - LATCH_DELAY - FLAG_RISE / 2 - strike_crossing(trip, charge, *WELL_RC[well])
+    nodes = "VSS PW" if well == "pw" else "NW VSS"
+    source = f"Iplant {nodes} exp(0 {charge / (FALL - RISE)} {start} {RISE} {start} {FALL})"
+    assert core.count(".ends jords_core") == 1
+    return core.replace(".ends jords_core", f"{source}\n.ends jords_core")
+
+
+# A flag that comes before a strike's onset fails its step, although FLAG
+# reaches 90 % within 2 ns of the onset.
+@pytest.mark.parametrize("well, onset", [("pw", 19.1e-9), ("nw", 60e-9)])
+def test_main_flag_before_strike_fails(tmp_path, well, onset):
+    core = plant_flag(standin("core", **MAIN_TRIPS), well, onset)
+    returncode, log = simulate(tmp_path, "main", core=core)
+    clean(returncode, log)
+    assert figure(log, "failures") == 1
 
 
 def spurious(windows, trips):
@@ -498,3 +521,103 @@ def test_wake_void(tmp_path, fault):
     core = standin("core", stall=440e-9 if fault == "stall" else 0)
     returncode, log = simulate(tmp_path, "wake", core=core, seq=seq)
     void(returncode, log, "ready_ns", "spurious_flags")
+
+
+# Power-up
+
+POWERUP_ONSET = 16.013e-6
+
+
+def powerup_core(core):
+    # While the wells' supply lags VDD, the stand-in's head_p sets the latch in the
+    # same picosecond as RST clears it. The latch is unknown for 1 ps, and with a
+    # 1 ps fall against a longer rise the delay buffer holds that unknown for good.
+    model = "rise_delay={standin_delay} fall_delay=1p"
+    assert model in core, "the stand-in's delay model has changed"
+    return core.replace(model, "rise_delay={standin_delay} fall_delay={standin_delay}")
+
+
+# FLAG reaches 90 % about 0.7 ns after the strike with the stand-in's 0.2 ns
+# latch delay, and 2.6 ns with 2.1 ns.
+@pytest.mark.parametrize("change, failures", [
+    ({}, 0),
+    ({"delay": 2.1e-9}, 1),
+    ({"trip_pw": trip_for(45, "pw")}, 1),
+    ("planted", 1),
+], ids=["on_time", "late", "missed", "flag_before_strike"])
+def test_powerup_counts_failures(tmp_path, change, failures):
+    if change == "planted":
+        core = plant_flag(standin("core", **MAIN_TRIPS), "pw", POWERUP_ONSET)
+    else:
+        core = standin("core", **{**MAIN_TRIPS, **change})
+    returncode, log = simulate(tmp_path, "powerup", core=powerup_core(core), timeout=300)
+    assert returncode == 0, log
+    if not failures:
+        clean(returncode, log)
+    assert figure(log, "failures") == failures
+
+
+def test_powerup_void_when_run_stops(tmp_path):
+    core = standin("core", **MAIN_TRIPS, stall=POWERUP_ONSET + 3e-9)
+    returncode, log = simulate(tmp_path, "powerup", core=powerup_core(core), timeout=300)
+    void(returncode, log, "failures")
+
+
+# Well loads
+
+@pytest.mark.parametrize("cpw, cnw", [(66e-15, 55e-15), (50e-15, 70e-15)])
+def test_wells_capacitance(tmp_path, cpw, cnw):
+    wells = standin("wells", **{**WELLS, "cpw": cpw, "cnw": cnw})
+    returncode, log = simulate(tmp_path, "wells_cap", wells=wells)
+    clean(returncode, log)
+    assert figure(log, "cpw_ff") == pytest.approx(cpw * 1e15, rel=1e-3)
+    assert figure(log, "cnw_ff") == pytest.approx(cnw * 1e15, rel=1e-3)
+
+
+def test_wells_without_nwell_fails(tmp_path):
+    wells = standin("wells", **WELLS)
+    wells = wells[:wells.index(".subckt well_nw")]
+    returncode, log = simulate(tmp_path, "wells_cap", wells=wells)
+    assert "cpw_ff" not in figures(log) and "cnw_ff" not in figures(log), log
+
+
+# Device noise at the sense gates
+
+BOLTZMANN, KELVIN = 1.380649e-23, 300.15
+
+
+def gate_noise_mv(couple, gate, bias, well_resistance, well_capacitance):
+    """RMS from 10 MHz to 10 GHz at the stand-in's sense gate, from Rb and the well's shunt"""
+    frequency = np.logspace(7, 10, 200001)
+    omega = 2j * np.pi * frequency
+    pole = np.abs(1 + omega * bias * (couple + gate)) ** 2
+    well = 4 * BOLTZMANN * KELVIN * well_resistance / np.abs(1 + omega * well_resistance * well_capacitance) ** 2
+    density = 4 * BOLTZMANN * KELVIN * bias / pole + well * np.abs(omega * bias * couple) ** 2 / pole
+    return math.sqrt(np.trapezoid(density, frequency)) * 1e3
+
+
+@pytest.mark.parametrize("wells", [{"rpw": 2.25e3, "cpw": 66e-15, "rnw": 8e3, "cnw": 30e-15},
+                                   {"rpw": 8e3, "cpw": 30e-15, "rnw": 2.25e3, "cnw": 66e-15}],
+                         ids=["pw_quieter", "nw_quieter"])
+def test_head_noise_at_gates(tmp_path, wells):
+    couple, gate, bias = 40e-15, 10e-15, 30e3
+    core = standin("core", cc=couple, cg=gate, rb=bias)
+    returncode, log = simulate(tmp_path, "head_noise", core=core, wells=standin("wells", **wells))
+    clean(returncode, log)
+
+    expected_n = gate_noise_mv(couple, gate, bias, wells["rpw"], wells["cpw"])
+    expected_p = gate_noise_mv(couple, gate, bias, wells["rnw"], wells["cnw"])
+    assert abs(expected_n - expected_p) > 0.1 * min(expected_n, expected_p)
+    assert figure(log, "gate_n_mv") == pytest.approx(expected_n, rel=0.01)
+    assert figure(log, "gate_p_mv") == pytest.approx(expected_p, rel=0.01)
+
+
+@pytest.mark.parametrize("fault", ["no_gate", "replica_low"])
+def test_head_noise_void(tmp_path, fault):
+    if fault == "no_gate":
+        core = standin("core").replace("Ccouple e g ", "Ccouple e sense ").replace("Cgate g ", "Cgate sense ")
+        core = core.replace("Rbias g r", "Rbias sense r")
+    else:
+        core = standin("core", replica_pw=-0.2)
+    returncode, log = simulate(tmp_path, "head_noise", core=core)
+    void(returncode, log, "gate_n_mv", "gate_p_mv")

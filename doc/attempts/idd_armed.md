@@ -1,10 +1,12 @@
 # idd_armed (armed supply current at most 2 uA at tt)
 
-Best figure: 1.95 uA at the operating point, 2.01 to 2.18 uA over the three mismatch samples of the idd bench (schematic, tt). The heads take 0.98 uA (head_n) and 0.76 uA (head_p), the keeper 0.21 uA.
+Best figure: 1.95 uA nominal and 2.01 to 2.18 uA over the three mismatch samples of the idd bench (schematic, tt). The samples come from the whole `signoff run signoff/jords.toml` that .ci/run made on a clean clone of commit 4330467. The nominal figure is reproduced by `signoff sim signoff/jords.toml idd --corner tt --samples 0` on commit a745659 (1.95 uA, the mean over 200 ns of transient).
+
+The split between the blocks, 0.98 uA in head_n, 0.76 uA in head_p and 0.21 uA in the keeper, was read from the by-hand harness described below. No bench in the project prints it.
 
 | Attempt | What was tried | Figure | Why it missed |
 |---|---|---|---|
 | 1 | Sense current cut by 10 percent in both heads (replica feed L 2.5 to 2.8 um in head_n, 2.8 to 3.1 um in head_p) | 1.80 uA at the operating point | Met the current, but the least detected p-well charge rose from 18.3 to 19.7 fC nominal at tt, leaving no room for mismatch under 20 fC, so it was not kept |
 | 2 | Keeper bias halved (IBN = IBP = 0.05 uA) with the heads' bias diodes shortened from 4 to 2 um to keep their mirror ratios | 55 uA | The shorter nfet diode changed head_p's mirror ratio, its X load fell below the sense current and LP was held high against the keeper |
 
-Both attempts were made with the harness that runs the macro at one corner outside the sign-off tool. The current is set by the standing current the sense needs for 20 fC, so the row waits for a head with more charge per microamp.
+Both attempts were made with a by-hand harness that ran the macro as a plain ngspice deck at one corner, outside the sign-off tool. Its deck is not kept and neither design was committed, so these figures cannot be reproduced from the project. The current is set by the standing current that the sense needs for 20 fC, so the row waits for a head with more charge per microamp.
