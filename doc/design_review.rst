@@ -134,3 +134,169 @@ with ``signoff run signoff/jords.toml`` and ``signoff sim`` at the corner named.
        15 us and strikes 1 ns after READY.
      - powerup_strike
      - fixed at tt; the other corners are pending with the detect rows
+
+Review of the first cut and of the revised head
+-----------------------------------------------
+
+The first cut (commit a745659) was reviewed as built (R1 to R14), and the
+revised sections of the plan on the detection window and the head were
+reviewed again (A1 to A5). Figures are from the schematic unless a row says
+extracted, and each names its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 30 14 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - R1
+     - The comparator sums the sense current on X, so its trip depends on how
+       long an excursion lasts: at ss_cold two low-passed records set FLAG
+       with 41 mV at G_n while a 20 fC strike of 106 mV did not.
+     - blocking
+     - Not fixed. A peak comparator with the sense current as the tail of a
+       cross-coupled pair was tried and detected nothing, because the sense
+       drains' node follows the gate and must be discharged first (design
+       notes, "Sense drains follow the gate"; attempts on detect_pw_20fc,
+       attempt 6). The committed head keeps the summing comparator.
+     - the head window rows in noise_white (pulse against ramp trip),
+       quiet_lp_5ua, detect_pw_20fc
+     - open, pending
+   * - R2
+     - One reference gives a trip proportional to absolute temperature, while
+       the window's centre rises only about 17 percent over the range.
+     - blocking
+     - In progress. With ideal bias currents proportional to absolute
+       temperature and flat in supply and process, the revised head's least
+       detected p-well charge stayed within 19 to 24 fC over the corners,
+       against 14 to 27 fC with the keeper's supply-dependent bias (attempt
+       7). A supply-independent reference in the keeper is the next step; a
+       second reference with another slope is not built.
+     - detect_pw_20fc, quiet_white_25ua, trip_tracking
+     - open, pending
+   * - R3
+     - Cr is 3.5 times Cc, so below Rb Cr the gate sits on a divider that
+       passes about 0.2 of PW; the labels were wrong.
+     - serious
+     - Cr is now a 29 x 29 um MIM (1.7 pF, ten times Cc) in both heads, and
+       the labels give Rb's real value and the 3.1 ns high-pass.
+     - head_ac, quiet_lp_5ua
+     - fixed in 536b6bb; the high-pass itself stays open (head_highpass)
+   * - R4
+     - The replica is one unit against four sense units, 11 mV at 3 sigma at
+       the gate.
+     - serious
+     - Four replica units, each with its own feed, at the sense's current
+       density in both heads. The armed current rose to 2.89 uA at tt
+       (attempts on idd_armed, attempt 3).
+     - detect_pw_20fc and detect_nw_30fc with samples, idd_armed
+     - fixed in 536b6bb; idd_armed further from its limit
+   * - R5
+     - head_charge takes the trip from a fast transient, so its ratios read
+       wrong.
+     - serious
+     - Superseded: the trip is now measured at G from a slow ramp and from a
+       300 ps pulse in noise_white. The head_charge rows stay printed and
+       pending until the bench is retired.
+     - noise_white's head window figures
+     - open, pending
+   * - R6
+     - powerup and main could pass a flag that came just before the strike.
+     - serious
+     - The early window ends at each strike's onset and a flag before it is a
+       failure, in main, powerup and main's n-well step; stand-in tests plant
+       a flag just before each onset.
+     - tests/test_benches.py
+     - fixed
+   * - R7
+     - head_p's Cr returned to VSS while its sense sources sit on VDD, so a
+       supply rise could set FLAG.
+     - minor
+     - Cr returns to VDD. benches/supply_step.spice steps the supply 50 mV over
+       20 ns, and the planted fault head_p_cr_to_vss puts Cr back on VSS.
+     - supply_step_quiet, fault head_p_cr_to_vss
+     - fixed in 536b6bb
+   * - R8
+     - The sweep's tau leaves out Cc's share.
+     - minor
+     - Not rerun. The windows of three candidate networks were measured with
+       the detection-window decks instead (doc/windows.md).
+     - make sweep
+     - open
+   * - R9
+     - false_flags counted flagged records, not FLAG rises.
+     - minor
+     - See the noise benches.
+     - noise benches' tests
+     - see below
+   * - R10
+     - A test passed when ngspice hung.
+     - minor
+     - main stops at once without the sequencer's build, and the test fails on
+       a time-out and on a printed "failures = 0".
+     - tests/test_benches.py
+     - fixed
+   * - R11
+     - The unit benches never ran, and no crossing run was recorded.
+     - minor
+     - ``make crossings`` runs each block's shortest bench at four crossings;
+       results in doc/crossings.md, misses listed.
+     - make crossings
+     - fixed; the head misses there are listed
+   * - R12
+     - Attempt records cited a harness that is not in the project.
+     - minor
+     - Each record now says which figures came from which run, and that the
+       harness's figures cannot be reproduced.
+     - doc/attempts/
+     - fixed
+   * - R13
+     - The comparator's weak overdrive sets the delay: 2.87 to 2.99 ns at
+       ss_cold.
+     - serious
+     - Not fixed; the same comparator.
+     - flag_delay_pw, flag_delay_nw
+     - open, pending
+   * - R14
+     - The armed current has no room: 2.01 to 2.18 uA at tt.
+     - serious
+     - Not fixed, and worse with matched replicas (R4).
+     - idd_armed
+     - open, pending
+   * - A1
+     - Sizing alone cannot fit the mismatch into a third of the window.
+     - serious
+     - Not fixed. The candidate networks' half-widths stay under 15 mV at
+       G_n (doc/windows.md).
+     - detect and quiet rows with samples
+     - open, pending
+   * - A2
+     - A static comparator needs about 8 uA at the trip without regeneration.
+     - serious
+     - Regeneration was tried (R1) and did not work at this current.
+     - flag_delay_pw, idd_armed
+     - open, pending
+   * - A3
+     - The window's temperature slope depends on the high-pass.
+     - serious
+     - The windows were measured again for three networks (doc/windows.md);
+       the centre rises about 17 percent from cold to hot in each.
+     - doc/windows.md
+     - measured; no trip is fitted to it yet
+   * - A4
+     - READY can rise before the bias has started after power-up.
+     - serious
+     - The minimum PD time of 15 us stands, from powerup_strike. A new bias
+       reference brings its own start-up bench.
+     - powerup_strike
+     - open with R2
+   * - A5
+     - The sequencer's clock draws about 22 uA on DVDD.
+     - serious
+     - Not part of this work; the datasheet is not written yet.
+     - datasheet
+     - open

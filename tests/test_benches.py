@@ -332,6 +332,21 @@ def test_idd_void(tmp_path, fault):
     void(returncode, log, "armed_ua")
 
 
+# Supply step. The stand-in's head_p senses VDD - NW, so the 50 mV rise reaches it
+# high-passed by its own coupling network; a trip of 20 mV is passed, 200 mV is not.
+
+@pytest.mark.parametrize("trip, flags", [(0.2, 0), (0.02, 1)], ids=["quiet", "set"])
+def test_supply_step_flags(tmp_path, trip, flags):
+    returncode, log = simulate(tmp_path, "supply_step", core=standin("core", trip_nw=trip))
+    clean(returncode, log)
+    assert figure(log, "step_flags") == flags
+
+
+def test_supply_step_void_when_run_stops(tmp_path):
+    returncode, log = simulate(tmp_path, "supply_step", core=standin("core", stall=50e-9))
+    void(returncode, log, "step_flags")
+
+
 # Sense gate
 
 @pytest.mark.parametrize("corner", [100e6, 350e6], ids=["100mhz", "350mhz"])

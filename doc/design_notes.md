@@ -73,3 +73,19 @@ In each of three whole sign-off runs, two wake runs stopped within a second of s
 ## Sweep's noise figure set by head_p
 
 The sweep first bisected FLAG with the same noise on both wells, and head_p set almost every false flag, so the white-noise figure did not move with Nh1's length. The sweep now moves each well's noise on its own and judges it against its own head's line, then checks FLAG at the lower of the two.
+
+## Sense drains follow the gate
+
+A peak comparator was tried in head_n with the sense current as the tail of a cross-coupled nfet pair, so that the latch would draw current only while a strike lifts G. It detected nothing, not even a 100 mV step held 300 ps at G. In these models the sense devices' drain charge follows their gate: a step at G lifted the shared drain node by 0.7 times the step for W = 2, L = 0.5 units and by up to 1.8 times for W = 0.42, L = 2.4 units, and the sense current first had to pull that node back down before the pair could steer any current. With a cascode between the sense and the pair the drain node still jumped 80 mV and fell at about 0.4 V/ns at 0.23 uA of standing current. The committed head keeps the first cut's cascoded sense into X. Figures from `signoff sim` runs of a bench that steps G through a 20 pF capacitor, on commit a745659 with the variant in place of head_n (not committed), tt, schematic.
+
+## Faster high-pass starves the comparator
+
+With Rb cut from 20 um to 6 um of high_po (high-pass near 160 MHz instead of 50 MHz), the least detected p-well charge at tt rose from 17.8 to 22.3 fC with the first cut's comparator (doc/attempts/detect_pw_20fc.md, attempt 4). The comparator sums the sense current on X, and the faster high-pass cuts both the peak at G (104 mV instead of 114 mV for 20 fC) and its tail. The committed heads keep Rb at 20 um, so the own row head_highpass stays open until the comparator stops summing charge.
+
+## Matched replicas double the standing current
+
+Four replica units at the sense's current density (design review R4) match the sense's 4 um2, but the replica then draws as much as the sense. The armed current rose from 1.95 to 2.89 uA at tt (`signoff sim signoff/jords.toml idd --corner tt --samples 0` on 536b6bb). Feeding the replica less current lowers the sense's current with it, and detection at tt moved to 20.0 and 22.8 fC for two smaller feeds (doc/attempts/idd_armed.md).
+
+## head_p's Cr on the wrong rail
+
+head_p's replica node R sits one pfet gate-source voltage below VDD, but its decoupling Cr returned to VSS. A supply rise then raised the sense pfets' source-gate voltage until R caught up through the replica's microsecond time constant. With Cr on VSS, a 50 mV rise of VDD over 20 ns set FLAG at tt, ss_hot and ff_cold; with Cr on VDD it did not (`signoff sim` of benches/supply_step.spice on 536b6bb and on the same tree with the fault patch applied, schematic). Cr now returns to VDD, the own row supply_step_quiet holds it, and the planted fault tests/faults/head_p_cr_to_vss.patch puts it back on VSS.

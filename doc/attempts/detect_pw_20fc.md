@@ -9,3 +9,18 @@ Best figure: 17.8 fC nominal and 17.2 to 20.0 fC over five samples at tt, 23.4 t
 | 3 | Regular-threshold comparators, both X loads at twice I0, Cc 180 fF, Nh1 L = 1.0 um (the first cut as committed) | 17.8 fC | Met at tt, but the trip only scales with temperature (one reference), so it misses at ss_hot and lets 4 fC through in some ff_cold samples | `signoff sim` on a745659, and the whole run of 4330467 |
 
 The by-hand harness ran the macro as a plain ngspice deck at one corner, outside the sign-off tool. Its deck is not kept, and the designs of attempts 1 and 2 were never committed, so those figures cannot be reproduced from the project. The same harness gave 18.3 fC for attempt 3, and earlier whole runs under backward Euler gave 17.5 fC, but the commit of those runs was not recorded. Neither figure is used above.
+
+## Attempts on the revised head
+
+These runs used the project's own benches through `signoff sim` at one corner, nominal devices, on commit 536b6bb, with head_n's netlist replaced by the variant described (the variants were not committed, so each row says exactly what changed against the first cut). The keeper is the first cut's unless the row says otherwise.
+
+| Attempt | What was tried | Figure | Why it missed |
+|---|---|---|---|
+| 4 | Faster high-pass and a matched replica: Rb L = 6 um (about 7 kohm, high-pass near 160 MHz at tt), Cr 1.7 pF, four replica units at the sense's current density, first cut's comparator | 22.3 fC at tt, 1.99 uA armed | The comparator sums the sense current on X, and the faster high-pass cuts the tail of the gate's excursion (20 fC peaks at 104 mV at G against 114 mV), so less charge reaches X |
+| 5 | Attempt 4 with a low-threshold comparator pfet (pfet_01v8_lvt, W 0.84, L 0.35) | 18.6 fC and 1.55 ns at tt, 26.5 fC at ss_hot, 21.2 fC at ss_cold, 14.4 fC at ff_cold | At ff_hot X rests 70 mV below VDD and the low-threshold pfet outruns its sink, so FLAG is set with no strike. The spread over the corners follows the keeper's bias, which moves with the supply |
+| 6 | A peak comparator: a cross-coupled nfet pair fed from its sources by the sense drains, so that the sense current is the latch's tail, with pfet loads from the bias mirror | nothing detected, not even a 100 mV, 300 ps step at G | The sense drains' node follows a step at G by 0.7 to 1.8 times its size through the devices' gate-drain charge, and the sense current must discharge it before the pair can steer anything. With a cascode in between, the drains' node still jumps 80 mV and falls at about 0.4 V/ns |
+| 7 | Diagnosis, not a design: attempt 4's head with the keeper's outputs replaced by ideal currents proportional to absolute temperature (81, 104 and 138 nA at -40, 27 and 125 C) | 19.2 to 24.3 fC over the five corners, against 14.4 to 26.5 fC with the keeper's own bias | Shows that most of the corner spread comes from the keeper's supply-dependent bias, not from the head. The level stays above 20 fC because of attempt 4's high-pass |
+| 8 | The committed head (536b6bb): the first cut's comparator and network, Cr 1.7 pF on the sense sources' rail, four replica units at the sense's density | 17.8 fC and 1.29 ns at tt, 2.89 uA armed | Keeps the first cut's detection at tt with matched replicas, at 0.9 uA more supply current. The corners wait for a supply-independent bias, and the trip still sums charge on X (design review R1) |
+
+The per-corner figures of attempts 5 and 7 came from one `signoff sim` call per corner on the same variant.
+

@@ -10,3 +10,16 @@ The split between the blocks, 0.98 uA in head_n, 0.76 uA in head_p and 0.21 uA i
 | 2 | Keeper bias halved (IBN = IBP = 0.05 uA) with the heads' bias diodes shortened from 4 to 2 um to keep their mirror ratios | 55 uA | The shorter nfet diode changed head_p's mirror ratio, its X load fell below the sense current and LP was held high against the keeper |
 
 Both attempts were made with a by-hand harness that ran the macro as a plain ngspice deck at one corner, outside the sign-off tool. Its deck is not kept and neither design was committed, so these figures cannot be reproduced from the project. The current is set by the standing current that the sense needs for 20 fC, so the row waits for a head with more charge per microamp.
+
+## Attempts on the revised head
+
+Made with `signoff sim` on the project's idd and strike_pw benches at tt, nominal devices, on commit 536b6bb, with head_n's netlist changed as described (not committed).
+
+| Attempt | What was tried | Figure | Why it missed |
+|---|---|---|---|
+| 3 | Four replica units at the sense's current density in both heads (design review R4), as committed in 536b6bb | 2.89 uA | The replica now draws as much as the sense, about 0.6 uA in each head |
+| 4 | As 3, with head_n's replica feeds at L = 5 um (about half the current) and a smaller X load (W 0.42, L 0.6) | 2.20 uA | The least detected p-well charge rose to 22.8 fC at tt |
+| 5 | As 3, with head_n's replica feeds at L = 3.5 um | 2.50 uA | The least detected p-well charge rose to 20.0 fC at tt |
+
+With matched replicas the supply current is about twice the sense current plus the bias, and the first cut's comparator needs about 0.7 uA of sense current for 20 fC, so the row stays open until the head detects with less current.
+
