@@ -160,7 +160,11 @@ proc finish {cell} {
 # Columns, each a pfet over an nfet on one gate: the LN inverter, then the set
 # gate's LNB, LP and Q inputs, then the output gate's QB and RST inputs. Source
 # and drain sides are chosen so that no pfet drop and nfet rise share a column
-# side on different nets.
+# side on different nets. Each row is aligned on its channel edge, so the wide
+# devices grow towards their rail and the channel stays as short as the
+# narrowest column's. The LN inverter's drains face left, away from the QB
+# drop beside the LNB gate: LNB rises while QB falls on a set, so coupling
+# between them counts about twice.
 proc tail {} {
     global dev
     array unset dev
@@ -169,21 +173,25 @@ proc tail {} {
 
     # pfet, its width, nfet, its width
     set columns {
-        MPinv 1.26 MNinv 0.42
-        MPlnb 0.84 MNlnb 0.42
-        MPlp  0.84 MNlp  0.42
+        MPinv 2.5  MNinv 0.42
+        MPlnb 0.42 MNlnb 1.68
+        MPlp  0.84 MNlp  1.26
         MPq   0.84 MNq   0.42
-        MPqb  2.0  MNqb  0.42
-        MPrst 2.0  MNrst 0.42
+        MPqb  4.0  MNqb  0.42
+        MPrst 4.0  MNrst 0.42
     }
     set pitch 1.7
-    set y_p 4.4
-    set y_n 0.0
+    set y_p_edge 3.4
+    set y_n_edge 0.21
     set x 0.0
+    set wp_max 0
+    set wn_max 0
     foreach {mp wp mn wn} $columns {
-        device $mp pfet $x $y_p $wp 0.15
-        device $mn nfet $x $y_n $wn 0.15
+        device $mp pfet $x [expr {$y_p_edge + $wp / 2.0}] $wp 0.15
+        device $mn nfet $x [expr {$y_n_edge - $wn / 2.0}] $wn 0.15
         lappend gates [list $mp $mn]
+        set wp_max [expr {max($wp_max, $wp)}]
+        set wn_max [expr {max($wn_max, $wn)}]
         set x [expr {$x + $pitch}]
     }
     set x_last [expr {$x - $pitch}]
@@ -197,17 +205,17 @@ proc tail {} {
     }
 
     # rails
-    set y_vdd 6.5
-    set y_vss -1.3
+    set y_vdd [expr {$y_p_edge + $wp_max + 1.1}]
+    set y_vss [expr {$y_n_edge - $wn_max - 1.09}]
     set x_left -1.2
     set x_right [expr {$x_last + 1.2}]
-    rect nwell [expr {$x_left - 0.4}] [expr {$y_p - 1.6}] [expr {$x_right + 0.4}] [expr {$y_vdd + 0.7}]
+    rect nwell [expr {$x_left - 0.4}] [expr {$y_p_edge - 0.6}] [expr {$x_right + 0.4}] [expr {$y_vdd + 0.7}]
     rail VDD $y_vdd $x_left $x_right
     rail VSS $y_vss $x_left $x_right
-    foreach terminal {{MPinv L} {MPq R} {MPrst R}} {
+    foreach terminal {{MPinv R} {MPq R} {MPrst R}} {
         drop {*}$terminal $y_vdd 0
     }
-    foreach terminal {{MNinv L} {MNlnb R} {MNlp L} {MNq R} {MNqb L} {MNrst R}} {
+    foreach terminal {{MNinv R} {MNlnb R} {MNlp L} {MNq R} {MNqb L} {MNrst R}} {
         drop {*}$terminal $y_vss 0
     }
 
@@ -219,7 +227,7 @@ proc tail {} {
     # channel tracks, top down
     set tracks {
         Q   {{MPq GB} {MPqb L} {MNqb R} {MNrst L}}
-        LNB {{MPinv R} {MNinv R} {MPlnb GB}}
+        LNB {{MPinv L} {MNinv L} {MPlnb GB}}
         QB  {{MPlnb L} {MNlnb L} {MNlp R} {MNq L} {MPqb GB}}
     }
     set y 2.4

@@ -13,7 +13,7 @@ C {devices/opin.sym} -500 -400 0 0 {name=p6 lab=Q}
 T {LN inverter} -40 -500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MPinv
 L=0.15
-W=1.26
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -29,7 +29,6 @@ C {devices/lab_pin.sym} 20 -430 0 1 {name=p7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=p8 sig_type=std_logic lab=LNB}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=p9 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=p10 sig_type=std_logic lab=LN}
-T {3x nfet, trips near mid-supply} 80 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -260 0 0 {name=MNinv
 L=0.15
 W=0.42
@@ -48,7 +47,6 @@ C {devices/lab_pin.sym} 20 -290 0 1 {name=p11 sig_type=std_logic lab=LNB}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=p12 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -260 0 1 {name=p13 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 -260 0 0 {name=p14 sig_type=std_logic lab=LN}
-T {min} 80 -270 0 0 0.25 0.25 {}
 T {set gate, QB = NOR(LNB, LP, Q)} 500 -500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 540 -400 0 0 {name=MPq
 L=0.15
@@ -88,7 +86,7 @@ C {devices/lab_pin.sym} 560 -300 0 1 {name=p21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 520 -300 0 0 {name=p22 sig_type=std_logic lab=LP}
 C {sky130_fd_pr/pfet_01v8.sym} 540 -200 0 0 {name=MPlnb
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -104,10 +102,9 @@ C {devices/lab_pin.sym} 560 -230 0 1 {name=p23 sig_type=std_logic lab=X2}
 C {devices/lab_pin.sym} 560 -170 0 1 {name=p24 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 560 -200 0 1 {name=p25 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 520 -200 0 0 {name=p26 sig_type=std_logic lab=LNB}
-T {0.84, pulls QB up only after reset} 620 -310 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 540 -40 0 0 {name=MNlnb
 L=0.15
-W=0.42
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -125,7 +122,7 @@ C {devices/lab_pin.sym} 560 -40 0 1 {name=p29 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 520 -40 0 0 {name=p30 sig_type=std_logic lab=LNB}
 C {sky130_fd_pr/nfet_01v8.sym} 740 -40 0 0 {name=MNlp
 L=0.15
-W=0.42
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -159,11 +156,10 @@ C {devices/lab_pin.sym} 960 -70 0 1 {name=p35 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 960 -10 0 1 {name=p36 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 960 -40 0 1 {name=p37 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 -40 0 0 {name=p38 sig_type=std_logic lab=Q}
-T {min, any one drops QB} 1020 -50 0 0 0.25 0.25 {}
 T {output gate, Q = NOR(QB, RST)} 1400 -500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 -400 0 0 {name=MPrst
 L=0.15
-W=2
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -181,7 +177,7 @@ C {devices/lab_pin.sym} 1460 -400 0 1 {name=p41 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1420 -400 0 0 {name=p42 sig_type=std_logic lab=RST}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 -300 0 0 {name=MPqb
 L=0.15
-W=2
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -197,7 +193,6 @@ C {devices/lab_pin.sym} 1460 -330 0 1 {name=p43 sig_type=std_logic lab=X3}
 C {devices/lab_pin.sym} 1460 -270 0 1 {name=p44 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 1460 -300 0 1 {name=p45 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1420 -300 0 0 {name=p46 sig_type=std_logic lab=QB}
-T {2.0, Q rise into outdrv} 1520 -310 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 -140 0 0 {name=MNqb
 L=0.15
 W=0.42
@@ -216,7 +211,6 @@ C {devices/lab_pin.sym} 1460 -170 0 1 {name=p47 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 1460 -110 0 1 {name=p48 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1460 -140 0 1 {name=p49 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 -140 0 0 {name=p50 sig_type=std_logic lab=QB}
-T {min} 1520 -150 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1640 -140 0 0 {name=MNrst
 L=0.15
 W=0.42
@@ -235,6 +229,17 @@ C {devices/lab_pin.sym} 1660 -170 0 1 {name=p51 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 1660 -110 0 1 {name=p52 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1660 -140 0 1 {name=p53 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1620 -140 0 0 {name=p54 sig_type=std_logic lab=RST}
-T {reset transistor, min} 1720 -150 0 0 0.25 0.25 {}
 T {RST opens MPrst and grounds Q, so reset wins over any line state.} 1400 -60 0 0 0.2 0.2 {}
 T {MPqb sits next to Q because QB is the input that switches on a set.} 1400 -30 0 0 0.2 0.2 {}
+T {6x nfet, raises LNB on a set, trips near mid-supply} 80 -420 0 0 0.25 0.25 {}
+T {min, LNB falls only as LN recovers} 80 -270 0 0 0.25 0.25 {}
+T {0.84, with MPlp restores QB within the read-clear} 620 -410 0 0 0.25 0.25 {}
+T {0.84, with MPq restores QB within the read-clear} 620 -310 0 0 0.25 0.25 {}
+T {min, its gate loads LNB on the set path} 620 -210 0 0 0.25 0.25 {}
+T {4x, drops QB on an LN set} 480 20 0 0 0.25 0.25 {}
+T {3x, drops QB on an LP set} 700 50 0 0 0.25 0.25 {}
+T {min, holds QB low once Q is high} 900 80 0 0 0.25 0.25 {}
+T {4.0, raises Q into outdrv on a set} 1520 -310 0 0 0.25 0.25 {}
+T {4.0, in series with MPqb} 1520 -410 0 0 0.25 0.25 {}
+T {min, holds Q low} 1520 -150 0 0 0.25 0.25 {}
+T {reset transistor, min, wins while MPrst is off} 1720 -150 0 0 0.25 0.25 {}
