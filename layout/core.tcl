@@ -219,10 +219,14 @@ proc tail {} {
         drop {*}$terminal $y_vss 0
     }
 
-    # The stack nodes join neighbouring pfets directly.
-    link {MPlnb R} {MPlp L}
-    link {MPlp R} {MPq L}
-    link {MPqb R} {MPrst L}
+    # The stack nodes join neighbouring pfets directly, level with the
+    # narrower pad, which lies inside the wider one because the row is
+    # aligned on its lower edge.
+    foreach {first second} {{MPlnb R} {MPlp L} {MPlp R} {MPq L} {MPqb R} {MPrst L}} {
+        lassign [pin {*}$first] x1 y1
+        lassign [pin {*}$second] x2 y2
+        hwire metal1 [expr {min($y1, $y2)}] $x1 $x2
+    }
 
     # channel tracks, top down
     set tracks {
