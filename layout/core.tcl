@@ -178,7 +178,7 @@ proc tail {} {
         MPlp  0.84 MNlp  1.26
         MPq   0.84 MNq   0.42
         MPqb  4.0  MNqb  0.42
-        MPrst 4.0  MNrst 0.42
+        MPrst 4.0  MNrst 0.84
     }
     set pitch 1.7
     set y_p_edge 3.4

@@ -213,7 +213,7 @@ C {devices/lab_pin.sym} 1460 -140 0 1 {name=p49 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 -140 0 0 {name=p50 sig_type=std_logic lab=QB}
 C {sky130_fd_pr/nfet_01v8.sym} 1640 -140 0 0 {name=MNrst
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -242,4 +242,4 @@ T {min, holds QB low once Q is high} 900 80 0 0 0.25 0.25 {}
 T {4.0, raises Q into outdrv on a set} 1520 -310 0 0 0.25 0.25 {}
 T {4.0, in series with MPqb} 1520 -410 0 0 0.25 0.25 {}
 T {min, holds Q low} 1520 -150 0 0 0.25 0.25 {}
-T {reset transistor, min, wins while MPrst is off} 1720 -150 0 0 0.25 0.25 {}
+T {reset transistor, 2x, sinks the charge MPqb passes in reset} 1720 -150 0 0 0.25 0.25 {}
