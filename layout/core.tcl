@@ -245,27 +245,31 @@ proc tail {} {
 #
 # Left, three columns on the PD and PDB gates: the PDB inverter, MPkeep over
 # MNhold, MPhold over MNkeep. Their drains on LN and LP face each other, so each
-# line is one short link. Right, the bias mirrors: the pfet units in a row of
-# output, diode, output, and the nfet units as output, diode, copy, output, with
-# the outputs' centroid on the middle of the row. MPdiode sits straight over
-# MNmir's drain because both are on PBIAS. Further right, the reference chain
-# runs up from the VDD rail in one column, with its gates on a metal1 spine.
+# line is one short link. Then the start-up: MPstart over MNcap on the SU gate
+# line, and MNleak with its gate on VSS. Right, the reference's mirror units:
+# eleven nfets in a common-centroid row around MNdiode, and above them the pfets
+# as output, diode, mirror, output, then MPsense. The pfet row sits 1.4 um off
+# the nfet grid, so no pfet drop shares a column with an nfet rise. The
+# resistor lies under the VSS rail as the generator's array of 20 strips, turned
+# on its side and joined in series at alternate ends.
 proc keeper {} {
     global dev
     array unset dev
     load keeper -force
     snap internal
 
-    # bias part: mirror units in row order, and the reference chain
-    set nfet_units {MNout1 MNdiode MNmir MNout2}
-    set pfet_units {MPout1 MPdiode MPout2}
-    set chain_length 14
-    if {$chain_length % 2} { error "the reference chain must be of even length, to end on its left side" }
+    # reference units in row order
+    set nfet_units {MNk1 MNout1 MNk2 MNk3 MNk4 MNdiode MNk5 MNk6 MNk7 MNout2 MNk8}
+    set pfet_units {MPout1 MPdiode MPmir MPout2 MPsense}
+    set pfet_first 3
+    set resistor_strips 20
+    set resistor_length 69
 
-    set y_p 5.1
+    set y_p 6.1
     set y_n 0.0
-    set y_vdd 7.0
-    set y_vss -1.4
+    set y_n_wide -0.5
+    set y_vdd 8.0
+    set y_vss -2.5
 
     # logic columns: pfet, its w and l, nfet, its w and l
     set columns {
@@ -288,94 +292,108 @@ proc keeper {} {
     link {MPkeep R} {MPhold L}
     link {MNhold R} {MNkeep L}
 
-    # mirror units, W = 1 and L = 4
+    # start-up: MPstart and MNcap share the SU gate line
+    set half [half_width 2]
+    set x [expr {$x + $half_last + $half + 0.3}]
+    device MPstart pfet $x $y_p 0.42 1
+    device MNcap nfet $x $y_n_wide 2 2
+    vwire metal1 $x [lindex [pin MPstart GB] 1] [lindex [pin MNcap GT] 1]
+    set x [expr {$x + $half + [half_width 0.15] + 0.3}]
+    device MNleak nfet $x $y_n 1 0.15
+    set half_last [half_width 0.15]
+
+    # mirror units, nfets W = 2 and pfets W = 1, both L = 4
     set unit_pitch [expr {2 * [half_width 4] + 0.3}]
     set x_mirror [expr {$x + $half_last + [half_width 4] + 0.4}]
-    set x_unit $x_mirror
+    set k 0
     foreach name $nfet_units {
-        device $name nfet $x_unit $y_n 1 4
-        set x_unit [expr {$x_unit + $unit_pitch}]
+        device $name nfet [expr {$x_mirror + $k * $unit_pitch}] $y_n_wide 2 4
+        incr k
     }
-    set x_unit [expr {[escape_x MNmir L] - $unit_pitch}]
+    set k $pfet_first
     foreach name $pfet_units {
-        device $name pfet $x_unit $y_p 1 4
-        set x_unit [expr {$x_unit + $unit_pitch}]
+        device $name pfet [expr {$x_mirror + 1.4 + $k * $unit_pitch}] $y_p 1 4
+        incr k
     }
     set x_mirror_end [escape_x [lindex $nfet_units end] R]
 
-    # reference chain, from VDD at the bottom to NBIAS at the top
-    set chain_half [half_width 15]
-    set x_chain [expr {$x_mirror_end + 1.0 + $chain_half}]
-    set y_chain [expr {$y_vdd + 1.8}]
-    set chain_pitch 1.8
-    set last MPref$chain_length
-    for {set k 1} {$k <= $chain_length} {incr k} {
-        device MPref$k pfet $x_chain [expr {$y_chain + ($k - 1) * $chain_pitch}] 0.42 15
-    }
-    set y_chain_top [expr {$y_chain + ($chain_length - 1) * $chain_pitch}]
-
-    # the chain's series links alternate sides
-    for {set k 1} {$k < $chain_length} {incr k} {
-        set side [expr {$k % 2 ? "R" : "L"}]
-        set next MPref[expr {$k + 1}]
-        set x_link [escape_x MPref$k $side]
-        hwire metal1 [lindex [pin MPref$k $side] 1] [lindex [pin MPref$k $side] 0] $x_link
-        hwire metal1 [lindex [pin $next $side] 1] [lindex [pin $next $side] 0] $x_link
-        vwire metal1 $x_link [lindex [pin MPref$k $side] 1] [lindex [pin $next $side] 1]
-    }
-
-    # chain gates: a metal1 spine, then metal2 over the VDD rail to VSS
-    vwire metal1 $x_chain [lindex [pin MPref1 GB] 1] [lindex [pin $last GT] 1]
-    set y_spine_via [expr {$y_vdd + 0.75}]
-    vwire metal1 $x_chain $y_spine_via [lindex [pin MPref1 GB] 1]
-    via1 $x_chain $y_spine_via
-    vwire metal2 $x_chain $y_spine_via $y_vss
-    via1 $x_chain $y_vss
-
     # wells, rails and taps
     set x_left [expr {-[half_width 0.15] - 0.5}]
-    set x_right [expr {$x_chain + $chain_half + 0.9}]
-    set x_chain_left [expr {$x_chain - $chain_half - 1.1}]
+    set x_right [expr {$x_mirror_end + 1.2}]
     rect nwell [expr {$x_left - 0.4}] [expr {$y_p - 1.6}] [expr {$x_right + 0.4}] [expr {$y_vdd + 0.7}]
-    rect nwell [expr {$x_chain_left - 0.4}] $y_vdd [expr {$x_right + 0.4}] [expr {$y_chain_top + 1.2}]
     rail VDD $y_vdd $x_left $x_right
-
-    # The chain is 15 um long, so it gets a tap strip on each side to keep
-    # every pdiff within the latch-up distance of a tap.
-    foreach x_strip [list $x_chain_left [expr {$x_right - 0.6}]] {
-        tap VDD $x_strip [expr {$y_vdd + 0.3}] [expr {$x_strip + 0.6}] [expr {$y_chain_top + 0.6}]
-    }
-    rail VSS $y_vss $x_left [expr {$x_chain + 0.6}]
-    foreach terminal {{MPinv L} {MPkeep L} {MPhold R} {MPout1 L} {MPdiode R} {MPout2 R} {MPref1 L}} {
+    rail VSS $y_vss $x_left $x_right
+    foreach terminal {{MPinv L} {MPkeep L} {MPhold R} {MPstart L}
+            {MPout1 L} {MPdiode L} {MPmir L} {MPout2 R} {MPsense R}} {
         drop {*}$terminal $y_vdd 0
     }
-    foreach terminal {{MNinv L} {MNhold L} {MNkeep R} {MNout1 L} {MNdiode R} {MNmir R} {MNout2 R}} {
+    foreach terminal {{MNinv L} {MNhold L} {MNkeep R} {MNcap L} {MNcap R} {MNleak L} {MNleak GB}
+            {MNout1 L} {MNdiode R} {MNout2 R}} {
         drop {*}$terminal $y_vss 0
     }
 
-    # channel tracks, top down: pfet drops end above every nfet rise but MNmir's
-    set tracks {
-        IBP   {{MPout1 R} {MPout2 L}}
-        PBIAS {{MPout1 GB} {MPdiode L} {MPdiode GB} {MPout2 GB} {MNmir L}}
-        PDB   {{MPinv R} {MNinv R} {MPhold GB}}
-        PD    {{MPinv GB} {MPkeep GB}}
-        NBIAS {{MNout1 GT} {MNdiode L} {MNdiode GT} {MNmir GT} {MNout2 GT}}
-        IBN   {{MNout1 R} {MNout2 L}}
+    # channel tracks, top down; RS is last so that it can leave downwards
+    set rs_terminals {}
+    foreach name {MNk1 MNk2 MNk3 MNk4 MNk5 MNk6 MNk7 MNk8} {
+        lappend rs_terminals [list $name L]
+        lappend pbias_drains [list $name R]
     }
-    set y 3.7
+    set nbias_gates {}
+    foreach name $nfet_units { lappend nbias_gates [list $name GT] }
+    set pbias_gates {}
+    foreach name $pfet_units { lappend pbias_gates [list $name GB] }
+    set tracks [list \
+        IBP   {{MPout1 R} {MPout2 L}} \
+        PBIAS [concat $pbias_gates {{MPdiode R}} $pbias_drains] \
+        PDB   {{MPinv R} {MNinv R} {MPhold GB}} \
+        PD    {{MPinv GB} {MPkeep GB}} \
+        SU    {{MPstart GB} {MPsense L} {MNleak R}} \
+        NBIAS [concat $nbias_gates {{MNdiode L} {MPmir R} {MPstart R}}] \
+        IBN   {{MNout1 R} {MNout2 L}} \
+        RS    $rs_terminals]
+    set y 4.7
     foreach {name terminals} $tracks {
         set track($name) [list $y [net $y $terminals]]
         set y [expr {$y - 0.5}]
     }
 
-    # NBIAS leaves the chain's top on metal2, down its left side to the track
-    lassign [pin $last L] x_top y_top
-    set x_down [escape_x $last L]
-    hwire metal1 $y_top $x_top $x_down 0.32
-    via1 $x_down $y_top
-    lassign $track(NBIAS) y_nbias
-    vwire metal2 $x_down $y_top $y_nbias
-    hwire metal2 $y_nbias [lindex [pin [lindex $nfet_units end] GT] 0] $x_down
+    # resistor: the generator's strips, turned so that they run along x
+    set x_res_left [escape_x MNk1 L]
+    set res_half [expr {$resistor_length / 2.0 + 1.0}]
+    set x_res_centre [expr {$x_res_left + $res_half}]
+    set strip_pitch 0.83
+    set y_res_top [expr {$y_vss - 2.0}]
+    set y_res_centre [expr {$y_res_top - ($resistor_strips - 1) * $strip_pitch / 2.0}]
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 Rarray w 0.35 l $resistor_length \
+        nx $resistor_strips m 1 guard 0 full_metal 1
+    select cell Rarray
+    rotate 90
+    lassign [select bbox] x1 y1 x2 y2
+    set dx [expr {[u $x_res_centre] - ($x1 + $x2) / 2}]
+    set dy [expr {[u $y_res_centre] - ($y1 + $y2) / 2}]
+    if {$dx != 0} { move e $dx }
+    if {$dy != 0} { move n $dy }
+    select clear
+
+    # strips in series: right ends join 0-1, 2-3 and so on, left ends 1-2, 3-4
+    set x_res_right [expr {$x_res_centre + $res_half}]
+    for {set k 0} {$k < $resistor_strips - 1} {incr k} {
+        set y_upper [expr {$y_res_top - $k * $strip_pitch}]
+        set y_lower [expr {$y_upper - $strip_pitch}]
+        set x_join [expr {$k % 2 ? $x_res_left : $x_res_right}]
+        vwire metal1 $x_join $y_upper $y_lower
+    }
+
+    # RS leaves its track straight down to the top strip; the bottom strip's
+    # free end climbs to the VSS rail left of the strip ends
+    lassign $track(RS) y_rs
+    vwire metal2 $x_res_left $y_rs $y_res_top
+    via1 $x_res_left $y_res_top
+    set y_res_bottom [expr {$y_res_top - ($resistor_strips - 1) * $strip_pitch}]
+    set x_tie [expr {$x_res_left - 1.7}]
+    hwire metal1 $y_res_bottom $x_tie $x_res_left
+    vwire metal1 $x_tie $y_res_bottom $y_vss
 
     # ports, in the schematic's order
     set x_port [expr {$x_left + 0.15}]

@@ -130,12 +130,12 @@ C {devices/lab_pin.sym} 1360 -430 0 1 {name=p30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1360 -460 0 1 {name=p31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 -460 0 0 {name=p32 sig_type=std_logic lab=PD}
 T {min, nothing to fight} 1420 -470 0 0 0.25 0.25 {}
-T {bias reference, not gated by PD} -40 -260 0 0 0.4 0.4 {}
-T {14 x W=0.42 L=15 in series, gates at VSS: about 0.05 uA at tt.} -40 -220 0 0 0.25 0.25 {}
-T {L stays at 15 because W=0.42 L=20 fails the ss model check (negative Pclm).} -40 -190 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -80 0 0 {name=MPref1
-L=15
-W=0.42
+T {bias reference, PTAT, not gated by PD} -40 -260 0 0 0.4 0.4 {}
+T {Beta multiplier in weak inversion: Iref = n Vt ln(8) / R, about 52 nA at tt, so IBN = IBP = 2 Iref.} -40 -220 0 0 0.25 0.25 {}
+T {Every ratio is a count of identical units, because the threshold moves with W in this kit.} -40 -190 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MNdiode
+L=4
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -144,16 +144,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -110 0 1 {name=p33 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 -50 0 1 {name=p34 sig_type=std_logic lab=REF1}
-C {devices/lab_pin.sym} 20 -80 0 1 {name=p35 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 -80 0 0 {name=p36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 180 -80 0 0 {name=MPref2
-L=15
-W=0.42
+C {devices/lab_pin.sym} 20 -90 0 1 {name=p201 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=p202 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 -60 0 1 {name=p203 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 -60 0 0 {name=p204 sig_type=std_logic lab=NBIAS}
+T {unit diode, W=2 L=4 stays in weak inversion at 52 nA} -20 -10 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 -60 0 0 {name=MNk1
+L=4
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -162,16 +163,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 200 -110 0 1 {name=p37 sig_type=std_logic lab=REF1}
-C {devices/lab_pin.sym} 200 -50 0 1 {name=p38 sig_type=std_logic lab=REF2}
-C {devices/lab_pin.sym} 200 -80 0 1 {name=p39 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 160 -80 0 0 {name=p40 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 360 -80 0 0 {name=MPref3
-L=15
-W=0.42
+C {devices/lab_pin.sym} 260 -90 0 1 {name=p205 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 260 -30 0 1 {name=p206 sig_type=std_logic lab=RS}
+C {devices/lab_pin.sym} 260 -60 0 1 {name=p207 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 -60 0 0 {name=p208 sig_type=std_logic lab=NBIAS}
+C {sky130_fd_pr/nfet_01v8.sym} 380 -60 0 0 {name=MNk2
+L=4
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -180,16 +181,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 -110 0 1 {name=p41 sig_type=std_logic lab=REF2}
-C {devices/lab_pin.sym} 380 -50 0 1 {name=p42 sig_type=std_logic lab=REF3}
-C {devices/lab_pin.sym} 380 -80 0 1 {name=p43 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 340 -80 0 0 {name=p44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 540 -80 0 0 {name=MPref4
-L=15
-W=0.42
+C {devices/lab_pin.sym} 400 -90 0 1 {name=p209 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 400 -30 0 1 {name=p210 sig_type=std_logic lab=RS}
+C {devices/lab_pin.sym} 400 -60 0 1 {name=p211 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 360 -60 0 0 {name=p212 sig_type=std_logic lab=NBIAS}
+C {sky130_fd_pr/nfet_01v8.sym} 520 -60 0 0 {name=MNk3
+L=4
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -198,16 +199,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 560 -110 0 1 {name=p45 sig_type=std_logic lab=REF3}
-C {devices/lab_pin.sym} 560 -50 0 1 {name=p46 sig_type=std_logic lab=REF4}
-C {devices/lab_pin.sym} 560 -80 0 1 {name=p47 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 520 -80 0 0 {name=p48 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 720 -80 0 0 {name=MPref5
-L=15
-W=0.42
+C {devices/lab_pin.sym} 540 -90 0 1 {name=p213 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 540 -30 0 1 {name=p214 sig_type=std_logic lab=RS}
+C {devices/lab_pin.sym} 540 -60 0 1 {name=p215 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 500 -60 0 0 {name=p216 sig_type=std_logic lab=NBIAS}
+C {sky130_fd_pr/nfet_01v8.sym} 660 -60 0 0 {name=MNk4
+L=4
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -216,16 +217,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 -110 0 1 {name=p49 sig_type=std_logic lab=REF4}
-C {devices/lab_pin.sym} 740 -50 0 1 {name=p50 sig_type=std_logic lab=REF5}
-C {devices/lab_pin.sym} 740 -80 0 1 {name=p51 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 700 -80 0 0 {name=p52 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -80 0 0 {name=MPref6
-L=15
-W=0.42
+C {devices/lab_pin.sym} 680 -90 0 1 {name=p217 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 680 -30 0 1 {name=p218 sig_type=std_logic lab=RS}
+C {devices/lab_pin.sym} 680 -60 0 1 {name=p219 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 640 -60 0 0 {name=p220 sig_type=std_logic lab=NBIAS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -60 0 0 {name=MNk5
+L=4
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -234,16 +235,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -110 0 1 {name=p53 sig_type=std_logic lab=REF5}
-C {devices/lab_pin.sym} 920 -50 0 1 {name=p54 sig_type=std_logic lab=REF6}
-C {devices/lab_pin.sym} 920 -80 0 1 {name=p55 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 880 -80 0 0 {name=p56 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 -80 0 0 {name=MPref7
-L=15
-W=0.42
+C {devices/lab_pin.sym} 820 -90 0 1 {name=p221 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=p222 sig_type=std_logic lab=RS}
+C {devices/lab_pin.sym} 820 -60 0 1 {name=p223 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 780 -60 0 0 {name=p224 sig_type=std_logic lab=NBIAS}
+C {sky130_fd_pr/nfet_01v8.sym} 940 -60 0 0 {name=MNk6
+L=4
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -252,16 +253,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1100 -110 0 1 {name=p57 sig_type=std_logic lab=REF6}
-C {devices/lab_pin.sym} 1100 -50 0 1 {name=p58 sig_type=std_logic lab=REF7}
-C {devices/lab_pin.sym} 1100 -80 0 1 {name=p59 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1060 -80 0 0 {name=p60 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MPref8
-L=15
-W=0.42
+C {devices/lab_pin.sym} 960 -90 0 1 {name=p225 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 960 -30 0 1 {name=p226 sig_type=std_logic lab=RS}
+C {devices/lab_pin.sym} 960 -60 0 1 {name=p227 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 -60 0 0 {name=p228 sig_type=std_logic lab=NBIAS}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 -60 0 0 {name=MNk7
+L=4
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -270,16 +271,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 70 0 1 {name=p61 sig_type=std_logic lab=REF7}
-C {devices/lab_pin.sym} 20 130 0 1 {name=p62 sig_type=std_logic lab=REF8}
-C {devices/lab_pin.sym} 20 100 0 1 {name=p63 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 100 0 0 {name=p64 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 180 100 0 0 {name=MPref9
-L=15
-W=0.42
+C {devices/lab_pin.sym} 1100 -90 0 1 {name=p229 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 1100 -30 0 1 {name=p230 sig_type=std_logic lab=RS}
+C {devices/lab_pin.sym} 1100 -60 0 1 {name=p231 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1060 -60 0 0 {name=p232 sig_type=std_logic lab=NBIAS}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 -60 0 0 {name=MNk8
+L=4
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -288,16 +289,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 200 70 0 1 {name=p65 sig_type=std_logic lab=REF8}
-C {devices/lab_pin.sym} 200 130 0 1 {name=p66 sig_type=std_logic lab=REF9}
-C {devices/lab_pin.sym} 200 100 0 1 {name=p67 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 160 100 0 0 {name=p68 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 360 100 0 0 {name=MPref10
-L=15
-W=0.42
+C {devices/lab_pin.sym} 1240 -90 0 1 {name=p233 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 1240 -30 0 1 {name=p234 sig_type=std_logic lab=RS}
+C {devices/lab_pin.sym} 1240 -60 0 1 {name=p235 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1200 -60 0 0 {name=p236 sig_type=std_logic lab=NBIAS}
+T {K = 8 units over R: 8 gives about 75 mV across R, far above the pair's mismatch} 240 -10 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -60 0 0 {name=MNout1
+L=4
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -306,16 +308,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 70 0 1 {name=p69 sig_type=std_logic lab=REF9}
-C {devices/lab_pin.sym} 380 130 0 1 {name=p70 sig_type=std_logic lab=REF10}
-C {devices/lab_pin.sym} 380 100 0 1 {name=p71 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 340 100 0 0 {name=p72 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 540 100 0 0 {name=MPref11
-L=15
-W=0.42
+C {devices/lab_pin.sym} 1480 -90 0 1 {name=p237 sig_type=std_logic lab=IBN}
+C {devices/lab_pin.sym} 1480 -30 0 1 {name=p238 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1480 -60 0 1 {name=p239 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1440 -60 0 0 {name=p240 sig_type=std_logic lab=NBIAS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -60 0 0 {name=MNout2
+L=4
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -324,71 +326,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 560 70 0 1 {name=p73 sig_type=std_logic lab=REF10}
-C {devices/lab_pin.sym} 560 130 0 1 {name=p74 sig_type=std_logic lab=REF11}
-C {devices/lab_pin.sym} 560 100 0 1 {name=p75 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 520 100 0 0 {name=p76 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 720 100 0 0 {name=MPref12
-L=15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 740 70 0 1 {name=p77 sig_type=std_logic lab=REF11}
-C {devices/lab_pin.sym} 740 130 0 1 {name=p78 sig_type=std_logic lab=REF12}
-C {devices/lab_pin.sym} 740 100 0 1 {name=p79 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 700 100 0 0 {name=p80 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 100 0 0 {name=MPref13
-L=15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 70 0 1 {name=p81 sig_type=std_logic lab=REF12}
-C {devices/lab_pin.sym} 920 130 0 1 {name=p82 sig_type=std_logic lab=REF13}
-C {devices/lab_pin.sym} 920 100 0 1 {name=p83 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 880 100 0 0 {name=p84 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 100 0 0 {name=MPref14
-L=15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1100 70 0 1 {name=p85 sig_type=std_logic lab=REF13}
-C {devices/lab_pin.sym} 1100 130 0 1 {name=p86 sig_type=std_logic lab=NBIAS}
-C {devices/lab_pin.sym} 1100 100 0 1 {name=p87 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1060 100 0 0 {name=p88 sig_type=std_logic lab=VSS}
-T {mirrors} -40 320 0 0 0.4 0.4 {}
-T {IBN = IBP = 2 x Iref. The ratio is the number of output units, W=1 L=4 each.} -40 360 0 0 0.25 0.25 {}
-T {Units are repeated because a W=2 pfet has a 43 mV higher threshold than a W=1 one in this model, which halved IBN.} -40 390 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MPdiode
+C {devices/lab_pin.sym} 1620 -90 0 1 {name=p241 sig_type=std_logic lab=IBN}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=p242 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1620 -60 0 1 {name=p243 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1580 -60 0 0 {name=p244 sig_type=std_logic lab=NBIAS}
+T {2 units from IBN, out of head_n} 1440 -10 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=MPmir
 L=4
 W=1
 nf=1
@@ -402,12 +348,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 470 0 1 {name=p89 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 530 0 1 {name=p90 sig_type=std_logic lab=PBIAS}
-C {devices/lab_pin.sym} 20 500 0 1 {name=p91 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 500 0 0 {name=p92 sig_type=std_logic lab=PBIAS}
-T {unit} -20 550 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 250 500 0 0 {name=MPout1
+C {devices/lab_pin.sym} 20 130 0 1 {name=p245 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 190 0 1 {name=p246 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 20 160 0 1 {name=p247 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 160 0 0 {name=p248 sig_type=std_logic lab=PBIAS}
+C {sky130_fd_pr/pfet_01v8.sym} 200 160 0 0 {name=MPdiode
 L=4
 W=1
 nf=1
@@ -421,11 +366,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 270 470 0 1 {name=p93 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 270 530 0 1 {name=p94 sig_type=std_logic lab=IBP}
-C {devices/lab_pin.sym} 270 500 0 1 {name=p95 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 230 500 0 0 {name=p96 sig_type=std_logic lab=PBIAS}
-C {sky130_fd_pr/pfet_01v8.sym} 500 500 0 0 {name=MPout2
+C {devices/lab_pin.sym} 220 130 0 1 {name=p249 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 220 190 0 1 {name=p250 sig_type=std_logic lab=PBIAS}
+C {devices/lab_pin.sym} 220 160 0 1 {name=p251 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 180 160 0 0 {name=p252 sig_type=std_logic lab=PBIAS}
+T {1:1 mirror, L=4 keeps IBN within 4 % over 1.62 to 1.98 V} -20 210 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 160 0 0 {name=MPout1
 L=4
 W=1
 nf=1
@@ -439,13 +385,232 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 470 0 1 {name=p97 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 520 530 0 1 {name=p98 sig_type=std_logic lab=IBP}
-C {devices/lab_pin.sym} 520 500 0 1 {name=p99 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 480 500 0 0 {name=p100 sig_type=std_logic lab=PBIAS}
-T {2 units to IBP, into head_p} 230 550 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MNdiode
+C {devices/lab_pin.sym} 420 130 0 1 {name=p253 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 190 0 1 {name=p254 sig_type=std_logic lab=IBP}
+C {devices/lab_pin.sym} 420 160 0 1 {name=p255 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 380 160 0 0 {name=p256 sig_type=std_logic lab=PBIAS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 160 0 0 {name=MPout2
 L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 130 0 1 {name=p257 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 190 0 1 {name=p258 sig_type=std_logic lab=IBP}
+C {devices/lab_pin.sym} 620 160 0 1 {name=p259 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 580 160 0 0 {name=p260 sig_type=std_logic lab=PBIAS}
+T {2 units to IBP, into head_p} 380 210 0 0 0.25 0.25 {}
+T {R: 20 x res_high_po_0p35 L=69 in series, 1.56 Mohm with the ends} -40 320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 400 0 0 {name=R1
+L=69
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 370 0 1 {name=p261 sig_type=std_logic lab=RS}
+C {devices/lab_pin.sym} 0 430 0 1 {name=p262 sig_type=std_logic lab=RES1}
+C {devices/lab_pin.sym} -20 400 0 0 {name=p263 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 80 400 0 0 {name=R2
+L=69
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 80 370 0 1 {name=p264 sig_type=std_logic lab=RES1}
+C {devices/lab_pin.sym} 80 430 0 1 {name=p265 sig_type=std_logic lab=RES2}
+C {devices/lab_pin.sym} 60 400 0 0 {name=p266 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 160 400 0 0 {name=R3
+L=69
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 160 370 0 1 {name=p267 sig_type=std_logic lab=RES2}
+C {devices/lab_pin.sym} 160 430 0 1 {name=p268 sig_type=std_logic lab=RES3}
+C {devices/lab_pin.sym} 140 400 0 0 {name=p269 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 240 400 0 0 {name=R4
+L=69
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 240 370 0 1 {name=p270 sig_type=std_logic lab=RES3}
+C {devices/lab_pin.sym} 240 430 0 1 {name=p271 sig_type=std_logic lab=RES4}
+C {devices/lab_pin.sym} 220 400 0 0 {name=p272 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 320 400 0 0 {name=R5
+L=69
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 320 370 0 1 {name=p273 sig_type=std_logic lab=RES4}
+C {devices/lab_pin.sym} 320 430 0 1 {name=p274 sig_type=std_logic lab=RES5}
+C {devices/lab_pin.sym} 300 400 0 0 {name=p275 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 400 0 0 {name=R6
+L=69
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 400 370 0 1 {name=p276 sig_type=std_logic lab=RES5}
+C {devices/lab_pin.sym} 400 430 0 1 {name=p277 sig_type=std_logic lab=RES6}
+C {devices/lab_pin.sym} 380 400 0 0 {name=p278 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 480 400 0 0 {name=R7
+L=69
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 480 370 0 1 {name=p279 sig_type=std_logic lab=RES6}
+C {devices/lab_pin.sym} 480 430 0 1 {name=p280 sig_type=std_logic lab=RES7}
+C {devices/lab_pin.sym} 460 400 0 0 {name=p281 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 560 400 0 0 {name=R8
+L=69
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 560 370 0 1 {name=p282 sig_type=std_logic lab=RES7}
+C {devices/lab_pin.sym} 560 430 0 1 {name=p283 sig_type=std_logic lab=RES8}
+C {devices/lab_pin.sym} 540 400 0 0 {name=p284 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 640 400 0 0 {name=R9
+L=69
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 640 370 0 1 {name=p285 sig_type=std_logic lab=RES8}
+C {devices/lab_pin.sym} 640 430 0 1 {name=p286 sig_type=std_logic lab=RES9}
+C {devices/lab_pin.sym} 620 400 0 0 {name=p287 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 400 0 0 {name=R10
+L=69
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 720 370 0 1 {name=p288 sig_type=std_logic lab=RES9}
+C {devices/lab_pin.sym} 720 430 0 1 {name=p289 sig_type=std_logic lab=RES10}
+C {devices/lab_pin.sym} 700 400 0 0 {name=p290 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 520 0 0 {name=R11
+L=69
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 490 0 1 {name=p291 sig_type=std_logic lab=RES10}
+C {devices/lab_pin.sym} 0 550 0 1 {name=p292 sig_type=std_logic lab=RES11}
+C {devices/lab_pin.sym} -20 520 0 0 {name=p293 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 80 520 0 0 {name=R12
+L=69
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 80 490 0 1 {name=p294 sig_type=std_logic lab=RES11}
+C {devices/lab_pin.sym} 80 550 0 1 {name=p295 sig_type=std_logic lab=RES12}
+C {devices/lab_pin.sym} 60 520 0 0 {name=p296 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 160 520 0 0 {name=R13
+L=69
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 160 490 0 1 {name=p297 sig_type=std_logic lab=RES12}
+C {devices/lab_pin.sym} 160 550 0 1 {name=p298 sig_type=std_logic lab=RES13}
+C {devices/lab_pin.sym} 140 520 0 0 {name=p299 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 240 520 0 0 {name=R14
+L=69
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 240 490 0 1 {name=p300 sig_type=std_logic lab=RES13}
+C {devices/lab_pin.sym} 240 550 0 1 {name=p301 sig_type=std_logic lab=RES14}
+C {devices/lab_pin.sym} 220 520 0 0 {name=p302 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 320 520 0 0 {name=R15
+L=69
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 320 490 0 1 {name=p303 sig_type=std_logic lab=RES14}
+C {devices/lab_pin.sym} 320 550 0 1 {name=p304 sig_type=std_logic lab=RES15}
+C {devices/lab_pin.sym} 300 520 0 0 {name=p305 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 520 0 0 {name=R16
+L=69
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 400 490 0 1 {name=p306 sig_type=std_logic lab=RES15}
+C {devices/lab_pin.sym} 400 550 0 1 {name=p307 sig_type=std_logic lab=RES16}
+C {devices/lab_pin.sym} 380 520 0 0 {name=p308 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 480 520 0 0 {name=R17
+L=69
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 480 490 0 1 {name=p309 sig_type=std_logic lab=RES16}
+C {devices/lab_pin.sym} 480 550 0 1 {name=p310 sig_type=std_logic lab=RES17}
+C {devices/lab_pin.sym} 460 520 0 0 {name=p311 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 560 520 0 0 {name=R18
+L=69
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 560 490 0 1 {name=p312 sig_type=std_logic lab=RES17}
+C {devices/lab_pin.sym} 560 550 0 1 {name=p313 sig_type=std_logic lab=RES18}
+C {devices/lab_pin.sym} 540 520 0 0 {name=p314 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 640 520 0 0 {name=R19
+L=69
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 640 490 0 1 {name=p315 sig_type=std_logic lab=RES18}
+C {devices/lab_pin.sym} 640 550 0 1 {name=p316 sig_type=std_logic lab=RES19}
+C {devices/lab_pin.sym} 620 520 0 0 {name=p317 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 520 0 0 {name=R20
+L=69
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 720 490 0 1 {name=p318 sig_type=std_logic lab=RES19}
+C {devices/lab_pin.sym} 720 550 0 1 {name=p319 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 700 520 0 0 {name=p320 sig_type=std_logic lab=VSS}
+T {start-up, off once the loop runs} -40 680 0 0 0.4 0.4 {}
+T {SU rests low on MNleak's leakage when no current flows, so MPstart feeds NBIAS. A running loop lifts SU to VDD through MPsense.} -40 710 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 820 0 0 {name=MPstart
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 790 0 1 {name=p321 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 850 0 1 {name=p322 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 20 820 0 1 {name=p323 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 820 0 0 {name=p324 sig_type=std_logic lab=SU}
+T {L=1 limits the kick} -20 870 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 250 820 0 0 {name=MPsense
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 270 790 0 1 {name=p325 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 270 850 0 1 {name=p326 sig_type=std_logic lab=SU}
+C {devices/lab_pin.sym} 270 820 0 1 {name=p327 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 230 820 0 0 {name=p328 sig_type=std_logic lab=PBIAS}
+T {unit, about 52 nA against pA of leakage} 230 870 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 820 0 0 {name=MNleak
+L=0.15
 W=1
 nf=1
 mult=1
@@ -458,14 +623,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 670 0 1 {name=p101 sig_type=std_logic lab=NBIAS}
-C {devices/lab_pin.sym} 20 730 0 1 {name=p102 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 700 0 1 {name=p103 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -20 700 0 0 {name=p104 sig_type=std_logic lab=NBIAS}
-T {unit, as head_n diode} -20 750 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 700 0 0 {name=MNmir
-L=4
-W=1
+C {devices/lab_pin.sym} 520 790 0 1 {name=p329 sig_type=std_logic lab=SU}
+C {devices/lab_pin.sym} 520 850 0 1 {name=p330 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 520 820 0 1 {name=p331 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 480 820 0 0 {name=p332 sig_type=std_logic lab=VSS}
+T {off, out-leaks the loop's off pfets} 480 870 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 750 820 0 0 {name=MNcap
+L=2
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -477,45 +642,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 270 670 0 1 {name=p105 sig_type=std_logic lab=PBIAS}
-C {devices/lab_pin.sym} 270 730 0 1 {name=p106 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 270 700 0 1 {name=p107 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 230 700 0 0 {name=p108 sig_type=std_logic lab=NBIAS}
-T {unit to PBIAS} 230 750 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 700 0 0 {name=MNout1
-L=4
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 520 670 0 1 {name=p109 sig_type=std_logic lab=IBN}
-C {devices/lab_pin.sym} 520 730 0 1 {name=p110 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 520 700 0 1 {name=p111 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 480 700 0 0 {name=p112 sig_type=std_logic lab=NBIAS}
-C {sky130_fd_pr/nfet_01v8.sym} 750 700 0 0 {name=MNout2
-L=4
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 770 670 0 1 {name=p113 sig_type=std_logic lab=IBN}
-C {devices/lab_pin.sym} 770 730 0 1 {name=p114 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 770 700 0 1 {name=p115 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 730 700 0 0 {name=p116 sig_type=std_logic lab=NBIAS}
-T {2 units from IBN, out of head_n} 480 750 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 770 790 0 1 {name=p333 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 770 850 0 1 {name=p334 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 770 820 0 1 {name=p335 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 730 820 0 0 {name=p336 sig_type=std_logic lab=SU}
+T {gate cap holds SU low while VDD ramps} 730 870 0 0 0.25 0.25 {}
