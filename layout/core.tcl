@@ -248,28 +248,28 @@ proc tail {} {
 # line is one short link. Then the start-up: MPstart over MNcap on the SU gate
 # line, and MNleak with its gate on VSS. Right, the reference's mirror units:
 # eleven nfets in a common-centroid row around MNdiode, and above them the pfets
-# as output, diode, mirror, output, then MPsense. The pfet row sits 1.4 um off
-# the nfet grid, so no pfet drop shares a column with an nfet rise. The
-# resistor lies under the VSS rail as the generator's array of 20 strips, turned
-# on its side and joined in series at alternate ends.
+# as output, diode, mirror, output, then MPsense, shifted along the row so that
+# no pfet drop shares a column with an nfet rise. The resistor lies under the
+# VSS rail as the generator's array of 20 strips, turned on its side and joined
+# in series at alternate ends.
 proc keeper {} {
     global dev
     array unset dev
     load keeper -force
     snap internal
 
-    # reference units in row order
+    # reference units in row order, their sizes, and the resistor
     set nfet_units {MNk1 MNout1 MNk2 MNk3 MNk4 MNdiode MNk5 MNk6 MNk7 MNout2 MNk8}
     set pfet_units {MPout1 MPdiode MPmir MPout2 MPsense}
+    lassign {3 6 2 8} w_nunit l_nunit w_punit l_punit
     set pfet_first 3
     set resistor_strips 20
-    set resistor_length 69
+    set resistor_length 68
 
-    set y_p 6.1
+    set y_p 6.6
     set y_n 0.0
-    set y_n_wide -0.5
-    set y_vdd 8.0
-    set y_vss -2.5
+    set y_vdd 8.8
+    set y_vss -3.5
 
     # logic columns: pfet, its w and l, nfet, its w and l
     set columns {
@@ -295,24 +295,48 @@ proc keeper {} {
     # start-up: MPstart and MNcap share the SU gate line
     set half [half_width 2]
     set x [expr {$x + $half_last + $half + 0.3}]
-    device MPstart pfet $x $y_p 0.42 1
-    device MNcap nfet $x $y_n_wide 2 2
+    device MPstart pfet $x $y_p 0.42 0.5
+    device MNcap nfet $x -0.5 2 2
     vwire metal1 $x [lindex [pin MPstart GB] 1] [lindex [pin MNcap GT] 1]
     set x [expr {$x + $half + [half_width 0.15] + 0.3}]
     device MNleak nfet $x $y_n 1 0.15
     set half_last [half_width 0.15]
 
-    # mirror units, nfets W = 2 and pfets W = 1, both L = 4
-    set unit_pitch [expr {2 * [half_width 4] + 0.3}]
-    set x_mirror [expr {$x + $half_last + [half_width 4] + 0.4}]
+    # mirror units, their top gate pads level with the logic nfets'
+    set pitch_n [expr {2 * [half_width $l_nunit] + 0.3}]
+    set pitch_p [expr {2 * [half_width $l_punit] + 0.3}]
+    set x_mirror [expr {$x + $half_last + [half_width $l_nunit] + 0.4}]
     set k 0
     foreach name $nfet_units {
-        device $name nfet [expr {$x_mirror + $k * $unit_pitch}] $y_n_wide 2 4
+        device $name nfet [expr {$x_mirror + $k * $pitch_n}] [expr {0.5 - $w_nunit / 2.0}] $w_nunit $l_nunit
         incr k
     }
-    set k $pfet_first
+
+    # The pfet row's offset keeps its drops as far as it can from every nfet
+    # rise, since the rows' verticals share the channel.
+    set reach_n [expr {$l_nunit / 2.0 + 0.515}]
+    set reach_p [expr {$l_punit / 2.0 + 0.515}]
+    set x_pfets [expr {$x_mirror + $pfet_first * $pitch_n}]
+    set best -1
+    for {set step 0} {$step * 0.05 < $pitch_p} {incr step} {
+        set offset [expr {$step * 0.05}]
+        set gap 1e9
+        for {set i 0} {$i < [llength $nfet_units]} {incr i} {
+            for {set j 0} {$j < [llength $pfet_units]} {incr j} {
+                set xn [expr {$x_mirror + $i * $pitch_n}]
+                set xp [expr {$x_pfets + $offset + $j * $pitch_p}]
+                foreach dn [list -$reach_n 0 $reach_n] {
+                    foreach dp [list -$reach_p 0 $reach_p] {
+                        set gap [expr {min($gap, abs($xn + $dn - $xp - $dp))}]
+                    }
+                }
+            }
+        }
+        if {$gap > $best} { set best $gap; set x_offset $offset }
+    }
+    set k 0
     foreach name $pfet_units {
-        device $name pfet [expr {$x_mirror + 1.4 + $k * $unit_pitch}] $y_p 1 4
+        device $name pfet [expr {$x_pfets + $x_offset + $k * $pitch_p}] $y_p $w_punit $l_punit
         incr k
     }
     set x_mirror_end [escape_x [lindex $nfet_units end] R]

@@ -134,8 +134,8 @@ T {bias reference, PTAT, not gated by PD} -40 -260 0 0 0.4 0.4 {}
 T {Beta multiplier in weak inversion: Iref = n Vt ln(8) / R, about 52 nA at tt, so IBN = IBP = 2 Iref.} -40 -220 0 0 0.25 0.25 {}
 T {Every ratio is a count of identical units, because the threshold moves with W in this kit.} -40 -190 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MNdiode
-L=4
-W=2
+L=6
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -151,10 +151,10 @@ C {devices/lab_pin.sym} 20 -90 0 1 {name=p201 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=p202 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=p203 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=p204 sig_type=std_logic lab=NBIAS}
-T {unit diode, W=2 L=4 stays in weak inversion at 52 nA} -20 -10 0 0 0.25 0.25 {}
+T {unit diode, W=3 L=6: weak inversion at 52 nA, and 18 um2 for matching without slowing the loop} -20 -10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -60 0 0 {name=MNk1
-L=4
-W=2
+L=6
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -171,8 +171,8 @@ C {devices/lab_pin.sym} 260 -30 0 1 {name=p206 sig_type=std_logic lab=RS}
 C {devices/lab_pin.sym} 260 -60 0 1 {name=p207 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 -60 0 0 {name=p208 sig_type=std_logic lab=NBIAS}
 C {sky130_fd_pr/nfet_01v8.sym} 380 -60 0 0 {name=MNk2
-L=4
-W=2
+L=6
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -189,8 +189,8 @@ C {devices/lab_pin.sym} 400 -30 0 1 {name=p210 sig_type=std_logic lab=RS}
 C {devices/lab_pin.sym} 400 -60 0 1 {name=p211 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 360 -60 0 0 {name=p212 sig_type=std_logic lab=NBIAS}
 C {sky130_fd_pr/nfet_01v8.sym} 520 -60 0 0 {name=MNk3
-L=4
-W=2
+L=6
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -207,8 +207,8 @@ C {devices/lab_pin.sym} 540 -30 0 1 {name=p214 sig_type=std_logic lab=RS}
 C {devices/lab_pin.sym} 540 -60 0 1 {name=p215 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 500 -60 0 0 {name=p216 sig_type=std_logic lab=NBIAS}
 C {sky130_fd_pr/nfet_01v8.sym} 660 -60 0 0 {name=MNk4
-L=4
-W=2
+L=6
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -225,8 +225,8 @@ C {devices/lab_pin.sym} 680 -30 0 1 {name=p218 sig_type=std_logic lab=RS}
 C {devices/lab_pin.sym} 680 -60 0 1 {name=p219 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 640 -60 0 0 {name=p220 sig_type=std_logic lab=NBIAS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -60 0 0 {name=MNk5
-L=4
-W=2
+L=6
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -243,8 +243,8 @@ C {devices/lab_pin.sym} 820 -30 0 1 {name=p222 sig_type=std_logic lab=RS}
 C {devices/lab_pin.sym} 820 -60 0 1 {name=p223 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 -60 0 0 {name=p224 sig_type=std_logic lab=NBIAS}
 C {sky130_fd_pr/nfet_01v8.sym} 940 -60 0 0 {name=MNk6
-L=4
-W=2
+L=6
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -261,8 +261,8 @@ C {devices/lab_pin.sym} 960 -30 0 1 {name=p226 sig_type=std_logic lab=RS}
 C {devices/lab_pin.sym} 960 -60 0 1 {name=p227 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 -60 0 0 {name=p228 sig_type=std_logic lab=NBIAS}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 -60 0 0 {name=MNk7
-L=4
-W=2
+L=6
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -279,8 +279,8 @@ C {devices/lab_pin.sym} 1100 -30 0 1 {name=p230 sig_type=std_logic lab=RS}
 C {devices/lab_pin.sym} 1100 -60 0 1 {name=p231 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1060 -60 0 0 {name=p232 sig_type=std_logic lab=NBIAS}
 C {sky130_fd_pr/nfet_01v8.sym} 1220 -60 0 0 {name=MNk8
-L=4
-W=2
+L=6
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -298,8 +298,8 @@ C {devices/lab_pin.sym} 1240 -60 0 1 {name=p235 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1200 -60 0 0 {name=p236 sig_type=std_logic lab=NBIAS}
 T {K = 8 units over R: 8 gives about 75 mV across R, far above the pair's mismatch} 240 -10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 -60 0 0 {name=MNout1
-L=4
-W=2
+L=6
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -316,8 +316,8 @@ C {devices/lab_pin.sym} 1480 -30 0 1 {name=p238 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1480 -60 0 1 {name=p239 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1440 -60 0 0 {name=p240 sig_type=std_logic lab=NBIAS}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -60 0 0 {name=MNout2
-L=4
-W=2
+L=6
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -335,8 +335,8 @@ C {devices/lab_pin.sym} 1620 -60 0 1 {name=p243 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 -60 0 0 {name=p244 sig_type=std_logic lab=NBIAS}
 T {2 units from IBN, out of head_n} 1440 -10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=MPmir
-L=4
-W=1
+L=8
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -353,8 +353,8 @@ C {devices/lab_pin.sym} 20 190 0 1 {name=p246 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 20 160 0 1 {name=p247 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 160 0 0 {name=p248 sig_type=std_logic lab=PBIAS}
 C {sky130_fd_pr/pfet_01v8.sym} 200 160 0 0 {name=MPdiode
-L=4
-W=1
+L=8
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -370,10 +370,10 @@ C {devices/lab_pin.sym} 220 130 0 1 {name=p249 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 190 0 1 {name=p250 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 220 160 0 1 {name=p251 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 180 160 0 0 {name=p252 sig_type=std_logic lab=PBIAS}
-T {1:1 mirror, L=4 keeps IBN within 4 % over 1.62 to 1.98 V} -20 210 0 0 0.25 0.25 {}
+T {1:1 mirror, W=2 L=8: its mismatch sets most of the output spread} -20 210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 160 0 0 {name=MPout1
-L=4
-W=1
+L=8
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -390,8 +390,8 @@ C {devices/lab_pin.sym} 420 190 0 1 {name=p254 sig_type=std_logic lab=IBP}
 C {devices/lab_pin.sym} 420 160 0 1 {name=p255 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 380 160 0 0 {name=p256 sig_type=std_logic lab=PBIAS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 160 0 0 {name=MPout2
-L=4
-W=1
+L=8
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -408,9 +408,9 @@ C {devices/lab_pin.sym} 620 190 0 1 {name=p258 sig_type=std_logic lab=IBP}
 C {devices/lab_pin.sym} 620 160 0 1 {name=p259 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 580 160 0 0 {name=p260 sig_type=std_logic lab=PBIAS}
 T {2 units to IBP, into head_p} 380 210 0 0 0.25 0.25 {}
-T {R: 20 x res_high_po_0p35 L=69 in series, 1.56 Mohm with the ends} -40 320 0 0 0.25 0.25 {}
+T {R: 20 x res_high_po_0p35 L=68 in series, 1.54 Mohm with the ends} -40 320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 400 0 0 {name=R1
-L=69
+L=68
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -418,7 +418,7 @@ C {devices/lab_pin.sym} 0 370 0 1 {name=p261 sig_type=std_logic lab=RS}
 C {devices/lab_pin.sym} 0 430 0 1 {name=p262 sig_type=std_logic lab=RES1}
 C {devices/lab_pin.sym} -20 400 0 0 {name=p263 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 80 400 0 0 {name=R2
-L=69
+L=68
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -426,7 +426,7 @@ C {devices/lab_pin.sym} 80 370 0 1 {name=p264 sig_type=std_logic lab=RES1}
 C {devices/lab_pin.sym} 80 430 0 1 {name=p265 sig_type=std_logic lab=RES2}
 C {devices/lab_pin.sym} 60 400 0 0 {name=p266 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 160 400 0 0 {name=R3
-L=69
+L=68
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -434,7 +434,7 @@ C {devices/lab_pin.sym} 160 370 0 1 {name=p267 sig_type=std_logic lab=RES2}
 C {devices/lab_pin.sym} 160 430 0 1 {name=p268 sig_type=std_logic lab=RES3}
 C {devices/lab_pin.sym} 140 400 0 0 {name=p269 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 240 400 0 0 {name=R4
-L=69
+L=68
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -442,7 +442,7 @@ C {devices/lab_pin.sym} 240 370 0 1 {name=p270 sig_type=std_logic lab=RES3}
 C {devices/lab_pin.sym} 240 430 0 1 {name=p271 sig_type=std_logic lab=RES4}
 C {devices/lab_pin.sym} 220 400 0 0 {name=p272 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 320 400 0 0 {name=R5
-L=69
+L=68
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -450,7 +450,7 @@ C {devices/lab_pin.sym} 320 370 0 1 {name=p273 sig_type=std_logic lab=RES4}
 C {devices/lab_pin.sym} 320 430 0 1 {name=p274 sig_type=std_logic lab=RES5}
 C {devices/lab_pin.sym} 300 400 0 0 {name=p275 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 400 0 0 {name=R6
-L=69
+L=68
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -458,7 +458,7 @@ C {devices/lab_pin.sym} 400 370 0 1 {name=p276 sig_type=std_logic lab=RES5}
 C {devices/lab_pin.sym} 400 430 0 1 {name=p277 sig_type=std_logic lab=RES6}
 C {devices/lab_pin.sym} 380 400 0 0 {name=p278 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 480 400 0 0 {name=R7
-L=69
+L=68
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -466,7 +466,7 @@ C {devices/lab_pin.sym} 480 370 0 1 {name=p279 sig_type=std_logic lab=RES6}
 C {devices/lab_pin.sym} 480 430 0 1 {name=p280 sig_type=std_logic lab=RES7}
 C {devices/lab_pin.sym} 460 400 0 0 {name=p281 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 560 400 0 0 {name=R8
-L=69
+L=68
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -474,7 +474,7 @@ C {devices/lab_pin.sym} 560 370 0 1 {name=p282 sig_type=std_logic lab=RES7}
 C {devices/lab_pin.sym} 560 430 0 1 {name=p283 sig_type=std_logic lab=RES8}
 C {devices/lab_pin.sym} 540 400 0 0 {name=p284 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 640 400 0 0 {name=R9
-L=69
+L=68
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -482,7 +482,7 @@ C {devices/lab_pin.sym} 640 370 0 1 {name=p285 sig_type=std_logic lab=RES8}
 C {devices/lab_pin.sym} 640 430 0 1 {name=p286 sig_type=std_logic lab=RES9}
 C {devices/lab_pin.sym} 620 400 0 0 {name=p287 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 720 400 0 0 {name=R10
-L=69
+L=68
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -490,7 +490,7 @@ C {devices/lab_pin.sym} 720 370 0 1 {name=p288 sig_type=std_logic lab=RES9}
 C {devices/lab_pin.sym} 720 430 0 1 {name=p289 sig_type=std_logic lab=RES10}
 C {devices/lab_pin.sym} 700 400 0 0 {name=p290 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 520 0 0 {name=R11
-L=69
+L=68
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -498,7 +498,7 @@ C {devices/lab_pin.sym} 0 490 0 1 {name=p291 sig_type=std_logic lab=RES10}
 C {devices/lab_pin.sym} 0 550 0 1 {name=p292 sig_type=std_logic lab=RES11}
 C {devices/lab_pin.sym} -20 520 0 0 {name=p293 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 80 520 0 0 {name=R12
-L=69
+L=68
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -506,7 +506,7 @@ C {devices/lab_pin.sym} 80 490 0 1 {name=p294 sig_type=std_logic lab=RES11}
 C {devices/lab_pin.sym} 80 550 0 1 {name=p295 sig_type=std_logic lab=RES12}
 C {devices/lab_pin.sym} 60 520 0 0 {name=p296 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 160 520 0 0 {name=R13
-L=69
+L=68
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -514,7 +514,7 @@ C {devices/lab_pin.sym} 160 490 0 1 {name=p297 sig_type=std_logic lab=RES12}
 C {devices/lab_pin.sym} 160 550 0 1 {name=p298 sig_type=std_logic lab=RES13}
 C {devices/lab_pin.sym} 140 520 0 0 {name=p299 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 240 520 0 0 {name=R14
-L=69
+L=68
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -522,7 +522,7 @@ C {devices/lab_pin.sym} 240 490 0 1 {name=p300 sig_type=std_logic lab=RES13}
 C {devices/lab_pin.sym} 240 550 0 1 {name=p301 sig_type=std_logic lab=RES14}
 C {devices/lab_pin.sym} 220 520 0 0 {name=p302 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 320 520 0 0 {name=R15
-L=69
+L=68
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -530,7 +530,7 @@ C {devices/lab_pin.sym} 320 490 0 1 {name=p303 sig_type=std_logic lab=RES14}
 C {devices/lab_pin.sym} 320 550 0 1 {name=p304 sig_type=std_logic lab=RES15}
 C {devices/lab_pin.sym} 300 520 0 0 {name=p305 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 520 0 0 {name=R16
-L=69
+L=68
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -538,7 +538,7 @@ C {devices/lab_pin.sym} 400 490 0 1 {name=p306 sig_type=std_logic lab=RES15}
 C {devices/lab_pin.sym} 400 550 0 1 {name=p307 sig_type=std_logic lab=RES16}
 C {devices/lab_pin.sym} 380 520 0 0 {name=p308 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 480 520 0 0 {name=R17
-L=69
+L=68
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -546,7 +546,7 @@ C {devices/lab_pin.sym} 480 490 0 1 {name=p309 sig_type=std_logic lab=RES16}
 C {devices/lab_pin.sym} 480 550 0 1 {name=p310 sig_type=std_logic lab=RES17}
 C {devices/lab_pin.sym} 460 520 0 0 {name=p311 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 560 520 0 0 {name=R18
-L=69
+L=68
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -554,7 +554,7 @@ C {devices/lab_pin.sym} 560 490 0 1 {name=p312 sig_type=std_logic lab=RES17}
 C {devices/lab_pin.sym} 560 550 0 1 {name=p313 sig_type=std_logic lab=RES18}
 C {devices/lab_pin.sym} 540 520 0 0 {name=p314 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 640 520 0 0 {name=R19
-L=69
+L=68
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -562,7 +562,7 @@ C {devices/lab_pin.sym} 640 490 0 1 {name=p315 sig_type=std_logic lab=RES18}
 C {devices/lab_pin.sym} 640 550 0 1 {name=p316 sig_type=std_logic lab=RES19}
 C {devices/lab_pin.sym} 620 520 0 0 {name=p317 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 720 520 0 0 {name=R20
-L=69
+L=68
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -572,7 +572,7 @@ C {devices/lab_pin.sym} 700 520 0 0 {name=p320 sig_type=std_logic lab=VSS}
 T {start-up, off once the loop runs} -40 680 0 0 0.4 0.4 {}
 T {SU rests low on MNleak's leakage when no current flows, so MPstart feeds NBIAS. A running loop lifts SU to VDD through MPsense.} -40 710 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 820 0 0 {name=MPstart
-L=1
+L=0.5
 W=0.42
 nf=1
 mult=1
@@ -589,10 +589,10 @@ C {devices/lab_pin.sym} 20 790 0 1 {name=p321 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 850 0 1 {name=p322 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 20 820 0 1 {name=p323 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 820 0 0 {name=p324 sig_type=std_logic lab=SU}
-T {L=1 limits the kick} -20 870 0 0 0.25 0.25 {}
+T {strong kick: a weak one leaves a slow tail at ss_cold} -20 870 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 250 820 0 0 {name=MPsense
-L=4
-W=1
+L=8
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
