@@ -63,7 +63,7 @@ A longer shunt or a smaller well lowers both the charge that sets FLAG and the n
 
 layout/core.tcl draws the drawn leaves in Magic, one procedure per leaf, from the PDK's own device generators (sky130::sky130_fd_pr__nfet_01v8 and pfet_01v8). Every leaf is laid out the same way: pfets in a row inside one n-well under the VDD rail and its n-tap, nfets in a row over the VSS rail and its p-tap, and a channel between the rows. A pfet and the nfet under it share a gate line on metal1. In the channel each net that leaves its column owns one horizontal metal2 track, and every terminal reaches its track on a vertical metal1 line with a via. Source and drain sides are chosen so that a pfet's drop and an nfet's rise never overlap on different nets, and diffusion pads of the same net that face each other are joined directly. VSS is the only net that taps the substrate. `make layout` (part of `make build`) runs Magic in batch and writes build/layout/tail.gds and build/layout/keeper.gds.
 
-In the keeper the three pfet mirror units are placed as output, diode, output and the four nfet units as output, diode, copy, output, so each pair of outputs has its centroid on the middle of its row. MPdiode sits straight above the drain of MNmir, both on PBIAS. The 14 pfets of the reference chain (W = 0.42 um, L = 15 um) form one column to the right, with a tap strip on each side to keep every pdiff within the latch-up distance of an n-tap, and their gates on one metal1 spine that reaches VSS on metal2. The bias part may still change, and its units, their order and the chain's length are plain lists at the top of its procedure.
+In the keeper the reference's eleven nfet units form one row around MNdiode, with MNk1 to MNk8 and the two IBN outputs placed so that each group has its centroid on MNdiode. Its pfet units sit above them as output, diode, mirror, output and MPsense, shifted along the row until no pfet drop shares a column with an nfet rise. The start-up devices stand between the logic columns and the mirrors. The resistor is the generator's array of 20 res_high_po_0p35 strips, turned on its side under the VSS rail and joined in series at alternate ends, and RS reaches it on metal2 from the lowest channel track. Unit sizes, their order and the resistor are plain lists at the top of the procedure.
 
 Each drawn leaf has a configuration of kind analog with tt, ss_cold and ff_hot and one row of its own, judged on its extracted netlist. signoff/jords.toml gives both leaves their layout with parasitics = "c", so every bench of the macro simulates their extracted netlists. The estimated wire loads in netlist/jords_core.spice are between blocks and stay until the top level is drawn.
 
@@ -72,7 +72,7 @@ Each drawn leaf has a configuration of kind analog with tt, ss_cold and ff_hot a
 | signoff/tail.toml | tail_set_after_clear: LN falling to Q rising on the set after a read-clear, Q into outdrv's input | 200 ps | 191.5 ps | 302.2 ps | 143.6 ps | clean, 12 devices match | 15 s |
 | signoff/keeper.toml | keeper_hold_10x: keeper current with its line 10 % off the rail, over one line driver's off leakage | at least 10 | 40800 | 1.8e6 | 48.2 | clean, 27 devices match | 13 s |
 
-These are extracted figures from `signoff run signoff/tail.toml` and `signoff run signoff/keeper.toml` on a clean clone of commit 7aca9e0, and the run times are their wall times there. The keeper is signed off. The tail misses its row at ss_cold. Its schematic gives 112.9, 85.8 and 173.2 ps at the same corners, so the extracted wiring (18 fF in all, 3.6 fF of it on QB) costs about 100 ps at ss_cold, because QB and LNB are pulled by W = 0.42 um nfets. The row stands in signoff/pending. The tail's configuration also plants one layout fault, tests/faults/tail_lnb_gate_open.patch, which leaves the gates of MPlnb and MNlnb off LNB and must fail LVS.
+These are extracted figures from `signoff run signoff/tail.toml` and `signoff run signoff/keeper.toml` on a clean clone of commit 7aca9e0, and the run times are their wall times there. The keeper was signed off then. It has since been given its PTAT reference (doc/design_notes.md, "Bias that followed the supply"), with DRC and LVS clean and two rows of its own pending. The tail misses its row at ss_cold. Its schematic gives 112.9, 85.8 and 173.2 ps at the same corners, so the extracted wiring (18 fF in all, 3.6 fF of it on QB) costs about 100 ps at ss_cold, because QB and LNB are pulled by W = 0.42 um nfets. The row stands in signoff/pending. The tail's configuration also plants one layout fault, tests/faults/tail_lnb_gate_open.patch, which leaves the gates of MPlnb and MNlnb off LNB and must fail LVS.
 
 With both leaves extracted, `signoff sim signoff/jords.toml strike_pw --corner tt --samples 0` on commit 6c95118 gives a least p-well charge of 17.8 fC and a flag delay of 1.379 ns at 20 fC, against 17.8 fC and 1.294 ns with `--schematic`, and the main bench (`signoff sim signoff/jords.toml main --corner tt --samples 0`) ends with 0 failed steps. Neither figure has been taken at the other corners or with mismatch samples on the extracted leaves yet.
 
@@ -82,7 +82,7 @@ doc/layout_tail.png: the tail as drawn by layout/core.tcl, plotted by `make layo
 
 ![keeper layout](doc/layout_keeper.png)
 
-doc/layout_keeper.png: the keeper as drawn by layout/core.tcl, plotted by `make layout-png` (tools/layout_png.py). The PD and PDB columns are on the left, the mirror rows in the middle and the reference chain on the right.
+doc/layout_keeper.png: the keeper as drawn by layout/core.tcl, plotted by `make layout-png` (tools/layout_png.py). The PD and PDB columns and the start-up are on the left, the reference's mirror rows on the right, and its resistor under the VSS rail.
 
 ## Using it
 
