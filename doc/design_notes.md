@@ -76,7 +76,7 @@ The sweep first bisected FLAG with the same noise on both wells, and head_p set 
 
 ## Bias that followed the supply
 
-The keeper first took IBN and IBP from 14 long pfets in series with their gates at VSS, so both currents went roughly as (VDD - Vt) squared. On the old schematic the keeper_bias bench gives 103 nA at tt but 58 nA at ss_cold and 181 nA at ff_cold, and 65 to 151 nA over 1.62 to 1.98 V at tt. The heads' standing current, and with it the least detected charge, moved with the supply and the process rather than with the well.
+The keeper first took IBN and IBP from 14 long pfets in series with their gates at VSS, so both currents went roughly as (VDD - Vt) squared. On its schematic (commit af98e45) the keeper_bias bench gives 103 nA at tt but 58 nA at ss_cold and 181 nA at ff_cold, and 65 to 151 nA over 1.62 to 1.98 V at tt. The heads' standing current, and with it the least detected charge, moved with the supply and the process rather than with the well.
 
 The keeper now has a beta-multiplier reference in weak inversion. MNdiode is one nfet unit and MNk1 to MNk8 are eight units with their sources on RS, and MPmir and MPdiode mirror one branch's current into the other. The loop settles where the gate-source voltages of the two sides differ by n Vt ln 8, about 75 mV at tt, and that difference sits across R, so Iref = n Vt ln 8 / R, about 52 nA at tt. IBN comes from two more nfet units and IBP from two more pfet units, both 2 Iref. Nothing in that expression depends on VDD, and Vt = kT/q makes the current proportional to absolute temperature. A bias that is flat in process and supply lets the heads' standing current move only with temperature, which is what the detection window does (architecture, "The detection window": its centre splits by temperature, not by the shunt).
 
@@ -86,16 +86,16 @@ Every ratio is a count of identical units, W = 3, L = 6 for the nfets and W = 2,
 |---|---|---|---|---|---|
 | IBN at the corner's supply (nA) | 104.7 | 116.8 | 74.6 | 101.0 | 152.5 |
 | IBP at the corner's supply (nA) | 102.6 | 115.2 | 75.1 | 97.6 | 146.9 |
-| largest change of IBN or IBP at 1.62 and 1.98 V against 1.8 V | 2.6 % | 1.9 % | 3.4 % | 3.3 % | 1.9 % |
+| largest change of IBN or IBP at 1.62 and 1.98 V against 1.8 V | 2.6 % | 1.9 % | 3.3 % | 3.3 % | 1.9 % |
 | start of the supply ramp to 90 % of IBN and IBP, the later (us) | 2.06 | 1.93 | 3.85 | 1.98 | 1.30 |
 
-The currents and the supply figure come from `signoff run signoff/keeper.toml` (bench keeper_bias, extracted keeper), and the start-up times from `signoff sim signoff/jords.toml bias_startup --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0` (extracted keeper). The keeper's own supply current without IBP is 102.5 nA at tt, about what the chain drew. Over 30 mismatch samples at tt (`signoff sim signoff/keeper.toml keeper_bias --corner tt --samples 30`) IBN has a sigma of 6.5 nA and IBP of 4.1 nA. The chain gave 5.0 and 9.1 nA over 20 samples of the same bench on the old schematic.
+The currents and the supply figure come from `signoff run signoff/keeper.toml` on a clean copy of commit 2920d22 (bench keeper_bias, extracted keeper), and the start-up times from `signoff sim signoff/jords.toml bias_startup --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0` on commit 633481f, which has the same circuit and layout (extracted keeper). The keeper's own supply current without IBP is 102.6 nA at tt, about what the chain drew. Over 30 mismatch samples at tt (`signoff sim signoff/keeper.toml keeper_bias --corner tt --samples 30`) IBN has a sigma of 6.5 nA and IBP of 4.1 nA. The chain gave 5.0 and 9.1 nA over 20 samples of the same bench on its schematic (commit af98e45).
 
 The corners do not stay inside 0.75 to 1.4 times the typical value. The reference alone spans about 0.8 to 1.27 from -40 to 125 C, and the sign-off pairs ss with high resistors and ff with low ones, which moves the res_high_po sheet by 13.8 percent and the current by as much in the other direction. A current set by one resistor cannot avoid this without trim, so keeper_ibn_band and keeper_ibp_band stand in signoff/pending.
 
 ### Start-up
 
-The loop also balances with no current at all, so MPstart feeds NBIAS whenever SU is low. With no current in the loop, SU is held low by MNleak, whose gate is at VSS. Its leakage is far above that of MPsense, a pfet unit whose gate is on PBIAS, and MNcap keeps SU near VSS while VDD ramps. Once the loop runs, MPsense lifts SU to VDD and MPstart turns off. After start-up it draws only MNleak's leakage, about 2 pA at tt and 0.2 nA at ff and 125 C (plain ngspice on an earlier sizing of the loop, with the same MNleak). The zero-current state therefore holds only while MNleak out-leaks MPsense, which its short channel and 1 um width guarantee at every corner. With MPstart's drain moved to VDD, the loop stayed at 16 pA after the same ramp (plain ngspice at tt on an earlier sizing, a check that is not kept).
+The loop also balances with no current at all, so MPstart feeds NBIAS whenever SU is low. With no current in the loop, SU is held low by MNleak, whose gate is at VSS. Its leakage is far above that of MPsense, a pfet unit whose gate is on PBIAS, and MNcap keeps SU near VSS while VDD ramps. Once the loop runs, MPsense lifts SU to VDD and MPstart turns off. After start-up it draws only MNleak's leakage, about 2 pA at tt and 0.2 nA at ff and 125 C (plain ngspice on an earlier sizing of the loop, with the same MNleak). The zero-current state is therefore left only while MNleak out-leaks MPsense. We rely on MNleak's short channel and 1 um width for that, and the start-up bench shows the loop starting at all five corners. With MPstart's drain moved to VDD, the loop stayed at 16 pA after the same ramp (plain ngspice at tt on an earlier sizing, a check that is not kept).
 
 MPstart is short (L = 0.5) on purpose. A weaker kick gave less overshoot but a longer tail. With L = 4 (and nfet units of W = 2, L = 4) the bias took 9.5 us to reach 90 percent at ss_cold on the schematic. The bias_startup bench checks the final values between 12 and 20 us (row bias_settled), which would show a slow oscillation.
 
@@ -108,6 +108,6 @@ MPstart is short (L = 0.5) on purpose. A weaker kick gave less overshoot but a l
 | least p-well charge with the chain (fC) | 17.8 | 23.7 | 20.9 | 15.3 | 14.4 |
 | flag delay at 20 fC with the chain (ns) | 1.373 | no flag | no flag | 0.830 | 0.899 |
 
-Both rows come from `signoff sim signoff/jords.toml strike_pw --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`, on this reference (commit 633481f) and on a copy of the tree with the chain (commit af98e45), nominal devices only. The reference narrows the slow corners, and `signoff sim signoff/jords.toml idd --corner tt --samples 0` gives 2.888 uA armed against 2.895 uA with the chain. The main bench at tt ends with 0 failed steps on both.
+The rows come from `signoff sim signoff/jords.toml strike_pw --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`, on this reference (commit 633481f) and on a copy of the tree with the chain (commit af98e45), nominal devices only. The reference narrows the slow corners, and `signoff sim signoff/jords.toml idd --corner tt --samples 0` gives 2.888 uA armed against 2.895 uA with the chain. The main bench at tt (`signoff sim signoff/jords.toml main --corner tt --samples 0`) ends with 0 failed steps on this reference.
 
 At ff_cold the present head_p sets LP without a strike when IBP is 120 nA or less. We checked this with ideal current sources in place of the keeper's outputs (strike_pw at ff_cold on the schematic, a check outside the project's benches): FLAG was set before the strike with 81, 100, 102 and 120 nA on IBP, and not with 150 nA on IBP, with IBN at 100 or 150 nA. The chain gave 181 nA at ff_cold, so head_p needs a bias or trip that holds at 81 to 100 nA at -40 C before this reference suits it there.
