@@ -151,7 +151,7 @@ C {devices/lab_pin.sym} 20 -90 0 1 {name=p201 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=p202 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=p203 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=p204 sig_type=std_logic lab=NBIAS}
-T {unit diode, W=3 L=6: weak inversion at 52 nA, and 18 um2 for matching without slowing the loop} -20 -10 0 0 0.25 0.25 {}
+T {unit diode, W=3 L=6: weak inversion at 52 nA, 18 um2 for matching} -20 -10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -60 0 0 {name=MNk1
 L=6
 W=3
@@ -296,7 +296,7 @@ C {devices/lab_pin.sym} 1240 -90 0 1 {name=p233 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 1240 -30 0 1 {name=p234 sig_type=std_logic lab=RS}
 C {devices/lab_pin.sym} 1240 -60 0 1 {name=p235 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1200 -60 0 0 {name=p236 sig_type=std_logic lab=NBIAS}
-T {K = 8 units over R: 8 gives about 75 mV across R, far above the pair's mismatch} 240 -10 0 0 0.25 0.25 {}
+T {K = 8 units over R: about 75 mV across R, far above the pair's mismatch} 240 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 -60 0 0 {name=MNout1
 L=6
 W=3
@@ -370,7 +370,7 @@ C {devices/lab_pin.sym} 220 130 0 1 {name=p249 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 190 0 1 {name=p250 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 220 160 0 1 {name=p251 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 180 160 0 0 {name=p252 sig_type=std_logic lab=PBIAS}
-T {1:1 mirror, W=2 L=8: its mismatch sets most of the output spread} -20 210 0 0 0.25 0.25 {}
+T {1:1 mirror, W=2 L=8: the largest mismatch term} -20 210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 160 0 0 {name=MPout1
 L=8
 W=2
@@ -608,7 +608,7 @@ C {devices/lab_pin.sym} 270 790 0 1 {name=p325 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 270 850 0 1 {name=p326 sig_type=std_logic lab=SU}
 C {devices/lab_pin.sym} 270 820 0 1 {name=p327 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 230 820 0 0 {name=p328 sig_type=std_logic lab=PBIAS}
-T {unit, about 52 nA against pA of leakage} 230 870 0 0 0.25 0.25 {}
+T {unit, about 52 nA against pA of leakage} 230 895 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 820 0 0 {name=MNleak
 L=0.15
 W=1
@@ -646,4 +646,4 @@ C {devices/lab_pin.sym} 770 790 0 1 {name=p333 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 770 850 0 1 {name=p334 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 770 820 0 1 {name=p335 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 730 820 0 0 {name=p336 sig_type=std_logic lab=SU}
-T {gate cap holds SU low while VDD ramps} 730 870 0 0 0.25 0.25 {}
+T {gate cap holds SU low while VDD ramps} 730 895 0 0 0.25 0.25 {}

@@ -95,7 +95,7 @@ The corners do not stay inside 0.75 to 1.4 times the typical value. The referenc
 
 ### Start-up
 
-The loop also balances with no current at all, so MPstart feeds NBIAS whenever SU is low. With no current in the loop, SU is held low by MNleak, whose gate is at VSS. Its leakage is far above that of MPsense, a pfet unit whose gate is on PBIAS, and MNcap keeps SU near VSS while VDD ramps. Once the loop runs, MPsense lifts SU to VDD and MPstart turns off. After start-up it draws only MNleak's leakage, about 2 pA at tt and 0.2 nA at ff and 125 C (plain ngspice on an earlier sizing of the loop, with the same MNleak). The zero-current state is therefore left only while MNleak out-leaks MPsense. We rely on MNleak's short channel and 1 um width for that, and the start-up bench shows the loop starting at all five corners. With MPstart's drain moved to VDD, the loop stayed at 16 pA after the same ramp (plain ngspice at tt on an earlier sizing, a check that is not kept).
+The loop also balances with no current at all, so MPstart feeds NBIAS whenever SU is low. With no current in the loop, SU is held low by MNleak, whose gate is at VSS. Its leakage is far above that of MPsense, a pfet unit whose gate is on PBIAS, and MNcap keeps SU near VSS while VDD ramps. Once the loop runs, MPsense lifts SU to VDD and MPstart turns off. After start-up it draws only MNleak's leakage, about 2 pA at tt and 0.2 nA at ff and 125 C (plain ngspice on an earlier sizing of the loop, with the same MNleak). The zero-current state is therefore unstable only while MNleak out-leaks MPsense. We rely on MNleak's short channel and 1 um width for that, and the start-up bench shows the loop starting at all five corners. With MPstart's drain moved to VDD, the loop stayed at 16 pA after the same ramp (plain ngspice at tt on an earlier sizing, a check that is not kept).
 
 MPstart is short (L = 0.5) on purpose. A weaker kick gave less overshoot but a longer tail. With L = 4 (and nfet units of W = 2, L = 4) the bias took 9.5 us to reach 90 percent at ss_cold on the schematic. The bias_startup bench checks the final values between 12 and 20 us (row bias_settled), which would show a slow oscillation.
 
