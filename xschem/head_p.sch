@@ -72,24 +72,24 @@ C {devices/lab_pin.sym} 780 600 0 0 {name=l37 lab=VSS}
 C {devices/lab_pin.sym} 820 570 0 0 {name=l38 lab=XC}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l39 lab=VDD}
 T {low-threshold cascode, gate at VSS} 860 540 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=Mb L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=Mb L=6 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l40 lab=IBP}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l41 lab=IBP}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l42 lab=VSS}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l43 lab=VSS}
-T {bias diode, IBP pushed in by the keeper} 1260 540 0 0 0.25 0.25 {}
+T {bias diode, IBP pushed in by the keeper; L = 6 lifts every feed 1.4 times for the hot corners} 1260 540 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=Mf1 L=2.8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l44 lab=R}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l45 lab=IBP}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l46 lab=VSS}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l47 lab=VSS}
 T {replica feed 1 of 4, one per replica unit} 60 840 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=Ml L=0.5 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=Ml1 L=2.8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 870 0 0 {name=l48 lab=X}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l49 lab=IBP}
 C {devices/lab_pin.sym} 420 930 0 0 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} 420 900 0 0 {name=l51 lab=VSS}
-T {X load, about 2 x the sense current, so X rests at VSS} 460 840 0 0 0.25 0.25 {}
+T {X load 1 of 5, the feeds' own unit: 1.25 times the sense current at every bias, so X rests at VSS} 460 840 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=Mq L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 870 0 0 {name=l52 lab=Y}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l53 lab=X}
@@ -164,3 +164,24 @@ C {devices/lab_pin.sym} 820 2130 0 0 {name=l122 lab=VSS}
 C {devices/lab_pin.sym} 820 2100 0 0 {name=l123 lab=VSS}
 T {replica units 2 to 4} 60 1740 0 0 0.25 0.25 {}
 T {replica feeds 2 to 4} 60 2040 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=Ml2 L=2.8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2370 0 0 {name=l200 lab=X}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l201 lab=IBP}
+C {devices/lab_pin.sym} 20 2430 0 0 {name=l202 lab=VSS}
+C {devices/lab_pin.sym} 20 2400 0 0 {name=l203 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2400 0 0 {name=Ml3 L=2.8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2370 0 0 {name=l204 lab=X}
+C {devices/lab_pin.sym} 380 2400 0 0 {name=l205 lab=IBP}
+C {devices/lab_pin.sym} 420 2430 0 0 {name=l206 lab=VSS}
+C {devices/lab_pin.sym} 420 2400 0 0 {name=l207 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2400 0 0 {name=Ml4 L=2.8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 2370 0 0 {name=l208 lab=X}
+C {devices/lab_pin.sym} 780 2400 0 0 {name=l209 lab=IBP}
+C {devices/lab_pin.sym} 820 2430 0 0 {name=l210 lab=VSS}
+C {devices/lab_pin.sym} 820 2400 0 0 {name=l211 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=Ml5 L=2.8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2370 0 0 {name=l212 lab=X}
+C {devices/lab_pin.sym} 1180 2400 0 0 {name=l213 lab=IBP}
+C {devices/lab_pin.sym} 1220 2430 0 0 {name=l214 lab=VSS}
+C {devices/lab_pin.sym} 1220 2400 0 0 {name=l215 lab=VSS}
+T {X load units 2 to 5} 60 2340 0 0 0.25 0.25 {}
