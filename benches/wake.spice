@@ -30,18 +30,24 @@ Xnw NW VDDW 0 well_nw
 Cflag FLAG 0 20f
 Cready READY 0 20f
 
-* 25 uA RMS white noise on both wells, from the generator's PWL subcircuits.
-* Their corners are breakpoints: with the filesource model, which sets none, runs
-* stopped with "timestep too small" at the start of a CLK edge
-* (doc/design_notes.md, "Noise without breakpoints beside the co-simulation").
-.include $ROOT/build/noise/white25_pw_1.inc
-.include $ROOT/build/noise/white25_nw_1.inc
-Xnoise_pw 0 PW noise_white25_pw_1
-Xnoise_nw 0 NW noise_white25_nw_1
+* 25 uA RMS white noise on both wells, read by the filesource model
+a_pw [%id(0 PW)] noise_pw
+a_nw [%id(0 NW)] noise_nw
+.model noise_pw filesource (file="$ROOT/build/noise/white25_pw_1.pwl" amploffset=[0] amplscale=[1]
++ timeoffset=0 timescale=1 timerelative=false amplstep=false)
+.model noise_nw filesource (file="$ROOT/build/noise/white25_nw_1.pwl" amploffset=[0] amplscale=[1]
++ timeoffset=0 timescale=1 timerelative=false amplstep=false)
+
+* The filesource model sets no breakpoints, and beside the co-simulation, which
+* cannot take back a timestep, runs then stopped with "timestep too small". This
+* sawtooth puts a breakpoint at the start of every 50 ps noise sample, so each
+* sample's ramp begins on a time point (doc/design_notes.md, "Wake run time").
+Vsamples samples 0 pwl(0 0 50p 1) r=0
+Rsamples samples 0 1k
 
 .control
 set num_threads=1
-tran 5p 473n 0 5p
+tran 50p 473n
 meas tran vsup find v(vdd) at=1n
 let half = vsup/2
 let pdfall = vector(4)

@@ -37,7 +37,7 @@ def standin(name, **values):
     return text
 
 
-def simulate(tmp_path, bench, core=None, wells=None, seq=None, noise="all", timeout=120):
+def simulate(tmp_path, bench, core=None, wells=None, seq=None, noise="all", records=None, timeout=120):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     root = tmp_path / "tree"
     # ngspice lowers the case of the paths in model lines
@@ -68,14 +68,15 @@ def simulate(tmp_path, bench, core=None, wells=None, seq=None, noise="all", time
     else:
         (netlist / "jords_seq_io.spice").write_text(seq)
 
-    # noise records, all of them or all but one
-    records = ROOT / "build" / "noise"
-    for name in ("white25_pw_1.pwl", "white25_pw_1.inc"):
-        assert (records / name).is_file(), f"{records} is incomplete, run make noise"
+    # noise records, all of them or all but one, with some replaced by text of our own
+    built = ROOT / "build" / "noise"
+    assert (built / "white25_pw_1.pwl").is_file(), f"{built} is incomplete, run make noise"
     (build / "noise").mkdir()
-    for record in records.iterdir():
-        if record.suffix in (".pwl", ".inc") and record.name != noise:
+    for record in built.iterdir():
+        if record.suffix == ".pwl" and record.name != noise and record.name not in (records or {}):
             (build / "noise" / record.name).symlink_to(record)
+    for name, text in (records or {}).items():
+        (build / "noise" / name).write_text(text)
 
     (benches / f"{bench}.spice").write_text(deck)
     done = subprocess.run(["ngspice", "-b", f"{bench}.spice"], cwd=benches, stdin=subprocess.DEVNULL,
@@ -256,45 +257,190 @@ def test_strike_void(tmp_path, well, fault):
 
 # Noise benches
 
-def test_noise_counts_false_flags(tmp_path):
+# stand-in trips far above the records' own well peaks (about 0.1 V), so only pulses of our own set FLAG
+QUIET = {"trip_pw": 0.25, "trip_nw": 0.25}
+
+
+def pulse_record(pulses, stop=501e-9):
+    """A noise file of rectangular current pulses (start, width, amplitude) with 10 ps edges"""
+    points = [(0.0, 0.0)]
+    for start, width, amplitude in pulses:
+        points += [(start, 0.0), (start + 10e-12, amplitude), (start + width, amplitude), (start + width + 10e-12, 0.0)]
+    points.append((stop, 0.0))
+    return "# pulses for a test\n" + "".join(f"{time:.6e} {value:.6e}\n" for time, value in points)
+
+
+def events(times, peaks, trip, merged=2e-9, apart=8e-9):
+    """Separate excursions above trip: closer than merged they are one, and none may fall between the two"""
+    above = times[peaks > trip]
+    gaps = np.diff(above)
+    assert not np.any((gaps > merged) & (gaps < apart)), "two excursions sit inside the bench's clear time"
+    return int(len(above) > 0) + int(np.sum(gaps >= apart))
+
+
+# The p-well pulse plateaus at 0.34 V and the n-well one at 0.41 V. The two
+# n-well pulses are 20 ns apart, well past the clear's 4 ns.
+@pytest.mark.parametrize("pulses, rises", [
+    ({}, 0),
+    ({"white25_pw_2.pwl": [(100e-9, 1e-9, 150e-6), (300e-9, 1e-9, 150e-6)]}, 2),
+    ({"white25_pw_1.pwl": [(450e-9, 1e-9, 150e-6)], "white25_nw_3.pwl": [(20e-9, 1e-9, -150e-6), (40e-9, 1e-9, -150e-6)]}, 3),
+], ids=["none", "two_in_one_record", "three_in_two_records"])
+def test_noise_counts_flag_rises(tmp_path, pulses, rises):
+    records = {name: pulse_record(train) for name, train in pulses.items()}
+    returncode, log = simulate(tmp_path, "noise_white", core=standin("core", **QUIET), records=records, timeout=300)
+    clean(returncode, log)
+    assert figure(log, "false_flags") == rises
+
+
+def test_noise_counts_rises_on_records(tmp_path):
     peaks = {}
     for well in ("pw", "nw"):
         for index in (1, 2, 3):
             times, values = excursion("white25", well, index)
-            peaks[well, index] = values[times >= 0.2e-9].max()
+            inside = (times >= 0.2e-9) & (times <= 500e-9)
+            peaks[well, index] = times[inside], values[inside]
 
-    # Each well's trip sits between its two highest records, so one record flags on each.
-    trips, flagged = {}, set()
+    # Each well's trip sits between its two highest records, so only one record flags on each.
+    trips, expected = {}, 0
     for well in ("pw", "nw"):
-        ranked = sorted((1, 2, 3), key=lambda index: peaks[well, index], reverse=True)
-        highest, second = peaks[well, ranked[0]], peaks[well, ranked[1]]
+        ranked = sorted((1, 2, 3), key=lambda index: peaks[well, index][1].max(), reverse=True)
+        highest, second = (peaks[well, index][1].max() for index in ranked[:2])
         assert highest > 1.03 * second
         trips[well] = math.sqrt(highest * second)
-        flagged.add(ranked[0])
-    assert len(flagged) == 2
+        expected += events(*peaks[well, ranked[0]], trips[well])
 
     core = standin("core", trip_pw=trips["pw"], trip_nw=trips["nw"])
-    returncode, log = simulate(tmp_path, "noise_white", core=core)
+    returncode, log = simulate(tmp_path, "noise_white", core=core, timeout=300)
     clean(returncode, log)
-    assert figure(log, "false_flags") == len(flagged)
+    assert figure(log, "false_flags") == expected
 
 
 def test_noise_void_when_a_record_stops(tmp_path):
-    returncode, log = simulate(tmp_path, "noise_white", core=standin("core", stall="{scale2*100e-9}"))
-    void(returncode, log, "false_flags")
+    returncode, log = simulate(tmp_path, "noise_white", core=standin("core", stall="{scale2*100e-9}"), timeout=300)
+    void(returncode, log, "false_flags", "noise_peak_n", "noise_peak_p", "centre_offset_n", "centre_offset_p")
 
 
-def test_noise_missing_record_fails(tmp_path):
-    returncode, log = simulate(tmp_path, "noise_white", noise="white25_nw_2.pwl")
+WINDOW = ("noise_peak_n", "noise_peak_p", "strike_peak_n", "strike_peak_p", "trip_ramp_n", "trip_ramp_p",
+          "trip_pulse_n", "trip_pulse_p", "pulse_ramp_pct_n", "pulse_ramp_pct_p", "centre_offset_n", "centre_offset_p")
+
+
+@pytest.mark.parametrize("bench", ["noise_white", "noise_lp"])
+def test_noise_missing_record_fails(tmp_path, bench):
+    missing = "white25_nw_2.pwl" if bench == "noise_white" else "lp5_nw_2.pwl"
+    returncode, log = simulate(tmp_path, bench, noise=missing, timeout=300)
     assert "cannot open file" in log, log
-    assert "false_flags" not in figures(log), log
+    printed = [name for name in ("false_flags", *WINDOW) if name in figures(log)]
+    assert not printed, log
+
+
+# Head window, on stand-in heads that sense their own gates. Rb is large, so G
+# follows its well times Cc / (Cc + Cg) with no high-pass to speak of.
+GATE = {"gate": 1, "rb": "1e9"}
+COUPLING = 40 / (40 + 10)
+HEADS = {"n": ("pw", 20e-15), "p": ("nw", 30e-15)}
+
+# least pulse over the true trip, at most one step of the bench's geometric bisection
+PULSE_STEP = 16 ** (1 / 128)
+
+
+def lag_gain(lag):
+    """Peak of the stand-in's lag for a unit 300 ps pulse with 10 ps edges"""
+    if lag == 0:
+        return 1.0
+    times = np.array([0, 10e-12, 310e-12, 320e-12, 3e-9])
+    return float(segment_peaks(times, np.array([0, 1.0, 1.0, 0, 0]), 1.0, lag)[1].max())
+
+
+def gate_noise_peak(well):
+    tops = []
+    for index in (1, 2, 3):
+        times, values = excursion("white25", well, index)
+        tops.append(values[times <= 500e-9].max())
+    return COUPLING * max(tops) * 1e3, tops
+
+
+# The largest p-well peak is in the last record and the largest n-well peak in
+# the first, so a bench that kept the first or the last record would be caught.
+def test_head_window_records_rank():
+    _, tops_pw = gate_noise_peak("pw")
+    _, tops_nw = gate_noise_peak("nw")
+    assert int(np.argmax(tops_pw)) == 2 and int(np.argmax(tops_nw)) == 0
+
+
+@pytest.mark.parametrize("trip_n, trip_p, lag", [(0.095, 0.160, 150e-12), (0.130, 0.105, 0.0)])
+def test_head_window_figures(tmp_path, trip_n, trip_p, lag):
+    core = standin("core", trip_pw=trip_n, trip_nw=trip_p, lag=lag, **GATE)
+    returncode, log = simulate(tmp_path, "noise_white", core=core, timeout=300)
+    clean(returncode, log)
+
+    for head, trip in (("n", trip_n), ("p", trip_p)):
+        well, charge = HEADS[head]
+        noise = gate_noise_peak(well)[0]
+        strike = COUPLING * strike_peak(charge, *WELL_RC[well]) * 1e3
+        # The filesource's steps cross the records' corners, which reads the peaks about 1 percent low.
+        assert figure(log, f"noise_peak_{head}") == pytest.approx(noise, rel=0.02)
+        assert figure(log, f"strike_peak_{head}") == pytest.approx(strike, rel=5e-3)
+
+        ramp = figure(log, f"trip_ramp_{head}")
+        assert ramp == pytest.approx(trip * 1e3, abs=0.3)
+        least = trip * 1e3 / lag_gain(lag)
+        pulse = figure(log, f"trip_pulse_{head}")
+        assert 0.998 * least <= pulse <= 1.002 * least * PULSE_STEP
+        assert figure(log, f"pulse_ramp_pct_{head}") == pytest.approx(100 * abs(pulse - ramp) / ramp, rel=1e-4)
+
+        half = (figure(log, f"strike_peak_{head}") - figure(log, f"noise_peak_{head}")) / 2
+        centre = (figure(log, f"strike_peak_{head}") + figure(log, f"noise_peak_{head}")) / 2
+        assert figure(log, f"centre_offset_{head}") == pytest.approx(abs(ramp - centre) / half, rel=1e-4)
+        assert figure(log, f"centre_offset_{head}") == pytest.approx(abs(trip * 1e3 - (strike + noise) / 2) / ((strike - noise) / 2), abs=0.05)
+
+
+# A 2 ns, 200 uA pulse in a p-well record takes G_n 0.36 V up, far above the 20 fC strike.
+def test_head_window_void_when_noise_beats_strike(tmp_path):
+    records = {"white25_pw_1.pwl": pulse_record([(200e-9, 2e-9, 200e-6)])}
+    core = standin("core", trip_pw=0.095, trip_nw=0.160, **GATE)
+    returncode, log = simulate(tmp_path, "noise_white", core=core, records=records, timeout=300)
+    assert returncode == 0, log
+    assert figure(log, "noise_peak_n") > figure(log, "strike_peak_n")
+    assert "centre_offset_n" not in figures(log), log
+    assert "centre_offset_p" in figures(log), log
+
+
+@pytest.mark.parametrize("fault", ["never", "idle_low", "no_bracket"])
+def test_head_window_void(tmp_path, fault):
+    core = standin("core", trip_pw=0.095, trip_nw=0.160, **GATE)
+    if fault == "never":
+        # head_p trips beyond the ramp's reach
+        core, gone, kept = standin("core", trip_pw=0.095, trip_nw=0.5, **GATE), "p", "n"
+    elif fault == "idle_low":
+        # LN idles low and rises on a trip, the edge the bench must not take
+        core, gone, kept = core.replace("Eln LN VSS VDD yn 1", "Eln LN VSS yn VSS 1"), "n", "p"
+    else:
+        # a 5 ns lag needs 17 times the static trip for a 300 ps pulse
+        core, gone, kept = standin("core", trip_pw=0.095, trip_nw=0.160, lag=5e-9, **GATE), None, None
+    returncode, log = simulate(tmp_path, "noise_white", core=core, timeout=300)
+    assert returncode == 0, log
+    found = figures(log)
+
+    if gone:
+        assert not [name for name in WINDOW if name.endswith(gone) and name in found and "peak" not in name], log
+        assert all(f"{name}_{kept}" in found for name in ("trip_ramp", "trip_pulse", "centre_offset")), log
+    else:
+        assert "trip_ramp_n" in found and "trip_ramp_p" in found, log
+        assert not [name for name in ("trip_pulse_n", "trip_pulse_p", "pulse_ramp_pct_n", "pulse_ramp_pct_p") if name in found], log
 
 
 def test_wake_missing_record_fails(tmp_path):
-    returncode, log = simulate(tmp_path, "wake", noise="white25_nw_1.inc")
-    assert returncode != 0, log
-    assert "white25_nw_1.inc" in log, log
+    returncode, log = simulate(tmp_path, "wake", noise="white25_nw_1.pwl")
+    assert "cannot open file" in log, log
     assert "ready_ns" not in figures(log) and "spurious_flags" not in figures(log), log
+
+
+def test_wake_breakpoints_on_samples():
+    # The sawtooth that gives the filesource its breakpoints must repeat once per noise sample.
+    deck = (ROOT / "benches" / "wake.spice").read_text()
+    period = re.search(r"(?m)^Vsamples \S+ 0 pwl\(0 0 (\d+)p 1\) r=0$", deck)
+    generator = (CASES / "noisegen.py").read_text()
+    assert period and int(period[1]) == int(re.search(r"(?m)^SAMPLE_PS = (\d+)$", generator)[1])
 
 
 # Power-down clamp and supply current

@@ -108,8 +108,7 @@ def test_set_of_benches(tmp_path):
 
     levels = {"white25": 25e-6, "white40": 40e-6, "lp5": 5e-6}
     names = sorted(path.name for path in folder.iterdir())
-    assert names == sorted(f"{label}_{well}_{index}.{kind}" for label in levels for well in ("pw", "nw")
-                           for index in (1, 2, 3) for kind in ("pwl", "inc"))
+    assert names == sorted(f"{label}_{well}_{index}.pwl" for label in levels for well in ("pw", "nw") for index in (1, 2, 3))
 
     for label, rms in levels.items():
         records, seeds = {}, set()
@@ -198,48 +197,3 @@ def test_ngspice_playback(tmp_path):
     assert measured["double_rms"] == pytest.approx(2e3 * 25e-6, rel=0.01)
 
 
-def subcircuit_points(path):
-    """Name and corner points of the PWL source in a written .inc file"""
-    text = path.read_text()
-    name = re.search(r"(?m)^\.subckt (\S+) p n$", text)[1]
-    assert re.search(r"(?m)^Inoise p n pwl\($", text) and text.endswith("+ )\n.ends\n")
-    numbers = [float(word) for line in text.splitlines() if line.startswith("+ ") for word in line[2:].split() if word != ")"]
-    return name, np.array(numbers[0::2]), np.array(numbers[1::2])
-
-
-def test_subcircuit_holds_the_same_points(tmp_path):
-    path = tmp_path / "white25_pw_9.pwl"
-    assert generate("write", "white", 25e-6, 9, path).returncode == 0
-    name, times, values = subcircuit_points(path.with_suffix(".inc"))
-    table = np.loadtxt(path, comments="#")
-    assert name == "noise_white25_pw_9"
-    assert times.tolist() == table[:, 0].tolist()
-    assert values.tolist() == table[:, 1].tolist()
-
-
-SUBCKT_DECK = """* PWL subcircuit playback into a resistor
-.include {path}
-Xnoise 0 well noise_white
-Rload well 0 1k
-.control
-set num_threads=1
-tran 1p 500n 0 1p
-meas tran sub_rms rms v(well) from=0 to=500n
-meas tran sub_hold find v(well) at=30p
-meas tran sub_ramp find v(well) at=52.5p
-.endc
-.end
-"""
-
-
-def test_ngspice_subcircuit_playback(tmp_path):
-    path = tmp_path / "white.pwl"
-    assert generate("write", "white", 25e-6, 7, path).returncode == 0
-    measured = run_deck(tmp_path, SUBCKT_DECK.format(path=path.with_suffix(".inc")))
-    _, values = written(path)
-
-    # the source drives its current from p (ground) into n (the well): +R times the sample
-    assert measured["sub_hold"] == pytest.approx(1e3 * values[1], rel=0.01)
-    # halfway up the second sample's 5 ps ramp
-    assert measured["sub_ramp"] == pytest.approx(1e3 * (values[1] + values[3]) / 2, rel=0.01)
-    assert measured["sub_rms"] == pytest.approx(1e3 * 25e-6, rel=0.01)

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Fixed-seed substrate noise currents as PWL files for ngspice.
-
-Each record is written twice from the same points: NAME.pwl, two columns for
-the filesource code model, and NAME.inc, a subcircuit noise_NAME with a PWL
-current source, whose corners are breakpoints of the transient."""
+"""Fixed-seed substrate noise currents as PWL files for ngspice's filesource model"""
 
 import argparse
 import math
@@ -77,18 +73,8 @@ def write(path, kind, rms, duration, seed):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     about = f"{kind} noise, {rms:g} A RMS over {duration:g} s, seed {seed}"
-    points = [(f"{time}e-12", f"{value:.6e}") for time, value in zip(times.tolist(), values.tolist())]
     heading = f"# {about}\n# written by tests/cases/noisegen.py, time in s and current in A\n"
-    path.write_text(heading + "\n".join(f"{time} {value}" for time, value in points) + "\n")
-    path.with_suffix(".inc").write_text(subcircuit(path.stem, about, points))
-
-
-def subcircuit(name, about, points):
-    """The record as a PWL current source from pin p through the source into pin n"""
-    rows = [" ".join(f"{time} {value}" for time, value in points[start:start + 4])
-            for start in range(0, len(points), 4)]
-    return (f"* {about}\n* written by tests/cases/noisegen.py from the points of {name}.pwl\n"
-            f".subckt noise_{name} p n\nInoise p n pwl(\n" + "".join(f"+ {row}\n" for row in rows) + "+ )\n.ends\n")
+    path.write_text(heading + "\n".join(f"{time}e-12 {value:.6e}" for time, value in zip(times.tolist(), values.tolist())) + "\n")
 
 
 def write_set(folder):

@@ -7,12 +7,16 @@
 .param standin_delay=200p standin_rise=500p standin_hold=1
 .param standin_stall=0
 .param standin_start=0 standin_first=0 standin_second=0 standin_step=60n
+.param standin_gate=0 standin_lag=0
 
 * One head serves either well. It senses V(HIGH) - V(LOW), so head_n sees PW
-* above VSS and head_p sees NW below VDD. X falls 5 V per volt from 1.5 V, and
-* Y crosses mid-supply exactly where the excursion equals trip.
-.subckt standin_head VDD VSS PD HIGH LOW OUT trip=0.1 replica=0.5
-Eexcursion e VSS HIGH LOW 1
+* above VSS and head_p sees NW below VDD, or with standin_gate=1 its sense
+* gate's excursion from the replica, upward at head_n and downward at head_p.
+* The sensed excursion passes a first-order lag of standin_lag, X falls 5 V per
+* volt from 1.5 V, and Y crosses mid-supply exactly where the lagged excursion
+* equals trip.
+.subckt standin_head VDD VSS PD HIGH LOW OUT trip=0.1 replica=0.5 sign=1
+Eexcursion e VSS HIGH LOW {sign}
 
 * power-down clamp
 Sclamp HIGH LOW PD VSS standin_clamp
@@ -25,8 +29,11 @@ Rbias g r {standin_rb}
 Vreplica r VSS {replica}
 
 * node X and comparator
+Binput input VSS v = {sign}*((1 - standin_gate)*v(e) + standin_gate*(v(g) - v(r)))
+Rlag input lagged 1k
+Clag lagged VSS {standin_lag/1k}
 Vrest rest VSS 1.5
-Ex x rest LOW HIGH 5
+Ex x rest lagged VSS -5
 By y VSS v = v(VDD)*0.5*(1 + tanh((1.5 - 5*trip - v(x))/20m))
 Eout OUT VSS y VSS 1
 .ends standin_head
@@ -41,7 +48,11 @@ Bstall 0 n i = 1m*(1 + v(n)*v(n))*(time > v(when))*(v(when) > 0)
 
 .subckt jords_core VDD VSS PD PW NW RST EN FLAG
 xhead_n VDD VSS PD PW VSS yn standin_head trip={standin_trip_pw} replica={standin_replica_pw}
-xhead_p VDD VSS PD VDD NW yp standin_head trip={standin_trip_nw} replica={standin_replica_nw}
+xhead_p VDD VSS PD VDD NW yp standin_head trip={standin_trip_nw} replica={standin_replica_nw} sign=-1
+
+* lines: LN idle high, LP idle low
+Eln LN VSS VDD yn 1
+Elp LP VSS yp VSS 1
 
 xstall standin_runaway at={standin_stall}
 

@@ -36,7 +36,22 @@ With `method=gear maxord=1` the main bench at tt aborted with "corrupted size vs
 
 ## Noise without breakpoints beside the co-simulation
 
-Under second-order Gear and under the trapezoidal rule, wake runs still stopped with "timestep too small" at the start of a CLK edge (25.975 ns, 333.975 ns, 459.975 ns and others; the node named varied between vwell#branch, vpd#branch and a keeper device), in 4 of the 10 wake runs of a whole run (CI clone of 0f7ca43). A run of tt sample 1 cut to 30 ns showed it in 4 s. It went away with the p-well noise off, but stayed with the n-well noise off, with other bridge delays, other DAC ramps, a finer print step, another ABSTOL or VNTOL; it also went away with CHGTOL = 1e-16, with the co-simulation delay at 10 ps and with the noise records shifted by 12.5 ps, each for that one run only (the shift lost other runs in the whole run). The filesource model sets no breakpoint at the corners of its record, so the solver steps across them, and the d_cosim model, which cannot abandon a timestep, runs beside it. Fix: the generator also writes each record as a subcircuit with a PWL current source (NAME.inc, same points as NAME.pwl), whose corners are breakpoints, and the wake bench uses those. All ten wake runs of that whole run then ran through by hand (ngspice with the sign-off tool's start-up file), at about three times the run time, so the bench's time-out is now 20 minutes. In the whole run of 4330467 every wake run finished. The noise benches, which have no co-simulation and have not stopped this way, still use filesource.
+Under second-order Gear and under the trapezoidal rule, wake runs still stopped with "timestep too small" at the start of a CLK edge (25.975 ns, 333.975 ns, 459.975 ns and others; the node named varied between vwell#branch, vpd#branch and a keeper device), in 4 of the 10 wake runs of a whole run (CI clone of 0f7ca43). A run of tt sample 1 cut to 30 ns showed it in 4 s. It went away with the p-well noise off, but stayed with the n-well noise off, with other bridge delays, other DAC ramps, a finer print step, another ABSTOL or VNTOL; it also went away with CHGTOL = 1e-16, with the co-simulation delay at 10 ps and with the noise records shifted by 12.5 ps, each for that one run only (the shift lost other runs in the whole run). The filesource model sets no breakpoint at the corners of its record, so the solver steps across them, and the d_cosim model, which cannot abandon a timestep, runs beside it. Fix: the generator also writes each record as a subcircuit with a PWL current source (NAME.inc, same points as NAME.pwl), whose corners are breakpoints, and the wake bench uses those. All ten wake runs of that whole run then ran through by hand (ngspice with the sign-off tool's start-up file), at about three times the run time, so the bench's time-out is now 20 minutes. In the whole run of 4330467 every wake run finished. The noise benches, which have no co-simulation and have not stopped this way, still use filesource. The PWL subcircuits have since made way for a breakpoint source beside the filesource ("Wake run time", below).
+
+## Wake run time
+
+In the whole run of 4330467 the ten wake runs took about 8,300 s of the 14,100 s of all runs. The cost was the number of time points, not the evaluation of the 20,000-point PWL sources. Each breakpoint makes ngspice drop to first order and cut the next step to a tenth of the gap to the following breakpoint, so the two corners of every 50 ps noise sample gave about 16 time points a sample. The print step of 5 ps also capped every step at 5 ps, since ngspice takes the print step as the step limit when it is the smaller. A whole wake run at tt (schematic, nominal devices) had 153,600 time points and took 198 s with the PWL sources, and 171 s with the filesource and a breakpoint at both corners, so the PWL evaluation cost about 15 percent.
+
+The wake bench now reads the records with the filesource model, a sawtooth on a spare node (PWL repeated every 50 ps) puts one breakpoint at the start of each sample, and the transient runs with a 50 ps step. The end of each 5 ps ramp is crossed inside a step. The table compares the noise sources on the wake bench with its transient cut to 60 ns (schematic, nominal devices, tt, `signoff sim` once for each, on a machine shared with other runs):
+
+| Noise source | Step limit | Time points | Seconds | PW peak (mV) | NW lowest (V) |
+|---|---|---|---|---|---|
+| PWL subcircuits, as before | 5 ps | 19,484 | 19 to 27 | 70.23 | 1.7098 |
+| filesource, breakpoints at both corners | 50 ps | 13,002 | 16 | 70.91 | 1.7097 |
+| filesource, breakpoint at each sample's start | 50 ps | 5,895 | 7 to 8 | 70.57 | 1.7088 |
+| filesource, no breakpoint | 5 ps | 12,250 | 12 | | |
+
+The well RMS over the cut moved by 0.2 percent and the peaks by 0.5 percent (PW) and 1 mV (NW). All ten wake runs of the locked rows then ran through with `signoff sim signoff/jords.toml wake --corner C` at each corner, both samples side by side, in 53 to 70 s a run (tt 70, ss_hot 53, ss_cold 57, ff_cold 54, ff_hot 63), with figures in line with that whole run: READY at 12.04 to 12.12 ns, and spurious flags 0 at tt and ss_hot, 3 and 4 at ss_cold, 1 and 4 at ff_cold, 1 and 2 at ff_hot. The generator no longer writes the PWL subcircuits.
 
 ## Well diode steps its charge at 0.1 V
 
