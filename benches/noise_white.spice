@@ -21,13 +21,15 @@
 .param cinj=0 ramp_n=0 ramp_p=0 pulse_n=0 pulse_p=0
 .param ramp_span=480n pulse_start=2n
 
-* strikes: into the p-well at 6 ns, out of the n-well at 26 ns
+* strikes: into the p-well at 6 ns, out of the n-well at 16 ns
 Istrike_pw 0 PW exp(0 {qpw/(tf_strike-tr_strike)} 6n {tr_strike} 6n {tf_strike})
-Istrike_nw NW 0 exp(0 {qnw/(tf_strike-tr_strike)} 26n {tr_strike} 26n {tf_strike})
+Istrike_nw NW 0 exp(0 {qnw/(tf_strike-tr_strike)} 16n {tr_strike} 16n {tf_strike})
 
 * Ramp or 300 ps pulse at each sense gate, through a capacitor from an ideal
 * source so that the operating point is untouched. The capacitor is 100 pF in
-* the trip runs, against about 0.2 pF at the gate, and zero otherwise.
+* the trip runs, against about 0.2 pF at the gate, and zero otherwise. Note that
+* during the slow ramp Rb carries G's excursion into R, which follows G within
+* Rb Cr, so for a head that compares G with R this trip is not a static one.
 Vramp_n base_n 0 pwl(0 0 {ramp_span} {ramp_n})
 Vpulse_n inj_n base_n pulse(0 {pulse_n} {pulse_start} 10p 10p 300p 1)
 Cinj_n xcore.xhead_n.g inj_n {cinj}
@@ -65,12 +67,12 @@ end
 alterparam qpw=20e-15
 alterparam qnw=30e-15
 reset
-tran 2p 36n
+tran 2p 26n 0 5p
 let gn_strike = -1e3
 let gp_strike = 1e3
 meas tran gn_strike max v(xcore.xhead_n.g) from=6n to=16n
-meas tran gp_strike min v(xcore.xhead_p.g) from=26n to=36n
-if gn_strike > -1e3 and gp_strike < 1e3 and time[length(time) - 1] > 35.999e-9
+meas tran gp_strike min v(xcore.xhead_p.g) from=16n to=26n
+if gn_strike > -1e3 and gp_strike < 1e3 and time[length(time) - 1] > 25.999e-9
   let strike_peak_n = (gn_strike - $gn_rest)*1e3
   let strike_peak_p = ($gp_rest - gp_strike)*1e3
   set strike_peak_n = "$&strike_peak_n"
@@ -178,7 +180,7 @@ foreach head n p
         alterparam pulse_p=-$amp
       end
       reset
-      tran 1p 12n 0 5p
+      tran 1p 12n 0 10p
       let line_before = -1
       let line_far = -1
       let gpeak = -1e3

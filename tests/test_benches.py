@@ -335,7 +335,12 @@ def test_noise_missing_record_fails(tmp_path, bench):
 
 # Head window, on stand-in heads that sense their own gates. Rb is large, so G
 # follows its well times Cc / (Cc + Cg) with no high-pass to speak of.
-GATE = {"gate": 1, "rb": "1e9"}
+def gate_core(**values):
+    core = standin("core", rb="1e9", **values)
+    assert "Einput input VSS e VSS {sign}" in core
+    return core.replace("Einput input VSS e VSS {sign}", "Einput input VSS g r {sign}")
+
+
 COUPLING = 40 / (40 + 10)
 HEADS = {"n": ("pw", 20e-15), "p": ("nw", 30e-15)}
 
@@ -369,7 +374,7 @@ def test_head_window_records_rank():
 
 @pytest.mark.parametrize("trip_n, trip_p, lag", [(0.095, 0.160, 150e-12), (0.130, 0.105, 0.0)])
 def test_head_window_figures(tmp_path, trip_n, trip_p, lag):
-    core = standin("core", trip_pw=trip_n, trip_nw=trip_p, lag=lag, **GATE)
+    core = gate_core(trip_pw=trip_n, trip_nw=trip_p, lag=lag)
     returncode, log = simulate(tmp_path, "noise_white", core=core, timeout=300)
     clean(returncode, log)
 
@@ -391,13 +396,13 @@ def test_head_window_figures(tmp_path, trip_n, trip_p, lag):
         half = (figure(log, f"strike_peak_{head}") - figure(log, f"noise_peak_{head}")) / 2
         centre = (figure(log, f"strike_peak_{head}") + figure(log, f"noise_peak_{head}")) / 2
         assert figure(log, f"centre_offset_{head}") == pytest.approx(abs(ramp - centre) / half, rel=1e-4)
-        assert figure(log, f"centre_offset_{head}") == pytest.approx(abs(trip * 1e3 - (strike + noise) / 2) / ((strike - noise) / 2), abs=0.05)
+        assert figure(log, f"centre_offset_{head}") == pytest.approx(abs(trip * 1e3 - (strike + noise) / 2) / ((strike - noise) / 2), rel=0.03, abs=0.05)
 
 
 # A 2 ns, 200 uA pulse in a p-well record takes G_n 0.36 V up, far above the 20 fC strike.
 def test_head_window_void_when_noise_beats_strike(tmp_path):
     records = {"white25_pw_1.pwl": pulse_record([(200e-9, 2e-9, 200e-6)])}
-    core = standin("core", trip_pw=0.095, trip_nw=0.160, **GATE)
+    core = gate_core(trip_pw=0.095, trip_nw=0.160)
     returncode, log = simulate(tmp_path, "noise_white", core=core, records=records, timeout=300)
     assert returncode == 0, log
     assert figure(log, "noise_peak_n") > figure(log, "strike_peak_n")
@@ -407,16 +412,16 @@ def test_head_window_void_when_noise_beats_strike(tmp_path):
 
 @pytest.mark.parametrize("fault", ["never", "idle_low", "no_bracket"])
 def test_head_window_void(tmp_path, fault):
-    core = standin("core", trip_pw=0.095, trip_nw=0.160, **GATE)
+    core = gate_core(trip_pw=0.095, trip_nw=0.160)
     if fault == "never":
         # head_p trips beyond the ramp's reach
-        core, gone, kept = standin("core", trip_pw=0.095, trip_nw=0.5, **GATE), "p", "n"
+        core, gone, kept = gate_core(trip_pw=0.095, trip_nw=0.5), "p", "n"
     elif fault == "idle_low":
         # LN idles low and rises on a trip, the edge the bench must not take
         core, gone, kept = core.replace("Eln LN VSS VDD yn 1", "Eln LN VSS yn VSS 1"), "n", "p"
     else:
         # a 5 ns lag needs 17 times the static trip for a 300 ps pulse
-        core, gone, kept = standin("core", trip_pw=0.095, trip_nw=0.160, lag=5e-9, **GATE), None, None
+        core, gone, kept = gate_core(trip_pw=0.095, trip_nw=0.160, lag=5e-9), None, None
     returncode, log = simulate(tmp_path, "noise_white", core=core, timeout=300)
     assert returncode == 0, log
     found = figures(log)

@@ -2,6 +2,7 @@
 """Time taken by every tool run of a signoff output folder, summed and by bench."""
 
 import argparse
+import subprocess
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -10,23 +11,33 @@ from pathlib import Path
 def run_times(folder):
     """(run folder, seconds) for each run under folder
 
-    signoff writes LOG.cmd just before it starts a tool and the tool writes LOG
-    until it ends, so the two files' modification times bound the run.
+    signoff writes LOG.cmd when it queues a tool and creates LOG once the tool
+    starts, so a run lasts from LOG's birth to its last write. The command
+    file's own time would count the wait for a free core as well.
     """
     folder = Path(folder)
     if not folder.is_dir():
         raise ValueError(f"{folder} is not a folder")
-    times = []
-    for command in sorted(folder.rglob("*.cmd")):
-        log = command.with_suffix("")
-        if not log.is_file():
-            raise ValueError(f"{log} is missing beside {command.name}")
-        seconds = log.stat().st_mtime - command.stat().st_mtime
-        if seconds < 0:
-            raise ValueError(f"{log} is older than {command.name}")
-        times.append((command.parent.relative_to(folder), seconds))
-    if not times:
+    logs = [command.with_suffix("") for command in sorted(folder.rglob("*.cmd"))]
+    if not logs:
         raise ValueError(f"{folder} holds no run")
+    for log in logs:
+        if not log.is_file():
+            raise ValueError(f"{log} is missing beside its command file")
+
+    # Python's stat gives no birth time on Linux, GNU stat does.
+    stamps = subprocess.run(["stat", "--format=%W %Y", "--", *map(str, logs)], capture_output=True, text=True)
+    lines = stamps.stdout.splitlines()
+    if stamps.returncode != 0 or len(lines) != len(logs):
+        raise ValueError(f"stat could not read the logs: {stamps.stderr.strip()}")
+    times = []
+    for log, line in zip(logs, lines):
+        born, written = (int(word) for word in line.split())
+        if born <= 0:
+            raise ValueError(f"{log} has no birth time on this file system")
+        if written < born:
+            raise ValueError(f"{log} was last written before it was made")
+        times.append((log.parent.relative_to(folder), float(written - born)))
     return times
 
 

@@ -7,11 +7,11 @@
 .param standin_delay=200p standin_rise=500p standin_hold=1
 .param standin_stall=0
 .param standin_start=0 standin_first=0 standin_second=0 standin_step=60n
-.param standin_gate=0 standin_lag=0
+.param standin_lag=0
 
 * One head serves either well. It senses V(HIGH) - V(LOW), so head_n sees PW
-* above VSS and head_p sees NW below VDD, or with standin_gate=1 its sense
-* gate's excursion from the replica, upward at head_n and downward at head_p.
+* above VSS and head_p sees NW below VDD, or else its sense gate's excursion
+* from the replica, upward at head_n and downward at head_p.
 * The sensed excursion passes a first-order lag of standin_lag, X falls 5 V per
 * volt from 1.5 V, and Y crosses mid-supply exactly where the lagged excursion
 * equals trip.
@@ -28,8 +28,8 @@ Cgate g VSS {standin_cg}
 Rbias g r {standin_rb}
 Vreplica r VSS {replica}
 
-* node X and comparator
-Binput input VSS v = {sign}*((1 - standin_gate)*v(e) + standin_gate*(v(g) - v(r)))
+* node X and comparator (tests that sense the gate read g r in place of e VSS)
+Einput input VSS e VSS {sign}
 Rlag input lagged 1k
 Clag lagged VSS {standin_lag/1k}
 Vrest rest VSS 1.5
