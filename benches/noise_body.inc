@@ -2,7 +2,7 @@
 * six noise sources. The including deck defines the models noise_pw1..3 and noise_nw1..3.
 
 .param vdd=1.8
-.param scale1=1 scale2=0 scale3=0
+.param scale1=1 scale2=0 scale3=0 clear=1
 
 Vdd VDD 0 {vdd}
 Vwell VDDW 0 {vdd}
@@ -29,7 +29,7 @@ Cflag FLAG 0 20f
 Eclear_copy flag_copy 0 FLAG 0 1
 Rclear_delay flag_copy flag_late 100k
 Cclear_delay flag_late 0 29f
-Bclear rst_clear 0 v = {vdd}*0.5*(1 + tanh((v(flag_late) - {vdd}/2)/20m))
+Bclear rst_clear 0 v = {clear*vdd}*0.5*(1 + tanh((v(flag_late) - {vdd}/2)/20m))
 
 * one seed pair at a time: the other scales are zero
 a_pw1 [%id(0 PW)] noise_pw1

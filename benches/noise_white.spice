@@ -41,7 +41,9 @@ Cinj_p xcore.xhead_p.g inj_p {cinj}
 * Excursions are in mV from the quiet rest, upward at G_n and downward at G_p.
 set window_broken = 0
 
-* quiet rest, records off
+* Quiet rest, records off. The bench-side clear is off from here on: a line
+* held past the trip would make it pulse RST every 4 ns, in small time steps.
+alterparam clear=0
 alterparam scale1=0
 alterparam scale2=0
 alterparam scale3=0

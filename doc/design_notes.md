@@ -51,7 +51,7 @@ The wake bench now reads the records with the filesource model, a sawtooth on a 
 | filesource, breakpoint at each sample's start | 50 ps | 5,895 | 7 to 8 | 70.57 | 1.7088 |
 | filesource, no breakpoint | 5 ps | 12,250 | 12 | | |
 
-The well RMS over the cut moved by 0.2 percent and the peaks by 0.5 percent (PW) and 1 mV (NW). All ten wake runs of the locked rows then ran through with `signoff sim signoff/jords.toml wake --corner C` at each corner, both samples side by side, in 53 to 70 s a run (tt 70, ss_hot 53, ss_cold 57, ff_cold 54, ff_hot 63), with figures in line with that whole run: READY at 12.04 to 12.12 ns, and spurious flags 0 at tt and ss_hot, 3 and 4 at ss_cold, 1 and 4 at ff_cold, 1 and 2 at ff_hot. The generator no longer writes the PWL subcircuits.
+The well RMS over the cut moved by 0.2 percent and the peaks by 0.5 percent (PW) and 1 mV (NW). All ten wake runs of the locked rows then ran through with `signoff sim signoff/jords.toml wake --corner C` at each corner (schematic, the bench as in commit 1613bd5), both samples side by side, in 53 to 70 s a run (tt 70, ss_hot 53, ss_cold 57, ff_cold 54, ff_hot 63), with figures in line with that whole run: READY at 12.04 to 12.12 ns, and spurious flags 0 at tt and ss_hot, 3 and 4 at ss_cold, 1 and 4 at ff_cold, 1 and 2 at ff_hot. The generator no longer writes the PWL subcircuits.
 
 ## Well diode steps its charge at 0.1 V
 
