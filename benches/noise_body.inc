@@ -29,7 +29,22 @@ Cflag FLAG 0 20f
 Eclear_copy flag_copy 0 FLAG 0 1
 Rclear_delay flag_copy flag_late 100k
 Cclear_delay flag_late 0 29f
-Bclear rst_clear 0 v = {clear*vdd}*0.5*(1 + tanh((v(flag_late) - {vdd}/2)/20m))
+Bclear rst_clear 0 v = {clear*vdd}*0.5*(1 + tanh((v(flag_late) - {vdd}/2)/20m))*0.5*(1 - tanh((v(cleared) - 30m)/2m))
+
+* The clear gives up after about ten pulses in a record. A head whose line stays
+* asserted would otherwise set FLAG every few nanoseconds for the rest of the
+* record, which cost hundreds of seconds a run. The count then stops near ten
+* a record, and any count above zero still fails its row.
+Bcleared 0 cleared i = 1u*0.5*(1 + tanh((v(rst_clear) - {vdd}/2)/20m))
+Ccleared cleared 0 1p
+Rcleared cleared 0 1T
+
+* The filesource model sets no breakpoints. This sawtooth on a spare node puts
+* one at the start of every 50 ps noise sample, so the transient can take long
+* steps inside a sample without stepping across its corners (as in the wake
+* bench, doc/design_notes.md, "Wake run time").
+Vsamples samples 0 pwl(0 0 50p 1) r=0
+Rsamples samples 0 1k
 
 * one seed pair at a time: the other scales are zero
 a_pw1 [%id(0 PW)] noise_pw1
@@ -57,7 +72,7 @@ foreach seed 1 2 3
   alterparam scale3=0
   alterparam scale$seed=1
   reset
-  tran 1p 500n 0 5p
+  tran 50p 500n
   let vsup = -1
   let gn_max = -1e3
   let gp_min = 1e3

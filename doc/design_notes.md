@@ -142,3 +142,7 @@ MPstart is short (L = 0.5) on purpose. A weaker kick gave less overshoot but a l
 The rows come from `signoff sim signoff/jords.toml strike_pw --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`, on this reference (commit 633481f) and on a copy of the tree with the chain (commit af98e45), nominal devices only. The reference narrows the slow corners, and `signoff sim signoff/jords.toml idd --corner tt --samples 0` gives 2.888 uA armed against 2.895 uA with the chain. The main bench at tt (`signoff sim signoff/jords.toml main --corner tt --samples 0`) ends with 0 failed steps on this reference.
 
 At ff_cold the present head_p sets LP without a strike when IBP is 120 nA or less. We checked this with ideal current sources in place of the keeper's outputs (strike_pw at ff_cold on the schematic, a check outside the project's benches): FLAG was set before the strike with 81, 100, 102 and 120 nA on IBP, and not with 150 nA on IBP, with IBN at 100 or 150 nA. The chain gave 181 nA at ff_cold, so head_p needs a bias or trip that holds at 81 to 100 nA at -40 C before this reference suits it there.
+
+## Noise bench run time
+
+In the whole run of 55431b4 (CI clone, 8 cores) the 20 noise runs took 6,590 s of the 10,739 s of all runs, about 300 s each, and the sum passed the 8,000 s that a 2-core machine allows. Their transients ran with a 5 ps step limit across 500 ns. They now take the wake bench's breakpoint sawtooth and a 50 ps step: on a shared machine a noise_lp run at tt took 126 to 136 s and a noise_white run 260 to 270 s, with the same false-flag counts for the records that did not hit the new cap below (`signoff sim signoff/jords.toml noise_white noise_lp --corner tt --samples 2` on the tree after 55431b4). The bench-side clear also gives up after about six pulses a record, because with the present heads some samples' lines stayed asserted and the clear set FLAG again every few nanoseconds (2,086 rises in one ff_cold sample). A count above zero still fails its row.
