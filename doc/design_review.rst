@@ -170,13 +170,14 @@ extracted, and each names its run.
      - One reference gives a trip proportional to absolute temperature, while
        the window's centre rises only about 17 percent over the range.
      - blocking
-     - In progress. With ideal bias currents proportional to absolute
-       temperature and flat in supply and process, the revised head's least
-       detected p-well charge stayed within 19 to 24 fC over the corners,
-       against 14 to 27 fC with the keeper's supply-dependent bias (attempt
-       7). A supply-independent reference in the keeper is the next step; a
-       second reference with another slope is not built.
-     - detect_pw_20fc, quiet_white_25ua, trip_tracking
+     - Partly. The keeper's chain of long pfets, whose current followed the
+       supply, is replaced by a PTAT beta-multiplier with a 1.5 Mohm high_po
+       resistor (design notes, "Bias that followed the supply"). Its currents
+       move 2 to 3 percent between 1.62 and 1.98 V. head_n then detects
+       20 fC at every corner on nominal devices, and most of the corner
+       spread is gone. A second reference with another temperature slope is
+       not built, so the trip is still proportional to absolute temperature.
+     - detect_pw_20fc, quiet_white_25ua, trip_tracking, keeper's own rows
      - open, pending
    * - R3
      - Cr is 3.5 times Cc, so below Rb Cr the gate sits on a divider that
@@ -230,9 +231,13 @@ extracted, and each names its run.
    * - R9
      - false_flags counted flagged records, not FLAG rises.
      - minor
-     - See the noise benches.
-     - noise benches' tests
-     - see below
+     - A bench-side clear pulses RST about 2 ns after each FLAG rise, and the
+       figure counts the rises. The clear gives up after roughly ten pulses in
+       a record, so a line that stays asserted reads as about ten, not
+       thousands, and still fails its row.
+     - noise benches' tests (two events read 2, none 0, three across two
+       records 3, a missing record fails)
+     - fixed
    * - R10
      - A test passed when ngspice hung.
      - minor
@@ -290,10 +295,12 @@ extracted, and each names its run.
    * - A4
      - READY can rise before the bias has started after power-up.
      - serious
-     - The minimum PD time of 15 us stands, from powerup_strike. A new bias
-       reference brings its own start-up bench.
-     - powerup_strike
-     - open with R2
+     - The new PTAT reference has a start-up that draws only leakage once the
+       loop runs. From a 1 us supply ramp both bias currents reach 90 percent
+       within 1.3 to 3.9 us (extracted keeper) at the five corners. The minimum PD
+       time of 15 us stands, from powerup_strike.
+     - bias_startup, bias_settled, powerup_strike
+     - start-up shown; powerup_strike open with the detect rows
    * - A5
      - The sequencer's clock draws about 22 uA on DVDD.
      - serious

@@ -7,6 +7,15 @@ snap internal
 # geometry helpers, in um
 proc u {x} { return [expr {round($x * 200.0)}] }
 
+# move the selection so that its bounding box is centred on (cx, cy) um
+proc centre_selection {cx cy} {
+    lassign [select bbox] x1 y1 x2 y2
+    set dx [expr {[u $cx] - ($x1 + $x2) / 2}]
+    set dy [expr {[u $cy] - ($y1 + $y2) / 2}]
+    if {$dx != 0} { move e $dx }
+    if {$dy != 0} { move n $dy }
+}
+
 proc rect {layer x1 y1 x2 y2} {
     box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] \
         [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
@@ -40,11 +49,7 @@ proc device {name type cx cy w l} {
     magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf 1 m 1 \
         guard 0 topc 1 botc 1 full_metal 1
     select cell $name
-    lassign [select bbox] x1 y1 x2 y2
-    set dx [expr {[u $cx] - ($x1 + $x2) / 2}]
-    set dy [expr {[u $cy] - ($y1 + $y2) / 2}]
-    if {$dx != 0} { move e $dx }
-    if {$dy != 0} { move n $dy }
+    centre_selection $cx $cy
     select clear
     set dev($name) [list $type $cx $cy $w $l]
 
@@ -405,11 +410,7 @@ proc keeper {} {
         nx $resistor_strips m 1 guard 0 full_metal 1
     select cell Rarray
     rotate 90
-    lassign [select bbox] x1 y1 x2 y2
-    set dx [expr {[u $x_res_centre] - ($x1 + $x2) / 2}]
-    set dy [expr {[u $y_res_centre] - ($y1 + $y2) / 2}]
-    if {$dx != 0} { move e $dx }
-    if {$dy != 0} { move n $dy }
+    centre_selection $x_res_centre $y_res_centre
     select clear
 
     # strips in series: right ends join 0-1, 2-3 and so on, left ends 1-2, 3-4

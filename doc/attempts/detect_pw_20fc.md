@@ -1,6 +1,6 @@
 # detect_pw_20fc (20 fC on the p-well at every corner and sample)
 
-Best figure: 17.8 fC nominal and 17.2 to 20.0 fC over five samples at tt, 23.4 to 25.7 fC at ss_hot, and no bracket at ff_cold, where one sample flags at 4 fC (schematic, second-order Gear). These figures come from the whole `signoff run signoff/jords.toml` that .ci/run made on a clean clone of commit 4330467. The nominal one is reproduced by `signoff sim signoff/jords.toml strike_pw --corner tt --samples 0` on commit a745659, which gives 17.8 fC and a delay of 1.29 ns. The head schematics are the same in both commits.
+Best figure, now: 16.7 to 19.8 fC over five samples at tt and 13.3 to 20.9 fC over all 25 samples, 4 of them over 20 fC at ss_hot and ss_cold (attempt 9 below). Before the revised head: 17.8 fC nominal and 17.2 to 20.0 fC over five samples at tt, 23.4 to 25.7 fC at ss_hot, and no bracket at ff_cold, where one sample flags at 4 fC (schematic, second-order Gear). These figures come from the whole `signoff run signoff/jords.toml` that .ci/run made on a clean clone of commit 4330467. The nominal one is reproduced by `signoff sim signoff/jords.toml strike_pw --corner tt --samples 0` on commit a745659, which gives 17.8 fC and a delay of 1.29 ns. The head schematics are the same in both commits.
 
 | Attempt | What was tried | Figure at tt | Why it missed | Where the figure comes from |
 |---|---|---|---|---|
@@ -22,5 +22,7 @@ These runs used the project's own benches through `signoff sim` at one corner, n
 | 7 | Diagnosis, not a design: attempt 4's head with the keeper's outputs replaced by ideal currents proportional to absolute temperature (81, 104 and 138 nA at -40, 27 and 125 C) | 19.2 to 24.3 fC over the five corners, against 14.4 to 26.5 fC with the keeper's own bias | Shows that most of the corner spread comes from the keeper's supply-dependent bias, not from the head. The level stays above 20 fC because of attempt 4's high-pass |
 | 8 | The committed head (536b6bb): the first cut's comparator and network, Cr 1.7 pF on the sense sources' rail, four replica units at the sense's density | 17.8 fC and 1.29 ns at tt, 2.89 uA armed | Keeps the first cut's detection at tt with matched replicas, at 0.9 uA more supply current. The corners wait for a supply-independent bias, and the trip still sums charge on X (design review R1) |
 
-The per-corner figures of attempts 5 and 7 came from one `signoff sim` call per corner on the same variant.
+| 9 | Attempt 8 with the keeper's PTAT reference (flat within 1.9 to 3.3 percent over the supply) and head_p's X load from five feed units, as committed in c366127 | 16.7 to 19.8 fC at tt, 13.3 to 20.9 fC over all 25 samples, 14.7 to 19.5 fC on nominal devices at the five corners | Four samples at ss_hot and ss_cold still need up to 20.9 fC, and FLAG comes after 2 ns there. The bias no longer follows the supply, but the comparator still sums charge and its trip is still proportional to absolute temperature |
+
+The per-corner figures of attempts 5 and 7 came from one `signoff sim` call per corner on the same variant. Attempt 9's figures come from the whole run of `signoff run signoff/jords.toml` by .ci/run on a clean clone of c366127.
 

@@ -21,5 +21,7 @@ Made with `signoff sim` on the project's idd and strike_pw benches at tt, nomina
 | 4 | As 3, with head_n's replica feeds at L = 5 um (about half the current) and a smaller X load (W 0.42, L 0.6) | 2.20 uA | The least detected p-well charge rose to 22.8 fC at tt |
 | 5 | As 3, with head_n's replica feeds at L = 3.5 um | 2.50 uA | The least detected p-well charge rose to 20.0 fC at tt |
 
+| 6 | As 3, with the keeper's PTAT reference and head_p's bias diode at L = 6 um (its feeds 1.4 times stronger, for detection at the hot corners), as committed in c366127 | 3.36 to 3.89 uA over the three samples (whole run of c366127) | head_p's standing current rose with its feeds |
+
 With matched replicas the supply current is about twice the sense current plus the bias, and the first cut's comparator needs about 0.7 uA of sense current for 20 fC, so the row stays open until the head detects with less current.
 
