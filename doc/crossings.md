@@ -25,7 +25,7 @@ The unit benches judge themselves and stop with exit code 1 on a miss, which `si
 
 ## Results
 
-Run with `make crossings` on commit e2aff4c, on the schematic netlists of the leaves with estimated wire loads, nominal devices (one sample each, `--samples 0`). The 20 runs took 6 min 13 s on one process: 2 to 3 s for outdrv, 6 to 8 s for the tail, 15 to 28 s for the keeper and 24 to 43 s for each strike bench.
+Run with `make crossings` on commit c366127, on the schematic netlists of the leaves with estimated wire loads, nominal devices (one sample each, `--samples 0`). That commit has the keeper's PTAT reference, head_p's X load of five feed units and the resized tail.
 
 | Block | Crossing | Figure | Result |
 |---|---|---|---|
@@ -33,25 +33,25 @@ Run with `make crossings` on commit e2aff4c, on the schematic netlists of the le
 | outdrv | ff_hot_lowv | tq90 169 ps | met |
 | outdrv | ss_low_rc | tq90 212 ps | met |
 | outdrv | ff_high_rc | tq90 129 ps | met |
-| tail | ss_cold_lowv | tq_ln 175 ps, tq_lp 143 ps | met |
-| tail | ff_hot_lowv | tq_ln 109 ps, tq_lp 95 ps | met |
-| tail | ss_low_rc | tq_ln 159 ps, tq_lp 144 ps | met |
-| tail | ff_high_rc | tq_ln 88 ps, tq_lp 73 ps | met |
+| tail | ss_cold_lowv | tq_ln 108 ps, tq_lp 82 ps | met |
+| tail | ff_hot_lowv | tq_ln 69 ps, tq_lp 58 ps | met |
+| tail | ss_low_rc | tq_ln 93 ps, tq_lp 77 ps | met |
+| tail | ff_high_rc | tq_ln 56 ps, tq_lp 44 ps | met |
 | keeper | ss_cold_lowv | marginn 1.8e6, marginp 7.5e6 | met |
 | keeper | ff_hot_lowv | marginn 24600, marginp 64 | met |
 | keeper | ss_low_rc | marginn 1.1e5, marginp 1230 | met |
 | keeper | ff_high_rc | marginn 3.3e6, marginp 2.8e5 | met |
-| head_n | ss_cold_lowv | 21.4 fC, no FLAG at 20 fC | missed |
-| head_n | ff_hot_lowv | 17.8 fC, 1.30 ns | met |
-| head_n | ss_low_rc | 26.2 fC, no FLAG at 20 fC | missed |
-| head_n | ff_high_rc | 13.8 fC, 0.73 ns | met |
-| head_p | ss_cold_lowv | 25.7 fC, 1.49 ns | met |
-| head_p | ff_hot_lowv | 32.4 fC, no FLAG at 30 fC | missed |
-| head_p | ss_low_rc | 39.4 fC, no FLAG at 30 fC | missed |
-| head_p | ff_high_rc | 18.3 fC, 0.71 ns | met |
+| head_n | ss_cold_lowv | 18.9 fC, 1.97 ns | met |
+| head_n | ff_hot_lowv | 15.3 fC, 0.97 ns | met |
+| head_n | ss_low_rc | 20.0 fC, 2.08 ns | missed |
+| head_n | ff_high_rc | 18.6 fC, 1.23 ns | met |
+| head_p | ss_cold_lowv | 23.7 fC, 1.22 ns | met |
+| head_p | ff_hot_lowv | 27.1 fC, 1.47 ns | met |
+| head_p | ss_low_rc | 27.9 fC, 1.84 ns | met |
+| head_p | ff_high_rc | 22.3 fC, 0.83 ns | met |
 
 The keeper, the tail and outdrv work at every crossing. Their slowest case is ss_cold_lowv, and the keeper's smallest margin, on LP at ff_hot_lowv, is still six times its limit.
 
-Both heads miss at ss_low_rc, and each misses at one supply crossing: head_n at ss_cold_lowv and head_p at ff_hot_lowv. head_n's 26.2 fC at ss_low_rc is above the 23.4 to 25.7 fC that the whole run of 4330467 gave at ss_hot, so the low passives at the slow corner are the worst case seen for detection so far. The causes have not been traced. At ff_high_rc head_n already flags at 13.8 fC, so its trip sits low there, and the noise benches should be run at that crossing as well. The misses belong to the first cut's heads, whose trip only scales with temperature, and they stand as listed misses until the redesigned heads are run here again.
+head_n misses only at ss_low_rc, by one bisection step (20.03 fC) and 80 ps of delay. The low resistors there raise the keeper's PTAT current less than the hot, slow devices need. On commit e2aff4c, with the chain bias and the first cut's heads, the heads missed at four crossings (head_n 21.4 fC at ss_cold_lowv and 26.2 fC at ss_low_rc, head_p 32.4 fC at ff_hot_lowv and 39.4 fC at ss_low_rc). The miss stands as a listed case with detect_pw_20fc and flag_delay_pw, which are pending.
 
 Not run at the crossings: the noise, wake, main and power-up benches, and any mismatch sample.
