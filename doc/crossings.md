@@ -52,6 +52,6 @@ Run with `make crossings` on commit c366127, on the schematic netlists of the le
 
 The keeper, the tail and outdrv work at every crossing. Their slowest case is ss_cold_lowv, and the keeper's smallest margin, on LP at ff_hot_lowv, is still six times its limit.
 
-head_n misses only at ss_low_rc, by one bisection step (20.03 fC) and 80 ps of delay. The low resistors there raise the keeper's PTAT current less than the hot, slow devices need. On commit e2aff4c, with the chain bias and the first cut's heads, the heads missed at four crossings (head_n 21.4 fC at ss_cold_lowv and 26.2 fC at ss_low_rc, head_p 32.4 fC at ff_hot_lowv and 39.4 fC at ss_low_rc). The miss stands as a listed case with detect_pw_20fc and flag_delay_pw, which are pending.
+head_n misses only at ss_low_rc, by one bisection step (20.03 fC) and 80 ps of delay. Its cause has not been traced: the low resistors there should raise the PTAT bias current above its ss_hot value, where head_n detects 19.5 fC. On commit e2aff4c, with the chain bias and the first cut's heads, the heads missed at four crossings (head_n 21.4 fC at ss_cold_lowv and 26.2 fC at ss_low_rc, head_p 32.4 fC at ff_hot_lowv and 39.4 fC at ss_low_rc). The miss stands as a listed case with detect_pw_20fc and flag_delay_pw, which are pending.
 
 Not run at the crossings: the noise, wake, main and power-up benches, and any mismatch sample.
