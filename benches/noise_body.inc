@@ -31,10 +31,10 @@ Rclear_delay flag_copy flag_late 100k
 Cclear_delay flag_late 0 29f
 Bclear rst_clear 0 v = {clear*vdd}*0.5*(1 + tanh((v(flag_late) - {vdd}/2)/20m))*0.5*(1 - tanh((v(cleared) - 30m)/2m))
 
-* The clear gives up after about ten pulses in a record. A head whose line stays
+* The clear gives up once its pulses have charged Ccleared to 30 mV, about 80
+* pulses in a record in the whole run of c366127. A head whose line stays
 * asserted would otherwise set FLAG every few nanoseconds for the rest of the
-* record, which cost hundreds of seconds a run. The count then stops near ten
-* a record, and any count above zero still fails its row.
+* record. Any count above zero still fails its row.
 Bcleared 0 cleared i = 1u*0.5*(1 + tanh((v(rst_clear) - {vdd}/2)/20m))
 Ccleared cleared 0 1p
 Rcleared cleared 0 1T

@@ -232,8 +232,8 @@ extracted, and each names its run.
      - false_flags counted flagged records, not FLAG rises.
      - minor
      - A bench-side clear pulses RST about 2 ns after each FLAG rise, and the
-       figure counts the rises. The clear gives up after roughly ten pulses in
-       a record, so a line that stays asserted reads as about ten, not
+       figure counts the rises. The clear gives up after about 80 pulses in a
+       record, so a line that stays asserted reads as about 80 a record, not
        thousands, and still fails its row.
      - noise benches' tests (two events read 2, none 0, three across two
        records 3, a missing record fails)

@@ -38,7 +38,7 @@ Every figure in this section comes from the whole run of `signoff run signoff/jo
 | detect_pw_12fc (stretch), nominal | 12 fC | 17.8 fC | 14.7 to 19.5 fC | stretch, missed |
 | quiet_white_40ua (stretch) | 0 | 189 | | stretch, missed |
 
-The noise counts are FLAG rises with a bench-side clear that gives up after roughly ten pulses in a record, so a count near ten a record means that a line stayed asserted.
+The noise counts are FLAG rises with a bench-side clear that gives up after about 80 pulses in a record, so a count near 80 a record means that a line stayed asserted.
 
 The project's own rows, from the same run: the well loads are 66.6 fF (PW) and 55.4 fF (NW) at 1.8 V. The sense gate follows the p-well with a coupling of 0.88 to 0.91 at 1 GHz, but its high-pass sits at 35 to 62 MHz against 100 MHz (head_highpass, pending). A 50 mV rise of the supply over 20 ns sets no FLAG at any corner (supply_step_quiet, met). The keeper's PTAT reference starts within 1.3 to 3.8 us of a 1 us supply ramp and settles to 0.4 percent (bias_startup, bias_settled, met, extracted keeper). Each head's own device noise, estimated with .noise at the armed operating point and integrated from 10 MHz to 10 GHz, is 0.18 to 0.27 mV RMS at G_n and 0.20 to 0.28 mV at G_p (head_noise_n, head_noise_p, met). That is an estimate, because ngspice's devices make no noise in a transient, and the transient benches carry only the injected substrate current.
 

@@ -145,4 +145,4 @@ At ff_cold the present head_p sets LP without a strike when IBP is 120 nA or les
 
 ## Noise bench run time
 
-In the whole run of 55431b4 (CI clone, 8 cores) the 20 noise runs took 6,590 s of the 10,739 s of all runs, about 300 s each, and the sum passed the 8,000 s that a 2-core machine allows. Their transients ran with a 5 ps step limit across 500 ns. They now take the wake bench's breakpoint sawtooth and a 50 ps step: on a shared machine a noise_lp run at tt took 126 to 136 s and a noise_white run 260 to 270 s, with false-flag counts of 12 and 189 (white) and 13 and 108 (low-passed) against 11 and 621 and 13 and 109 before, the second white sample being cut by the new cap below (`signoff sim signoff/jords.toml noise_white noise_lp --corner tt --samples 2` on the tree after 55431b4). The bench-side clear also gives up after roughly ten pulses a record (its RST pulses charge a 1 pF integrator at 1 uA, about 2 mV a pulse, and it stops at 30 mV), because with the present heads some samples' lines stayed asserted and the clear set FLAG again every few nanoseconds (2,086 rises in one ff_cold sample). A count above zero still fails its row.
+In the whole run of 55431b4 (CI clone, 8 cores) the 20 noise runs took 6,590 s of the 10,739 s of all runs, about 300 s each, and the sum exceeded the 8,000 s that a 2-core machine allows. Their transients ran with a 5 ps step limit across 500 ns. They now take the wake bench's breakpoint sawtooth and a 50 ps step: on a shared machine a noise_lp run at tt took 126 to 136 s and a noise_white run 260 to 270 s, with false-flag counts of 12 and 189 (white) and 13 and 108 (low-passed) against 11 and 621 and 13 and 109 before (the cap below came in between) (`signoff sim signoff/jords.toml noise_white noise_lp --corner tt --samples 2` on the tree after 55431b4). The bench-side clear also gives up once its RST pulses have charged a 1 pF integrator at 1 uA to 30 mV, about 80 pulses a record in the whole run of c366127, because with the present heads some samples' lines stayed asserted and the clear set FLAG again every few nanoseconds (2,086 rises in one ff_cold sample). A count above zero still fails its row.
