@@ -44,7 +44,7 @@ The project's own rows, from the same run: the well loads are 66.6 fF (PW) and 5
 
 The head window figures (noise_white) show why the noise rows miss. The static trip at G_n from a slow ramp is 19 to 50 mV, while the largest white-noise excursion at G_n is 77 to 93 mV and the 20 fC strike peaks at 104 to 125 mV. The comparator only detects strikes because it sums charge: a 300 ps pulse must be 2.4 to 5.2 times the static trip to set it. The rows trip_centre_n, trip_centre_p, trip_pulse_ramp_n and trip_pulse_ramp_p hold the trip to the window and to a peak threshold, and all four are pending.
 
-The runs of that whole run took 9,461 s in all (noise_white 3,066 s, noise_lp 1,731 s, strike_pw 1,630 s, strike_nw 1,170 s, wake 1,006 s), which is over the 8,000 s that a 2-core machine allows within CI's time. It stands in signoff/pending as run_time_sum.
+The runs of that whole run took 9,461 s in all (noise_white 3,066 s, noise_lp 1,731 s, strike_pw 1,630 s, strike_nw 1,170 s, wake 1,006 s), which is over the 8,000 s that a 2-core machine allows within CI's time. The same run on commit 6de29df, whose benches and circuits are those of c366127, gave every figure above again and 8,954 s of runs. It stands in signoff/pending as run_time_sum.
 
 ## Head and bias
 
