@@ -64,13 +64,7 @@ CROSSINGS_CONFIG := benches/unit/crossings.toml
 CROSSINGS := ss_cold_lowv ff_hot_lowv ss_low_rc ff_high_rc
 CROSSING_BENCHES := outdrv_unit tail_unit keeper_unit strike_pw strike_nw
 
-# The tail and keeper benches set their own temperature, which signoff refuses,
-# so they run from copies without that line.
-build/unit/%_unit.spice: benches/unit/%_unit.spice
-	mkdir -p $(@D)
-	sed '/^\.temp/d' $< > $@
-
-crossings: build build/unit/tail_unit.spice build/unit/keeper_unit.spice
+crossings: build
 	@mkdir -p build/crossings; failed=""; \
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  log=build/crossings/$$bench.$$corner.log; start=$$(date +%s); \

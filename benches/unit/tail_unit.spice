@@ -1,8 +1,5 @@
 * tail unit testbench
 
-* corner, tt here (ss or ff, with .temp and vdd, for the others)
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
 .param vdd=1.8
 
 .include ../../build/xschem/tail.spice

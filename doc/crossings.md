@@ -21,7 +21,7 @@ The passive crossings take the supply and temperature of ss_hot and ff_cold, whe
 | head_n | benches/strike_pw.spice | qmin_fc and flag_delay_ns, the least p-well charge that sets FLAG and the delay at 20 fC | 20 fC and 2 ns, the specification's |
 | head_p | benches/strike_nw.spice | qmin_fc and flag_delay_ns at 30 fC on the n-well | 30 fC and 2 ns, the specification's |
 
-The unit benches judge themselves and stop with exit code 1 on a miss, which `signoff sim` reports as a failed run. The tail and keeper benches set their own temperature, which signoff refuses, so the target runs copies of them in build/unit/ without that line. The head rows are restated in the crossings configuration. A bench that misses or cannot run makes the target fail, after every run has been made.
+The unit benches judge themselves and stop with exit code 1 on a miss, which `signoff sim` reports as a failed run. The head rows are restated in the crossings configuration. A bench that misses or cannot run makes the target fail, after every run has been made.
 
 ## Results
 
