@@ -143,6 +143,10 @@ The rows come from `signoff sim signoff/jords.toml strike_pw --corner tt,ss_hot,
 
 At ff_cold the present head_p sets LP without a strike when IBP is 120 nA or less. We checked this with ideal current sources in place of the keeper's outputs (strike_pw at ff_cold on the schematic, a check outside the project's benches): FLAG was set before the strike with 81, 100, 102 and 120 nA on IBP, and not with 150 nA on IBP, with IBN at 100 or 150 nA. The chain gave 181 nA at ff_cold, so head_p needs a bias or trip that holds at 81 to 100 nA at -40 C before this reference suits it there.
 
+## head_p's X load at low bias
+
+With the PTAT reference, head_p held LP high with no strike at ff_cold, where IBP is about 98 nA. Its X load was one short device (W 1.6, L 0.5) mirrored from the long bias diode, while the sense current comes from long feed units (W 0.42, L 2.8). The two lengths follow the bias differently, and at ff_cold the load's saturation current fell to the sense's standing current, so X rested at 0.96 V instead of near VSS. The load is now five units of the feed's own size, 1.25 times the sense current at any bias, and the bias diode is L = 6 instead of 4, which makes every feed 1.4 times stronger and brings n-well detection back under 30 fC at the hot corners. On nominal devices head_p then detects 23.4 to 27.6 fC at the five corners with FLAG within 0.86 to 1.96 ns (`signoff sim` of strike_nw at each corner on commit d241e78 with head_p's netlist changed so, schematic heads, extracted keeper and tail), against 31.0 to 32.1 fC at the hot corners with the five units alone. The armed current rose from 2.89 to 3.42 uA at tt (doc/attempts/idd_armed.md, attempt 6).
+
 ## Noise bench run time
 
 In the whole run of 55431b4 (CI clone, 8 cores) the 20 noise runs took 6,590 s of the 10,739 s of all runs, about 300 s each, and the sum exceeded the 8,000 s that a 2-core machine allows. Their transients ran with a 5 ps step limit across 500 ns. They now take the wake bench's breakpoint sawtooth and a 50 ps step: on a shared machine a noise_lp run at tt took 126 to 136 s and a noise_white run 260 to 270 s, with false-flag counts of 12 and 189 (white) and 13 and 108 (low-passed) against 11 and 621 and 13 and 109 before (the cap below came in between) (`signoff sim signoff/jords.toml noise_white noise_lp --corner tt --samples 2` on the tree after 55431b4). The bench-side clear also gives up once its RST pulses have charged a 1 pF integrator at 1 uA to 30 mV, about 80 pulses a record in the whole run of c366127, because with the present heads some samples' lines stayed asserted and the clear set FLAG again every few nanoseconds (2,086 rises in one ff_cold sample). A count above zero still fails its row.
