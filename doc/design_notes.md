@@ -145,7 +145,7 @@ At ff_cold the present head_p sets LP without a strike when IBP is 120 nA or les
 
 ## head_p's X load at low bias
 
-With the PTAT reference, head_p held LP high with no strike at ff_cold, where IBP is about 98 nA. Its X load was one short device (W 1.6, L 0.5) mirrored from the long bias diode, while the sense current comes from long feed units (W 0.42, L 2.8). The two lengths follow the bias differently, and at ff_cold the load's saturation current fell to the sense's standing current, so X rested at 0.96 V instead of near VSS. The load is now five units of the feed's own size, 1.25 times the sense current at any bias, and the bias diode is L = 6 instead of 4, which makes every feed 1.4 times stronger and brings n-well detection back under 30 fC at the hot corners. On nominal devices head_p then detects 23.4 to 27.6 fC at the five corners with FLAG within 0.86 to 1.96 ns (`signoff sim` of strike_nw at each corner on commit d241e78 with head_p's netlist changed so, schematic heads, extracted keeper and tail), against 31.0 to 32.1 fC at the hot corners with the five units alone. The armed current rose from 2.89 to 3.42 uA at tt (doc/attempts/idd_armed.md, attempt 6).
+With the PTAT reference, head_p held LP high with no strike at ff_cold, where IBP is about 98 nA. Its X load was one short device (W 1.6, L 0.5) mirrored from the long bias diode, while the sense current comes from long feed units (W 0.42, L 2.8). The two lengths follow the bias differently, and at ff_cold the load's saturation current fell to the sense's standing current, so X rested at 0.96 V instead of near VSS. The load is now five units of the feed's own size, 1.25 times the sense current at any bias, and the bias diode is L = 6 instead of 4, which makes every feed 1.4 times stronger and brings n-well detection back under 30 fC at the hot corners. On nominal devices head_p then detects 23.4 to 27.6 fC at the five corners with FLAG within 0.86 to 1.96 ns (`signoff sim` of strike_nw at each corner on commit d241e78 with head_p's netlist changed so, schematic heads, extracted keeper and tail), against 31.0 fC at ss_hot with the five units alone (ff_hot was not run with them). The armed current rose from 2.89 to 3.42 uA at tt (doc/attempts/idd_armed.md, attempt 6).
 
 ## Noise bench run time
 
