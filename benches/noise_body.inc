@@ -2,7 +2,7 @@
 * six noise sources. The including deck defines the models noise_pw1..3 and noise_nw1..3.
 
 .param vdd=1.8
-.param scale1=1 scale2=0 scale3=0 clear=1
+.param scale1=1 scale2=0 scale3=0 clear=1 tsample=50p
 
 Vdd VDD 0 {vdd}
 Vwell VDDW 0 {vdd}
@@ -42,8 +42,9 @@ Rcleared cleared 0 1T
 * The filesource model sets no breakpoints. This sawtooth on a spare node puts
 * one at the start of every 50 ps noise sample, so the transient can take long
 * steps inside a sample without stepping across its corners (as in the wake
-* bench, doc/design_notes.md, "Wake run time").
-Vsamples samples 0 pwl(0 0 50p 1) r=0
+* bench, doc/design_notes.md, "Wake run time"). Runs without records move it
+* out of their span (tsample 1 us), since its breakpoints cost them time points.
+Vsamples samples 0 pwl(0 0 {tsample} 1) r=0
 Rsamples samples 0 1k
 
 * one seed pair at a time: the other scales are zero

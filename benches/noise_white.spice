@@ -44,6 +44,7 @@ set window_broken = 0
 * Quiet rest, records off. The bench-side clear is off from here on: a line
 * held past the trip would make it pulse RST every 4 ns, in small time steps.
 alterparam clear=0
+alterparam tsample=1u
 alterparam scale1=0
 alterparam scale2=0
 alterparam scale3=0

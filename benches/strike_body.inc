@@ -29,7 +29,7 @@ set broken = 0
 
 * delay at the deck's charge, strike onset to FLAG at 90 % of VDD: the first
 * run, before any alterparam
-tran 2p 9n
+tran 2p 9n 0 10p
 meas tran vsup find v(vdd) at=1n
 let thr = 0.9*vsup
 let tflag = -1
@@ -48,7 +48,7 @@ end
 * bracket: the top of the range must set FLAG and the bottom must not
 alterparam qstrike=40e-15
 reset
-tran 2p 9n
+tran 2p 9n 0 10p
 let fmax = -1
 meas tran fmax max v(flag) from=5.9n to=9n
 meas tran vsup find v(vdd) at=1n
@@ -61,7 +61,7 @@ if fmax < $vhalf or time[length(time) - 1] < 8.999e-9
 end
 alterparam qstrike=4e-15
 reset
-tran 2p 9n
+tran 2p 9n 0 10p
 let fmax = -1
 meas tran fmax max v(flag) from=5.9n to=9n
 if fmax < 0 or fmax > $vhalf or time[length(time) - 1] < 8.999e-9
@@ -79,7 +79,7 @@ while $steps < 7
   set qmid = "$&qmid"
   alterparam qstrike=$qmid
   reset
-  tran 2p 9n
+  tran 2p 9n 0 10p
   let fmax = -1
   let rnow_n = -1
   let rnow_p = -1

@@ -26,3 +26,14 @@ These runs used the project's own benches through `signoff sim` at one corner, n
 
 The per-corner figures of attempts 5 and 7 came from one `signoff sim` call per corner on the same variant. Attempt 9's figures come from the whole run of `signoff run signoff/jords.toml` by .ci/run on a clean clone of c366127.
 
+
+## Attempts at a static trip near the window
+
+These raise head_n's static trip towards the window's centre by loading X with more than the sense's rest current, and were run with `signoff sim` of the committed noise_white and strike_pw benches at tt, nominal devices, on 9dda610 with head_n's netlist replaced by the variant (not committed). The committed head gives a ramp trip of 32.3 mV, a 300 ps pulse trip of 101.6 mV and 17.8 fC in the same runs.
+
+| Attempt | What was tried | Figure at tt | Why it missed |
+|---|---|---|---|
+| 10 | Feeds L = 6 um (rest current in the sense about 0.28 uA instead of 0.67 uA), X load W = 1.1, L = 0.5, comparator pfet pfet_01v8_lvt W = 0.84, L = 0.35 | ramp trip 79.2 mV, pulse trip 151.5 mV (91 percent over), 27.6 fC; 0 false flags over the three white records | The static trip now sits near the window's lower edge (white peak 84.9 mV, strike 115.6 mV), but the pulse must move X by about a threshold with only the excess of the sense current over a load nine times its rest, and at this rest current that needs a pulse far above the strike |
+| 11 | The committed feeds (0.67 uA rest), X load W = 1.7, L = 0.5, the same low-threshold comparator pfet | ramp trip 51.6 mV, pulse trip 117.3 mV (128 percent over), 21.2 fC | The same charge at X, with more rest current: the pulse trip moves up with the static one and passes the 20 fC strike (113.3 mV) before the static trip reaches the low-passed noise's largest peaks at the hot corners |
+
+Attempts 10 and 11 show the budget behind design review R1 and A2 (doc/design_notes.md, "Peak threshold against the head's current").
