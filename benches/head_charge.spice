@@ -34,7 +34,7 @@ set num_threads=1
 * comparator trip: X where the comparator output crosses mid-supply, large strike
 alterparam qstrike=40f
 reset
-tran 2p 9n 0 10p
+tran 2p 9n
 meas tran vsup find v(vdd) at=1n
 let half = vsup/2
 meas tran x0 find v(xcore.xhead_n.x) at=5.5n
@@ -45,7 +45,7 @@ set xtrip = "$&xtrip"
 * 20 fC strike
 alterparam qstrike=20f
 reset
-tran 2p 9n 0 10p
+tran 2p 9n
 meas tran xmin_strike min v(xcore.xhead_n.x) from=6n to=9n
 set xmin_strike = "$&xmin_strike"
 
@@ -53,7 +53,7 @@ set xmin_strike = "$&xmin_strike"
 alterparam qstrike=0
 alterparam ipeak=112.5u
 reset
-tran 2p 9n 0 10p
+tran 2p 9n
 meas tran xmin_noise min v(xcore.xhead_n.x) from=6n to=9n
 
 let qx_strike_ratio = ($x0 - $xmin_strike)/($x0 - $xtrip)

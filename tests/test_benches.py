@@ -230,10 +230,13 @@ def test_strike_least_charge_and_delay(tmp_path, well, charge_fc, delay_charge_f
 
 @pytest.mark.parametrize("well, charge_fc", [("pw", 25.1), ("nw", 35.1)])
 def test_strike_missed_at_delay_charge(tmp_path, well, charge_fc):
-    returncode, log = simulate(tmp_path, f"strike_{well}", core=standin("core", **{f"trip_{well}": trip_for(charge_fc, well)}))
+    # Halfway between two bisection points, as above: 25.1 fC sat 0.006 fC above
+    # one, closer than the 10 ps step limit resolves the well's peak.
+    least = 4 + (math.floor((charge_fc - 4) / STEP) + 0.5) * STEP
+    returncode, log = simulate(tmp_path, f"strike_{well}", core=standin("core", **{f"trip_{well}": trip_for(least, well)}))
     assert returncode == 0, log
 
-    assert charge_fc <= figure(log, "qmin_fc") <= charge_fc + STEP
+    assert least <= figure(log, "qmin_fc") <= least + STEP
     assert "flag_delay_ns" not in figures(log)
 
 
