@@ -36,6 +36,6 @@ These raise head_n's static trip towards the window's centre by loading X with m
 | 10 | Feeds L = 6 um (rest current in the sense about 0.28 uA instead of 0.67 uA), X load W = 1.1, L = 0.5, comparator pfet pfet_01v8_lvt W = 0.84, L = 0.35 | ramp trip 79.2 mV, pulse trip 151.5 mV (91 percent over), 27.6 fC; 0 false flags over the three white records | The static trip now sits near the window's lower edge (white peak 84.9 mV, strike 115.6 mV), but the pulse must move X by about a threshold with only the excess of the sense current over a load nine times its rest, and at this rest current that needs a pulse far above the strike |
 | 11 | The committed feeds (0.67 uA rest), X load W = 1.7, L = 0.5, the same low-threshold comparator pfet | ramp trip 51.6 mV, pulse trip 117.3 mV (128 percent over), 21.2 fC | The same charge at X, with more rest current: the pulse trip moves up with the static one and passes the 20 fC strike (113.3 mV) before the static trip reaches the low-passed noise's largest peaks at the hot corners |
 
-| 12 | Attempt 10's sense and X load (feeds L = 5 um), with the comparator pfet's gate coupled from X through an 18 fF MIM capacitor and biased at its own turn-on by a diode replica (pfet W = 0.84, L = 0.5, at about 20 nA from an nfet on R) through 100 um of xhigh_po, so that X needs to fall by tens of millivolts rather than a threshold | ramp trip 79.8 mV, pulse trip 156.1 mV (96 percent over), 28.8 fC, 3.18 uA armed; 0 false flags | In a transient of the 20 fC strike at tt the sense drains' node jumped 90 mV with G and took 200 ps to come back, so X fell only 70 mV, and after it fell the coupled pfet at 20 nA moved its output by 8 mV in 500 ps. The coupling cut the swing at X, but the stage behind it had no current to use it. Its output also rested at 0.58 V, between the rails, at the sizes that let it move at all |
+| 12 | Attempt 10's sense and X load (feeds L = 5 um), with the comparator pfet's gate coupled from X through an 18 fF MIM capacitor and biased at its own turn-on by a diode replica (pfet W = 0.84, L = 0.5, at about 20 nA from an nfet on R) through 100 um of xhigh_po, so that X needs to fall by tens of millivolts rather than a threshold | ramp trip 79.8 mV, pulse trip 156.1 mV (96 percent over), 28.8 fC, 3.18 uA armed; 0 false flags | In a transient of the 20 fC strike at tt (a probing deck run through `signoff sim` and not kept) the sense drains' node jumped 90 mV with G and took 200 ps to come back, so X fell only 70 mV, and after it fell the coupled pfet at 20 nA moved its output by 8 mV in 500 ps. The coupling cut the swing at X, but the stage behind it had no current to use it. Its output also rested at 0.58 V, between the rails, at the sizes that let it move at all |
 
 Attempts 10 to 12 show the budget behind design review R1 and A2 (doc/design_notes.md, "Peak threshold against the head's current").
