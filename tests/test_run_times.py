@@ -42,6 +42,20 @@ def test_prints_total(tmp_path, capsys):
     assert last.startswith(f"runs of {tmp_path}: 2, ") and 418 <= int(last.split()[-4]) <= 422
 
 
+def test_prints_sum_over_folders(tmp_path, capsys):
+    make_run(tmp_path / "jords", "spec/wake/tt", 200)
+    make_run(tmp_path / "tail", "spec/tail_set/tt", 30)
+    assert run_times.main([str(tmp_path / "jords"), str(tmp_path / "tail")]) == 0
+    last = capsys.readouterr().out.splitlines()[-1]
+    assert last.startswith("runs of all 2 configurations: ") and 228 <= int(last.split()[-4]) <= 232
+
+
+def test_one_unreadable_folder_fails_the_sum(tmp_path, capsys):
+    make_run(tmp_path / "jords", "spec/wake/tt", 200)
+    assert run_times.main([str(tmp_path / "jords"), str(tmp_path / "absent")]) == 1
+    assert "configurations" not in capsys.readouterr().out
+
+
 @pytest.mark.parametrize("case", ["empty", "no_log", "log_older", "no_folder"])
 def test_unreadable_fails(tmp_path, case):
     if case == "no_log":

@@ -52,16 +52,22 @@ def by_bench(times):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", type=Path, help="build/signoff/NAME")
+    parser.add_argument("folders", type=Path, nargs="+", help="build/signoff/NAME, one or more")
     arguments = parser.parse_args(argv)
-    try:
-        times = run_times(arguments.folder)
-    except (OSError, ValueError) as error:
-        print(f"run_times: {error}", file=sys.stderr)
-        return 1
-    for name, seconds in sorted(by_bench(times).items(), key=lambda item: -item[1]):
-        print(f"  {name:<32} {seconds:9.0f} s")
-    print(f"runs of {arguments.folder}: {len(times)}, {sum(seconds for _, seconds in times):.0f} s in all")
+    grand = 0.0
+    for folder in arguments.folders:
+        try:
+            times = run_times(folder)
+        except (OSError, ValueError) as error:
+            print(f"run_times: {error}", file=sys.stderr)
+            return 1
+        for name, seconds in sorted(by_bench(times).items(), key=lambda item: -item[1]):
+            print(f"  {name:<32} {seconds:9.0f} s")
+        total = sum(seconds for _, seconds in times)
+        grand += total
+        print(f"runs of {folder}: {len(times)}, {total:.0f} s in all")
+    if len(arguments.folders) > 1:
+        print(f"runs of all {len(arguments.folders)} configurations: {grand:.0f} s in all")
     return 0
 
 
