@@ -162,7 +162,11 @@ extracted, and each names its run.
        cross-coupled pair was tried and detected nothing, because the sense
        drains' node follows the gate and must be discharged first (design
        notes, "Sense drains follow the gate"; attempts on detect_pw_20fc,
-       attempt 6). The committed head keeps the summing comparator.
+       attempt 6). A static trip raised to 52 and 79 mV with a stronger X
+       load, and a comparator coupled from X through a capacitor, moved the
+       300 ps pulse trip to 117 to 156 mV, above the 20 fC strike (attempts
+       10 to 12; design notes, "Peak threshold against the head's current").
+       The committed head keeps the summing comparator.
      - the head window rows in noise_white (pulse against ramp trip),
        quiet_lp_5ua, detect_pw_20fc
      - open, pending
@@ -282,7 +286,10 @@ extracted, and each names its run.
    * - A2
      - A static comparator needs about 8 uA at the trip without regeneration.
      - serious
-     - Regeneration was tried (R1) and did not work at this current.
+     - Regeneration was tried (R1) and did not work at this current. Feedback
+       at X has no loop gain until X has swung by a threshold, and a stage
+       biased at its turn-on to cut that swing has only its bias current to
+       move its own output (attempt 12 on detect_pw_20fc).
      - flag_delay_pw, idd_armed
      - open, pending
    * - A3
