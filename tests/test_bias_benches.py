@@ -81,3 +81,37 @@ def test_bias_startup_void_when_settling_from_above(tmp_path):
 def test_bias_startup_void_without_keeper(tmp_path):
     returncode, log = run_unit(tmp_path, "bias_startup", standin("kit"))
     assert returncode != 0 or "tstart_us" not in log, log
+
+
+# bias_loop: overshoot of IBN after a current step into the reference's diode
+# node, the larger of the two edges
+
+def overshoot_pct(zeta):
+    return 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta**2))
+
+
+@pytest.mark.parametrize("zeta_rise, zeta_fall", [(0.3, 0.6), (0.6, 0.3)])
+def test_bias_loop_takes_the_larger_edge(tmp_path, zeta_rise, zeta_fall):
+    keeper = standin("bias", zeta=zeta_rise, zeta_fall=zeta_fall)
+    returncode, log = run_unit(tmp_path, "bias_loop", standin("kit"), keeper)
+    clean(returncode, log)
+    assert figure(log, "ibn_na") == pytest.approx(100, rel=1e-3)
+    assert figure(log, "kick_pct") == pytest.approx(50, rel=0.01)
+    assert figure(log, "overshoot_pct") == pytest.approx(overshoot_pct(0.3), rel=0.05)
+
+
+def test_bias_loop_overdamped_reads_near_zero(tmp_path):
+    keeper = standin("bias", zeta=1.5, zeta_fall=1.5)
+    returncode, log = run_unit(tmp_path, "bias_loop", standin("kit"), keeper)
+    clean(returncode, log)
+    assert figure(log, "overshoot_pct") < 0.5
+
+
+def test_bias_loop_void_when_it_does_not_return(tmp_path):
+    returncode, log = run_unit(tmp_path, "bias_loop", standin("kit"), standin("bias", hold=1))
+    void(returncode, log, "overshoot_pct")
+
+
+def test_bias_loop_void_without_keeper(tmp_path):
+    returncode, log = run_unit(tmp_path, "bias_loop", standin("kit"))
+    assert returncode != 0 or "overshoot_pct" not in log, log
