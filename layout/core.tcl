@@ -452,6 +452,240 @@ proc keeper {} {
     finish keeper
 }
 
+# head_n
+#
+# The nfet row holds the shunt Mh1 and the clamp Mpd on the left, with their
+# drains on PW joined directly, then the sense and replica units interdigitated
+# as Mr1 Ms1 Ms2 Mr2 Mk Mr3 Ms3 Ms4 Mr4, so that the sense and the replica both
+# have their centroid on the comparator sink Mk. A poly stub at each end of that
+# row stands in for the dummies, so no dummy device is extracted. The feeds and
+# the bias diode sit above as Mf1 Mf2 Mb Mf3 Mf4, centred on Mk. The comparator,
+# the inverters, the line driver, the X load and the cascode Mc follow on the
+# right. Mh1 and Mc have no pfet above them, so their gates rise straight to
+# the VDD rail. Rb lies under the VSS rail between two plain poly strips, and
+# reaches R and G on metal2 from Mr1's drain and Ms4's lower gate pad. Cc
+# stands over the shunt and Cr over the rest, with R brought up between them.
+proc head_n_via2 {x y} {
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.16}] [expr {$x + 0.185}] [expr {$y + 0.16}]
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc head_n_via3 {x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# MIM capacitor from the generator, its bottom plate's metal3 centred on (cx, cy)
+proc head_n_mim {name cx cy side} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side nx 1 ny 1
+    select cell $name
+    centre_selection $cx $cy
+    select clear
+}
+
+proc head_n {} {
+    global dev
+    array unset dev
+    load head_n -force
+    snap internal
+
+    # matched row in order, the feeds above it, and their places
+    set units {Mr1 Ms1 Ms2 Mr2 Mr3 Ms3 Ms4 Mr4 Mk}
+    set feeds {Mf1 2.5 Mf2 2.5 Mb 4 Mf3 2.5 Mf4 2.5}
+    lassign {2 0.5} w_unit l_unit
+    set x_diode 14.0
+    set x_sink 26.0
+    set y_n_edge 0.0
+    set y_p_edge 6.0
+    set y_vss -3.09
+    set y_vdd 7.94
+
+    # shunt and clamp, drains joined on PW
+    device Mpd nfet 0.0 [expr {$y_n_edge - 0.5}] 1 0.15
+    device Mh1 nfet 2.225 [expr {$y_n_edge - 0.5}] 1 1.0
+    link {Mpd R} {Mh1 L}
+
+    # sense and replica units, ending on Mk, with a poly stub at each end at
+    # the unit pitch
+    set pitch [expr {2 * [half_width $l_unit] + 0.3}]
+    set count [llength $units]
+    set k [expr {1 - $count}]
+    foreach name $units {
+        device $name nfet [expr {$x_sink + $k * $pitch}] [expr {$y_n_edge - $w_unit / 2.0}] $w_unit $l_unit
+        incr k
+    }
+    foreach x [list [expr {$x_sink - $count * $pitch}] [expr {$x_sink + $pitch}]] {
+        rect poly [expr {$x - $l_unit / 2.0}] [expr {$y_n_edge - $w_unit - 0.13}] \
+            [expr {$x + $l_unit / 2.0}] [expr {$y_n_edge + 0.13}]
+    }
+    set x_centroid [expr {$x_sink - $count / 2.0 * $pitch}]
+
+    # Feeds and bias diode, centred on Mb. The row stops short of Mk, so that
+    # the comparator pfet can stand over it and Y stays short.
+    set width 0
+    foreach {name l} $feeds { set width [expr {$width + 2 * [half_width $l] + 0.3}] }
+    set x [expr {$x_diode - ($width - 0.3) / 2.0}]
+    foreach {name l} $feeds {
+        set half [half_width $l]
+        set x [expr {$x + $half}]
+        device $name pfet $x [expr {$y_p_edge + 0.21}] 0.42 $l
+        set x [expr {$x + $half + 0.3}]
+    }
+
+    # comparator pfet over Mk, the X load, the cascode clear of both, then the
+    # two inverter columns and the line driver
+    device Mq pfet $x_sink [expr {$y_p_edge + 0.42}] 0.84 0.15
+    device Ml pfet [expr {$x_sink + 2.2}] [expr {$y_p_edge + 0.275}] 0.55 0.5
+    device Mc nfet [expr {$x_sink + 4.2}] [expr {$y_n_edge - 0.21}] 0.42 0.15
+    set x [expr {$x_sink + 6.0}]
+    foreach {mp wp mn wn} {Mi2p 0.42 Mi2n 0.84 Mi3p 0.84 Mi3n 0.42} {
+        device $mp pfet $x [expr {$y_p_edge + $wp / 2.0}] $wp 0.15
+        device $mn nfet $x [expr {$y_n_edge - $wn / 2.0}] $wn 0.15
+        lassign [pin $mp GB] xg yt
+        lassign [pin $mn GT] xg yb
+        vwire metal1 $xg $yt $yb
+        set x [expr {$x + 1.8}]
+    }
+    device Md nfet $x [expr {$y_n_edge - 0.42}] 0.84 0.15
+    set x_devices_end [escape_x Md R]
+
+    # Capacitors: Cc over the shunt, Cr to its right, R's via stack between
+    # them. Other metal3 must stay 1.2 um from a bottom plate and 1.34 um from
+    # the MIM layer, which sets the gap and Cc's height over the G track.
+    set x_left -1.2
+    set cc_side 9
+    set cr_side 29
+    set x_cc [expr {$x_left + 0.3 + $cc_side / 2.0 + 0.93}]
+    set y_cc [expr {2.6 + $cc_side / 2.0 + 0.2}]
+    set x_gap [expr {$x_cc + $cc_side / 2.0 + 0.93 + 1.5}]
+    set x_cr [expr {$x_gap + 1.5 + $cr_side / 2.0 + 0.93}]
+    set y_rb [expr {$y_vss - 1.8}]
+    set y_cr [expr {$y_rb - 1.6 + $cr_side / 2.0 + 0.2}]
+    set x_right [expr {$x_cr + $cr_side / 2.0 + 0.93}]
+    if {$x_right < $x_devices_end + 1.2} { error "head_n: the devices run past Cr" }
+    head_n_mim Cc $x_cc $y_cc $cc_side
+    head_n_mim Cr $x_cr $y_cr $cr_side
+
+    # wells, rails and taps
+    rect nwell [expr {$x_left - 0.4}] [expr {$y_p_edge - 0.6}] [expr {$x_right + 0.4}] [expr {$y_vdd + 0.7}]
+    rail VDD $y_vdd $x_left $x_right
+    rail VSS $y_vss $x_left $x_right
+    foreach name {Mf1 Mf2 Mb Mf3 Mf4 Mi2p Mi3p Ml Mq} {
+        drop $name L $y_vdd 0
+    }
+    foreach name [concat {Mpd} $units {Mi2n Mi3n Md}] {
+        drop $name L $y_vss 0
+    }
+    drop Mh1 R $y_vss 0
+    foreach name {Mh1 Mc} {
+        lassign [pin $name GT] xg yg
+        vwire metal1 $xg $yg $y_vdd
+    }
+
+    # channel tracks, bottom up
+    set sense_gates {}
+    set sense_drains {}
+    set replica {}
+    foreach name $units {
+        switch [string index $name 1] {
+            s { lappend sense_gates [list $name GT]; lappend sense_drains [list $name R] }
+            r { lappend replica [list $name GT] [list $name R] }
+        }
+    }
+    set tracks [list \
+        G   $sense_gates \
+        XC  [concat $sense_drains {{Mc R}}] \
+        R   [concat $replica {{Mk GT} {Mf1 R} {Mf2 R} {Mf3 R} {Mf4 R}}] \
+        YD  {{Mi3p R} {Mi3n R} {Md GT}} \
+        PW  {{Mpd R}} \
+        YB  {{Mi2p R} {Mi2n R} {Mi3p GB}} \
+        Y   {{Mk R} {Mq R} {Mi2p GB}} \
+        X   {{Mc L} {Ml R} {Mq GB}} \
+        IBN {{Mf1 GB} {Mf2 GB} {Mb GB} {Mb R} {Mf3 GB} {Mf4 GB} {Ml GB}}]
+    set y 1.0
+    foreach {name terminals} $tracks {
+        set track($name) [list $y [net $y $terminals]]
+        set y [expr {$y + 0.5}]
+    }
+
+    # Cc: PW on its bottom plate's edge strip, G from its top plate down to
+    # the G track below it
+    lassign $track(PW) y_pw x_pw
+    set x_strip [expr {$x_cc + $cc_side / 2.0 + 0.67}]
+    hwire metal2 $y_pw $x_pw $x_strip
+    head_n_via2 $x_strip $y_pw
+    lassign $track(G) y_g x_g
+    set x_tab [expr {$x_cc + 2.5}]
+    hwire metal2 $y_g $x_tab $x_g
+    rect metal4 [expr {$x_tab - 0.25}] $y_g [expr {$x_tab + 0.25}] [expr {$y_cc - $cc_side / 2.0 + 0.5}]
+    head_n_via2 $x_tab $y_g
+    head_n_via3 $x_tab $y_g
+
+    # Cr: R from its top plate across the gap, VSS from its edge strip down to the rail
+    lassign $track(R) y_r x_r
+    hwire metal2 $y_r $x_gap $x_r
+    rect metal4 $x_gap [expr {$y_r - 0.25}] [expr {$x_cr - $cr_side / 2.0 - 0.13}] [expr {$y_r + 0.25}]
+    head_n_via2 $x_gap $y_r
+    head_n_via3 $x_gap $y_r
+    set x_strip [expr {$x_cr + $cr_side / 2.0 + 0.67}]
+    vwire metal1 $x_strip $y_vss [expr {$y_vss - 2.0}]
+    foreach dy {0 -1.0 -2.0} {
+        set y [expr {$y_vss + $dy}]
+        via1 $x_strip $y
+        head_n_via2 $x_strip $y
+    }
+
+    # Rb under the VSS rail, turned along x, between two poly strips kept
+    # 0.4 um outside its implant
+    set rb_length 20
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 Rb w 0.35 l $rb_length nx 1 m 1 \
+        guard 0 full_metal 1
+    select cell Rb
+    rotate 90
+    centre_selection $x_centroid $y_rb
+    select clear
+    set rb_half [expr {$rb_length / 2.0 + 2.08}]
+    foreach dy {1.1 -1.1} {
+        set y [expr {$y_rb + $dy}]
+        rect poly [expr {$x_centroid - $rb_half}] [expr {$y - 0.175}] [expr {$x_centroid + $rb_half}] [expr {$y + 0.175}]
+    }
+
+    # Rb's ends: R from Mr1's drain, G from Ms4's lower gate pad
+    set x_end_r [expr {$x_centroid - $rb_length / 2.0 - 1.0}]
+    set x_end_g [expr {$x_centroid + $rb_length / 2.0 + 1.0}]
+    foreach {terminal x_end} [list {Mr1 R} $x_end_r {Ms4 GB} $x_end_g] {
+        lassign $terminal name side
+        lassign [pin $name $side] x y
+        if {$side eq "R"} {
+            set x [escape_x $name R]
+            set y [expr {$y_n_edge + 0.45}]
+        }
+        via1 $x $y
+        vwire metal2 $x $y $y_rb
+        hwire metal2 $y_rb $x $x_end
+        via1 $x_end $y_rb
+    }
+
+    # ports, in the schematic's order
+    set x_port [expr {$x_left + 0.15}]
+    port_label VDD 1 metal1 $x_port $y_vdd
+    port_label VSS 2 metal1 $x_port $y_vss
+    lassign [pin Mpd GT] x y
+    port_label PD 3 metal1 $x [expr {$y + 0.1}]
+    port_label PW 4 metal2 [expr {$x_pw + 0.5}] $y_pw
+    lassign [pin Md R] x y
+    hwire metal1 $y $x [escape_x Md R]
+    port_label LN 5 metal1 [escape_x Md R] $y
+    lassign $track(IBN) y x_min
+    port_label IBN 6 metal2 [expr {$x_min + 0.5}] $y
+    finish head_n
+}
+
 tail
 keeper
+head_n
 quit -noprompt
