@@ -456,14 +456,16 @@ proc keeper {} {
 #
 # The nfet row holds the shunt Mh1 and the clamp Mpd on the left, with their
 # drains on PW joined directly, then the sense and replica units interdigitated
-# as Mr1 Ms1 Ms2 Mr2 Mk Mr3 Ms3 Ms4 Mr4, so that the sense and the replica both
-# have their centroid on the comparator sink Mk. A poly stub at each end of that
-# row stands in for the dummies, so no dummy device is extracted. The feeds and
-# the bias diode sit above as Mf1 Mf2 Mb Mf3 Mf4, centred on Mk. The comparator,
-# the inverters, the line driver, the X load and the cascode Mc follow on the
-# right. Mh1 and Mc have no pfet above them, so their gates rise straight to
-# the VDD rail. Rb lies under the VSS rail between two plain poly strips, and
-# reaches R and G on metal2 from Mr1's drain and Ms4's lower gate pad. Cc
+# as Mr1 Ms1 Ms2 Mr2 Mr3 Ms3 Ms4 Mr4, whose two centroids coincide, and the
+# comparator sink Mk as a ninth unit beside Mr4. A poly stub at each end of
+# that row stands in for the dummies, so no dummy device is extracted. The
+# feeds and the bias diode sit above as Mf1 Mf2 Mb Mf3 Mf4, centred on Mb. The
+# comparator pfet stands over Mk, then come the X load, the cascode, the two
+# inverter columns and the line driver, packed so that X and Y stay short:
+# the comparator sums charge on X, and every femtofarad there costs tens of
+# picoseconds. Mh1 and Mc have no pfet above them, so their gates rise straight
+# to the VDD rail. Rb lies under the VSS rail between two plain poly strips,
+# and reaches R and G on metal2 from Mr1's drain and Ms4's lower gate pad. Cc
 # stands over the shunt and Cr over the rest, with R brought up between them.
 proc head_n_via2 {x y} {
     rect metal2 [expr {$x - 0.185}] [expr {$y - 0.16}] [expr {$x + 0.185}] [expr {$y + 0.16}]
@@ -535,12 +537,14 @@ proc head_n {} {
         set x [expr {$x + $half + 0.3}]
     }
 
-    # comparator pfet over Mk, the X load, the cascode clear of both, then the
-    # two inverter columns and the line driver
+    # Comparator pfet over Mk, then the X load, with the cascode's drain under
+    # the load's so that one line joins them to X. The two inverter columns
+    # and the line driver follow.
     device Mq pfet $x_sink [expr {$y_p_edge + 0.42}] 0.84 0.15
-    device Ml pfet [expr {$x_sink + 2.2}] [expr {$y_p_edge + 0.275}] 0.55 0.5
-    device Mc nfet [expr {$x_sink + 4.2}] [expr {$y_n_edge - 0.21}] 0.42 0.15
-    set x [expr {$x_sink + 6.0}]
+    device Ml pfet [expr {$x_sink + 2.0}] [expr {$y_p_edge + 0.275}] 0.55 0.5
+    set x [expr {[escape_x Ml R] + 0.59}]
+    device Mc nfet $x [expr {$y_n_edge - 0.21}] 0.42 0.15
+    set x [expr {$x + 1.85}]
     foreach {mp wp mn wn} {Mi2p 0.42 Mi2n 0.84 Mi3p 0.84 Mi3n 0.42} {
         device $mp pfet $x [expr {$y_p_edge + $wp / 2.0}] $wp 0.15
         device $mn nfet $x [expr {$y_n_edge - $wn / 2.0}] $wn 0.15
@@ -585,7 +589,8 @@ proc head_n {} {
         vwire metal1 $xg $yg $y_vdd
     }
 
-    # channel tracks, bottom up
+    # Channel tracks, bottom up. X lies between R and IBN, which are quiet,
+    # and G and XC, which swing apart on a strike, are kept a track apart.
     set sense_gates {}
     set sense_drains {}
     set replica {}
@@ -597,12 +602,12 @@ proc head_n {} {
     }
     set tracks [list \
         G   $sense_gates \
-        XC  [concat $sense_drains {{Mc R}}] \
-        R   [concat $replica {{Mk GT} {Mf1 R} {Mf2 R} {Mf3 R} {Mf4 R}}] \
         YD  {{Mi3p R} {Mi3n R} {Md GT}} \
-        PW  {{Mpd R}} \
+        XC  [concat $sense_drains {{Mc R}}] \
         YB  {{Mi2p R} {Mi2n R} {Mi3p GB}} \
+        PW  {{Mpd R}} \
         Y   {{Mk R} {Mq R} {Mi2p GB}} \
+        R   [concat $replica {{Mk GT} {Mf1 R} {Mf2 R} {Mf3 R} {Mf4 R}}] \
         X   {{Mc L} {Ml R} {Mq GB}} \
         IBN {{Mf1 GB} {Mf2 GB} {Mb GB} {Mb R} {Mf3 GB} {Mf4 GB} {Ml GB}}]
     set y 1.0
