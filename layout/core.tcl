@@ -643,8 +643,9 @@ proc head_n {} {
         head_n_via2 $x_strip $y
     }
 
-    # Rb under the VSS rail, turned along x, between two poly strips kept
-    # 0.4 um outside its implant
+    # Rb under the VSS rail, turned along x, between two plain poly strips.
+    # The kit's rules take the resistor's implant as at least 1.27 um wide and
+    # keep other poly 0.2 um beyond it, hence the strips' 1.1 um pitch.
     set rb_length 20
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 Rb w 0.35 l $rb_length nx 1 m 1 \
