@@ -544,7 +544,7 @@ proc head_n {} {
     device Ml pfet [expr {$x_sink + 2.0}] [expr {$y_p_edge + 0.275}] 0.55 0.5
     set x [expr {[escape_x Ml R] + 0.59}]
     device Mc nfet $x [expr {$y_n_edge - 0.21}] 0.42 0.15
-    set x [expr {$x + 1.85}]
+    set x [expr {$x + 2.4}]
     foreach {mp wp mn wn} {Mi2p 0.42 Mi2n 0.84 Mi3p 0.84 Mi3n 0.42} {
         device $mp pfet $x [expr {$y_p_edge + $wp / 2.0}] $wp 0.15
         device $mn nfet $x [expr {$y_n_edge - $wn / 2.0}] $wn 0.15
@@ -584,10 +584,19 @@ proc head_n {} {
         drop $name L $y_vss 0
     }
     drop Mh1 R $y_vss 0
-    foreach name {Mh1 Mc} {
-        lassign [pin $name GT] xg yg
-        vwire metal1 $xg $yg $y_vdd
-    }
+    lassign [pin Mh1 GT] xg yg
+    vwire metal1 $xg $yg $y_vdd
+
+    # Mc's gate steps right on metal2 under the tracks before it rises, to
+    # keep VDD off the X line beside it.
+    lassign [pin Mc GT] xg yg
+    set y_step [expr {$y_n_edge + 0.55}]
+    set x_rise [expr {$xg + 1.1}]
+    vwire metal1 $xg $yg $y_step
+    via1 $xg $y_step
+    hwire metal2 $y_step $xg $x_rise
+    via1 $x_rise $y_step
+    vwire metal1 $x_rise $y_step $y_vdd
 
     # Channel tracks, bottom up. X lies between R and IBN, which are quiet,
     # and G and XC, which swing apart on a strike, are kept a track apart.
