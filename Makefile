@@ -23,7 +23,7 @@ build/xschem/%.spice: xschem/%.sch
 
 # leaf layouts, one Magic run for every drawn leaf
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := build/layout/tail.gds build/layout/keeper.gds
+LAYOUTS := build/layout/tail.gds build/layout/keeper.gds build/layout/head_p.gds
 
 layout: $(LAYOUTS)
 
@@ -39,6 +39,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 layout-png: $(LAYOUTS)
 	$(KLAYOUT_PYTHON) tools/layout_png.py build/layout/tail.gds doc/layout_tail.png
 	$(KLAYOUT_PYTHON) tools/layout_png.py build/layout/keeper.gds doc/layout_keeper.png
+	$(KLAYOUT_PYTHON) tools/layout_png.py build/layout/head_p.gds doc/layout_head_p.png
 
 noise: build/noise/.stamp
 

@@ -452,6 +452,262 @@ proc keeper {} {
     finish keeper
 }
 
+# head_p
+#
+# The pfet row holds the shunt and clamp on NW, then the sense and replica
+# units interdigitated at one pitch with a poly stub at each end, then the
+# comparator source and cascode and the output columns. The nfet row under it
+# holds the bias diode and its feed and load units in a common-centroid row,
+# then the comparator nfet and the output columns, aligned on the pfets they
+# share a gate with. G and R are the top tracks, so each can leave the channel
+# upwards on metal2 to Rb, which lies above the VDD rail. Cc sits over the NW
+# end of the pfet row and Cr over the rest, turned so that its bottom plate's
+# via column faces Cc, and each top plate reaches its net beside the cap on
+# metal4.
+
+proc head_p_via2 {x y} {
+    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# A metal3 pad under 0.24 um2 breaks the minimum area, so each top plate comes
+# down through a pad 1.1 um long, with via3 at its far end.
+proc head_p_top_plate {x y x_plate} {
+    set dir [expr {$x_plate > $x ? -1 : 1}]
+    set x_via3 [expr {$x + $dir * 0.6}]
+    rect metal3 [expr {$x - $dir * 0.2}] [expr {$y - 0.25}] [expr {$x + $dir * 0.9}] [expr {$y + 0.25}]
+    head_p_via2 $x $y
+    rect metal4 [expr {$x_via3 + $dir * 0.25}] [expr {$y - 0.3}] $x_plate [expr {$y + 0.3}]
+    rect via3 [expr {$x_via3 - 0.16}] [expr {$y - 0.16}] [expr {$x_via3 + 0.16}] [expr {$y + 0.16}]
+}
+
+proc head_p_lvt {name cx cy w l} {
+    global dev
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt $name w $w l $l nf 1 m 1 \
+        guard 0 topc 1 botc 1 full_metal 1
+    select cell $name
+    centre_selection $cx $cy
+    select clear
+    set dev($name) [list pfet $cx $cy $w $l]
+    lassign [pin $name GT] x y
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.2}]
+}
+
+proc head_p {} {
+    global dev
+    array unset dev
+    load head_p -force
+    snap internal
+
+    # pfet row, left to right: name, w, l; a stub keeps a unit's place
+    set pfets {
+        Mh1 2 0.5  Mpd 4 0.15
+        stub 2 0.5  Ms1 2 0.5  Mr1 2 0.5  Mr2 2 0.5  Ms2 2 0.5
+        Ms3 2 0.5  Mr3 2 0.5  Mr4 2 0.5  Ms4 2 0.5  stub 2 0.5
+        Mk 2 0.5  Mc 0.84 0.35  Mi2p 0.42 0.15  Mi3p 0.84 0.15  Md 1.68 0.15
+    }
+    # nfet row, right to left from the Mi3 column
+    set nfets {
+        Mi3n 0.42 0.15  Mi2n 0.42 0.15  Mq 0.84 0.15
+        Mf4 0.42 2.8  Ml5 0.42 2.8  Mf3 0.42 2.8  Ml4 0.42 2.8  Ml3 0.42 2.8
+        Ml2 0.42 2.8  Mf2 0.42 2.8  Ml1 0.42 2.8  Mf1 0.42 2.8  Mb 0.42 6
+    }
+    set y_p_edge 6.2
+    set y_n_edge 0.21
+
+    set x 0.0
+    set half_last {}
+    set stubs {}
+    set wp_max 0
+    foreach {name w l} $pfets {
+        set half [half_width $l]
+        if {$half_last ne {}} { set x [expr {$x + $half_last + $half + 0.3}] }
+        set y [expr {$y_p_edge + $w / 2.0}]
+        if {$name eq "stub"} {
+            lappend stubs [list $x $y $w $l]
+        } elseif {$name eq "Mc"} {
+            head_p_lvt $name $x $y $w $l
+        } else {
+            device $name pfet $x $y $w $l
+        }
+        set wp_max [expr {max($wp_max, $w)}]
+        set half_last $half
+    }
+    set x_p_last $x
+
+    set x [lindex $dev(Mi3p) 1]
+    set half_last {}
+    set wn_max 0
+    foreach {name w l} $nfets {
+        set half [half_width $l]
+        if {$name eq "Mi2n"} {
+            set x [lindex $dev(Mi2p) 1]
+        } elseif {$half_last ne {}} {
+            set x [expr {$x - $half_last - $half - 0.3}]
+        }
+        device $name nfet $x [expr {$y_n_edge - $w / 2.0}] $w $l
+        set wn_max [expr {max($wn_max, $w)}]
+        set half_last $half
+    }
+    set x_n_first [expr {$x - $half_last}]
+
+    # Dummies are bare poly at the unit pitch, so the outer units see the
+    # same poly on both sides and nothing extracts as a device.
+    foreach stub $stubs {
+        lassign $stub xs ys w l
+        rect poly [expr {$xs - $l / 2.0}] [expr {$ys - $w / 2.0 - 0.13}] \
+            [expr {$xs + $l / 2.0}] [expr {$ys + $w / 2.0 + 0.13}]
+    }
+
+    # output columns share their gate lines
+    foreach {mp mn} {Mi2p Mi2n Mi3p Mi3n} {
+        lassign [pin $mp GB] xg yt
+        lassign [pin $mn GT] xg yb
+        vwire metal1 $xg $yt $yb
+    }
+
+    # rails
+    set y_vdd [expr {$y_p_edge + $wp_max + 1.1}]
+    set y_vss [expr {$y_n_edge - $wn_max - 1.09}]
+    set x_right [expr {$x_p_last + 4.6}]
+    set x_left [expr {$x_n_first - 0.5}]
+    set x_vdd_left -1.9
+    rect nwell [expr {$x_vdd_left - 0.4}] [expr {$y_p_edge - 0.6}] [expr {$x_right + 0.4}] [expr {$y_vdd + 0.7}]
+    rail VDD $y_vdd $x_vdd_left $x_right
+    rail VSS $y_vss $x_left $x_right
+    foreach terminal {{Mh1 L} {Mpd R} {Ms1 L} {Mr1 R} {Mr2 R} {Ms2 L} {Ms3 L} {Mr3 R}
+            {Mr4 R} {Ms4 L} {Mk L} {Mi2p L} {Mi3p R} {Md L}} {
+        drop {*}$terminal $y_vdd 0
+    }
+    foreach terminal {{Mb L} {Mf1 L} {Ml1 R} {Mf2 R} {Ml2 R} {Ml3 R} {Ml4 R} {Mf3 L}
+            {Ml5 R} {Mf4 R} {Mq R} {Mi2n L} {Mi3n R}} {
+        drop {*}$terminal $y_vss 0
+    }
+
+    # NW: the shunt and clamp drains face each other, joined level with the
+    # shorter pad
+    lassign [pin Mh1 R] x_shunt y_nw
+    set x_clamp [lindex [pin Mpd L] 0]
+    hwire metal1 $y_nw $x_shunt $x_clamp
+    set x_nw [expr {($x_shunt + $x_clamp) / 2.0}]
+
+    # channel tracks, top down
+    set tracks {
+        G   {{Ms1 GB} {Ms2 GB} {Ms3 GB} {Ms4 GB}}
+        R   {{Mr1 L} {Mr1 GB} {Mr2 L} {Mr2 GB} {Mr3 L} {Mr3 GB} {Mr4 L} {Mr4 GB} {Mk GB}
+             {Mf1 R} {Mf2 L} {Mf3 R} {Mf4 L}}
+        XC  {{Ms1 R} {Ms2 R} {Ms3 R} {Ms4 R} {Mc L}}
+        VSS {{Mh1 GB} {Mc GB}}
+        X   {{Ml1 L} {Ml2 L} {Ml3 L} {Ml4 L} {Ml5 L} {Mc R} {Mq GT}}
+        Y   {{Mk R} {Mq L} {Mi2p GB}}
+        YB  {{Mi2p R} {Mi2n R} {Mi3p GB}}
+        YD  {{Mi3p L} {Mi3n L} {Md GB}}
+        IBP {{Mb GT} {Mb R} {Mf1 GT} {Ml1 GT} {Mf2 GT} {Ml2 GT} {Ml3 GT} {Ml4 GT}
+             {Mf3 GT} {Ml5 GT} {Mf4 GT}}
+    }
+    set y 5.2
+    foreach {name terminals} $tracks {
+        set track($name) [list $y [net $y $terminals]]
+        set y [expr {$y - 0.5}]
+    }
+
+    # The gate ties of Mh1 and Mc reach the VSS rail right of the nfet row.
+    lassign $track(VSS) y_track
+    set x_tie [expr {$x_p_last + 1.2}]
+    hwire metal2 $y_track [lindex [pin Mc GB] 0] $x_tie
+    via1 $x_tie $y_track
+    vwire metal1 $x_tie $y_track $y_vss
+
+    # Rb: the middle strip of three above the VDD rail, its G end on the left.
+    # The outer strips are dummies with both ends on VDD.
+    set rb_half 11.0
+    set x_r_up [expr {$x_right - 2.2}]
+    set x_rb [expr {$x_r_up - $rb_half + 0.68}]
+    set y_rb [expr {$y_vdd + 3.0}]
+    set strip_pitch 0.83
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 Rb w 0.35 l 20 nx 3 m 1 guard 0 full_metal 1
+    select cell Rb
+    rotate 90
+    centre_selection $x_rb $y_rb
+    select clear
+    set y_dummy_low [expr {$y_rb - $strip_pitch}]
+    set y_dummy_high [expr {$y_rb + $strip_pitch}]
+    foreach sign {-1 1} {
+        set x_end [expr {$x_rb + $sign * ($rb_half + 0.68)}]
+        via1 $x_end $y_dummy_low
+        via1 $x_end $y_dummy_high
+        vwire metal2 $x_end $y_dummy_low $y_dummy_high
+        vwire metal1 $x_end $y_dummy_low $y_vdd
+    }
+
+    # G and R leave the channel upwards to Rb
+    set x_g_up [expr {$x_rb - $rb_half + 0.68}]
+    lassign $track(G) y_g x_g_min
+    lassign $track(R) y_r
+    hwire metal2 $y_r [lindex $track(R) 1] $x_r_up
+    foreach {x_up y_track} [list $x_g_up $y_g $x_r_up $y_r] {
+        vwire metal2 $x_up $y_track $y_rb
+        via1 $x_up $y_rb
+    }
+
+    # Cc: bottom plate NW over the shunt, its via column to the right
+    set y_cc [expr {$y_p_edge + 4.3}]
+    set x_cc_mim_right [expr {$x_nw - 0.3}]
+    set x_cc [expr {$x_cc_mim_right - 4.5 + 0.73}]
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 Cc w 9 l 9 nx 1 ny 1
+    select cell Cc
+    centre_selection $x_cc $y_cc
+    select clear
+    via1 $x_nw $y_nw
+    vwire metal2 $x_nw $y_nw [expr {$y_nw + 0.8}]
+    head_p_via2 $x_nw [expr {$y_nw + 0.8}]
+
+    # Cc's top plate reaches G left of the cap
+    set x_cc_mim_left [expr {$x_cc_mim_right - 9.0}]
+    set x_g_land [expr {$x_cc_mim_left - 1.64}]
+    hwire metal2 $y_g $x_g_land $x_g_min
+    vwire metal2 $x_g_land $y_g $y_cc
+    head_p_top_plate $x_g_land $y_cc [expr {$x_cc_mim_left + 1.0}]
+
+    # Cr, turned so that its bottom plate's via column faces Cc
+    set x_cr_plate_left [expr {$x_cc + 5.43 + 0.5}]
+    set x_cr [expr {$x_cr_plate_left + 15.43}]
+    set y_cr [expr {$y_vss - 0.6 + 14.7}]
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 Cr w 29 l 29 nx 1 ny 1
+    select cell Cr
+    sideways
+    centre_selection $x_cr $y_cr
+    select clear
+    set x_vdd_via [expr {$x_cr_plate_left + 1.14}]
+    via1 $x_vdd_via $y_vdd
+    vwire metal2 $x_vdd_via $y_vdd [expr {$y_vdd + 0.6}]
+    head_p_via2 $x_vdd_via [expr {$y_vdd + 0.6}]
+
+    # Cr's top plate reaches R right of the cap
+    set x_cr_mim_right [expr {$x_cr + 0.73 + 14.5}]
+    head_p_top_plate $x_r_up [expr {$y_p_edge + 2.8}] [expr {$x_cr_mim_right - 1.0}]
+
+    # ports, in the schematic's order
+    port_label VDD 1 metal1 [expr {$x_vdd_left + 0.15}] $y_vdd
+    port_label VSS 2 metal1 [expr {$x_left + 0.15}] $y_vss
+    port_label PDB 3 metal1 {*}[pin Mpd GB]
+    port_label NW 4 metal2 $x_nw [expr {$y_nw + 0.4}]
+    lassign [pin Md R] x_lp y_lp
+    set x_lp_escape [escape_x Md R]
+    hwire metal1 $y_lp $x_lp $x_lp_escape
+    port_label LP 5 metal1 $x_lp_escape $y_lp
+    lassign $track(IBP) y x_min
+    hwire metal2 $y [expr {$x_min - 0.6}] $x_min
+    port_label IBP 6 metal2 [expr {$x_min - 0.5}] $y
+    finish head_p
+}
+
 tail
 keeper
+head_p
 quit -noprompt
