@@ -3,7 +3,7 @@ import subprocess
 
 import pytest
 
-from test_benches import CASES, ROOT, SERIAL, SPICEINIT, clean, figure, standin, void
+from test_benches import CASES, ROOT, SERIAL, SPICEINIT, WELL_RC, WELLS, clean, figure, standin, strike_crossing, void
 
 VDD = 1.8
 
@@ -77,3 +77,45 @@ def test_keeper_hold_void_without_keeper(tmp_path):
                          if not line.startswith(("Epdb", "Rkeep", ".subckt keeper", ".ends keeper")))
     returncode, log = run_unit(tmp_path, "keeper_hold", kit_only)
     assert returncode != 0 or "margin" not in log, log
+
+
+# head_p_line: strike onset on NW to LP crossing mid-supply
+
+STRIKE_NW = 60e-15
+
+
+def run_head_p_line(tmp_path, *includes):
+    """head_p_line from its own folder, with the stand-in wells one level up"""
+    unit = tmp_path / "unit"
+    unit.mkdir()
+    (tmp_path / "wells.spice").write_text(standin("wells", **WELLS))
+    return run_unit(unit, "head_p_line", *includes)
+
+
+@pytest.mark.parametrize("delay_ps", [200, 500])
+def test_head_p_line_delay(tmp_path, delay_ps):
+    head = standin("head_p", delay=f"{delay_ps}p", trip=0.3)
+    returncode, log = run_head_p_line(tmp_path, standin("kit"), head)
+    clean(returncode, log)
+    crossing = strike_crossing(0.3, STRIKE_NW, *WELL_RC["nw"])
+    assert 5e-12 < crossing < 100e-12
+    assert figure(log, "tline_ps") == pytest.approx(crossing * 1e12 + delay_ps, abs=3)
+    assert figure(log, "lp_rest_mv") == pytest.approx(0, abs=3)
+
+
+def test_head_p_line_void_when_line_rests_high(tmp_path):
+    head = standin("head_p", rest=0.5)
+    returncode, log = run_head_p_line(tmp_path, standin("kit"), head)
+    assert figure(log, "lp_rest_mv") == pytest.approx(500, abs=1)
+    void(returncode, log, "tline_ps")
+
+
+def test_head_p_line_void_without_trip(tmp_path):
+    head = standin("head_p", trip=1.5)
+    returncode, log = run_head_p_line(tmp_path, standin("kit"), head)
+    void(returncode, log, "tline_ps")
+
+
+def test_head_p_line_void_without_head(tmp_path):
+    returncode, log = run_head_p_line(tmp_path, standin("kit"))
+    assert returncode != 0 or "tline_ps" not in log, log
