@@ -508,13 +508,20 @@ proc head_p {} {
         Ms3 2 0.5  Mr3 2 0.5  Mr4 2 0.5  Ms4 2 0.5  stub 2 0.5
         Mk 2 0.5  Mc 0.84 0.35  Mi2p 0.42 0.15  Mi3p 0.84 0.15  Md 1.68 0.15
     }
-    # nfet row, right to left from the Mi3 column
+    # nfet row, right to left from the Mi3 column; the loads sit between the
+    # feeds, so both groups have their centroid on Ml3
     set nfets {
         Mi3n 0.42 0.15  Mi2n 0.42 0.15  Mq 0.84 0.15
-        Mf4 0.42 2.8  Ml5 0.42 2.8  Mf3 0.42 2.8  Ml4 0.42 2.8  Ml3 0.42 2.8
-        Ml2 0.42 2.8  Mf2 0.42 2.8  Ml1 0.42 2.8  Mf1 0.42 2.8  Mb 0.42 6
+        Mf4 0.42 2.8  Mf3 0.42 2.8  Ml5 0.42 2.8  Ml4 0.42 2.8  Ml3 0.42 2.8
+        Ml2 0.42 2.8  Ml1 0.42 2.8  Mf2 0.42 2.8  Mf1 0.42 2.8  Mb 0.42 6
     }
-    set y_p_edge 6.2
+
+    # The comparator sums a few hundred nanoamperes on X, XC and Y, so every
+    # femtofarad of wire there costs tens of picoseconds. The tracks are
+    # spaced wider than the keeper's, and Cr stays clear of the channel.
+    set track_pitch 0.7
+    set y_track_top 6.8
+    set y_p_edge [expr {$y_track_top + 1.0}]
     set y_n_edge 0.21
 
     set x 0.0
@@ -568,21 +575,28 @@ proc head_p {} {
         vwire metal1 $xg $yt $yb
     }
 
+    # Rb lies above the VDD rail with its G end left of Cc, so the rail and
+    # its well reach out under the dummy ties.
+    set rb_half 11.0
+    set x_cc_mim_right [expr {([lindex [pin Mh1 R] 0] + [lindex [pin Mpd L] 0]) / 2.0 - 0.3}]
+    set x_g_land [expr {$x_cc_mim_right - 9.0 - 1.64}]
+    set x_rb [expr {$x_g_land + $rb_half - 0.18}]
+
     # rails
     set y_vdd [expr {$y_p_edge + $wp_max + 1.1}]
     set y_vss [expr {$y_n_edge - $wn_max - 1.09}]
     set x_right [expr {$x_p_last + 4.6}]
     set x_left [expr {$x_n_first - 0.5}]
-    set x_vdd_left -1.9
+    set x_vdd_left [expr {$x_rb - $rb_half - 1.3}]
     rect nwell [expr {$x_vdd_left - 0.4}] [expr {$y_p_edge - 0.6}] [expr {$x_right + 0.4}] [expr {$y_vdd + 0.7}]
     rail VDD $y_vdd $x_vdd_left $x_right
     rail VSS $y_vss $x_left $x_right
     foreach terminal {{Mh1 L} {Mpd R} {Ms1 L} {Mr1 R} {Mr2 R} {Ms2 L} {Ms3 L} {Mr3 R}
-            {Mr4 R} {Ms4 L} {Mk L} {Mi2p L} {Mi3p R} {Md L}} {
+            {Mr4 L} {Ms4 L} {Mk L} {Mi2p L} {Mi3p R} {Md L}} {
         drop {*}$terminal $y_vdd 0
     }
-    foreach terminal {{Mb L} {Mf1 L} {Ml1 R} {Mf2 R} {Ml2 R} {Ml3 R} {Ml4 R} {Mf3 L}
-            {Ml5 R} {Mf4 R} {Mq R} {Mi2n L} {Mi3n R}} {
+    foreach terminal {{Mb L} {Mf1 L} {Mf2 L} {Ml1 R} {Ml2 R} {Ml3 R} {Ml4 R} {Ml5 R}
+            {Mf3 R} {Mf4 R} {Mq R} {Mi2n L} {Mi3n R}} {
         drop {*}$terminal $y_vss 0
     }
 
@@ -593,24 +607,25 @@ proc head_p {} {
     hwire metal1 $y_nw $x_shunt $x_clamp
     set x_nw [expr {($x_shunt + $x_clamp) / 2.0}]
 
-    # channel tracks, top down
+    # Channel tracks, top down. R is on top so that the feeds can rise to it
+    # past every pfet drop, and the gate tie on VSS keeps it off G.
     set tracks {
-        G   {{Ms1 GB} {Ms2 GB} {Ms3 GB} {Ms4 GB}}
-        R   {{Mr1 L} {Mr1 GB} {Mr2 L} {Mr2 GB} {Mr3 L} {Mr3 GB} {Mr4 L} {Mr4 GB} {Mk GB}
-             {Mf1 R} {Mf2 L} {Mf3 R} {Mf4 L}}
-        XC  {{Ms1 R} {Ms2 R} {Ms3 R} {Ms4 R} {Mc L}}
+        R   {{Mr1 L} {Mr1 GB} {Mr2 L} {Mr2 GB} {Mr3 L} {Mr3 GB} {Mr4 R} {Mr4 GB} {Mk GB}
+             {Mf1 R} {Mf2 R} {Mf3 L} {Mf4 L}}
         VSS {{Mh1 GB} {Mc GB}}
+        G   {{Ms1 GB} {Ms2 GB} {Ms3 GB} {Ms4 GB}}
+        XC  {{Ms1 R} {Ms2 R} {Ms3 R} {Ms4 R} {Mc L}}
         X   {{Ml1 L} {Ml2 L} {Ml3 L} {Ml4 L} {Ml5 L} {Mc R} {Mq GT}}
         Y   {{Mk R} {Mq L} {Mi2p GB}}
         YB  {{Mi2p R} {Mi2n R} {Mi3p GB}}
         YD  {{Mi3p L} {Mi3n L} {Md GB}}
-        IBP {{Mb GT} {Mb R} {Mf1 GT} {Ml1 GT} {Mf2 GT} {Ml2 GT} {Ml3 GT} {Ml4 GT}
-             {Mf3 GT} {Ml5 GT} {Mf4 GT}}
+        IBP {{Mb GT} {Mb R} {Mf1 GT} {Mf2 GT} {Ml1 GT} {Ml2 GT} {Ml3 GT} {Ml4 GT}
+             {Ml5 GT} {Mf3 GT} {Mf4 GT}}
     }
-    set y 5.2
+    set y $y_track_top
     foreach {name terminals} $tracks {
         set track($name) [list $y [net $y $terminals]]
-        set y [expr {$y - 0.5}]
+        set y [expr {$y - $track_pitch}]
     }
 
     # The gate ties of Mh1 and Mc reach the VSS rail right of the nfet row.
@@ -620,11 +635,8 @@ proc head_p {} {
     via1 $x_tie $y_track
     vwire metal1 $x_tie $y_track $y_vss
 
-    # Rb: the middle strip of three above the VDD rail, its G end on the left.
-    # The outer strips are dummies with both ends on VDD.
-    set rb_half 11.0
-    set x_r_up [expr {$x_right - 2.2}]
-    set x_rb [expr {$x_r_up - $rb_half + 0.68}]
+    # Rb: the middle strip of three. The outer strips are dummies with both
+    # ends on VDD.
     set y_rb [expr {$y_vdd + 3.0}]
     set strip_pitch 0.83
     box 0 0 0 0
@@ -643,19 +655,21 @@ proc head_p {} {
         vwire metal1 $x_end $y_dummy_low $y_vdd
     }
 
-    # G and R leave the channel upwards to Rb
-    set x_g_up [expr {$x_rb - $rb_half + 0.68}]
+    # G and R leave the channel upwards to Rb; R also runs on to Cr's side
+    set x_r_up [expr {$x_rb + $rb_half - 0.68}]
+    set x_r_land [expr {$x_right - 2.2}]
     lassign $track(G) y_g x_g_min
     lassign $track(R) y_r
-    hwire metal2 $y_r [lindex $track(R) 1] $x_r_up
-    foreach {x_up y_track} [list $x_g_up $y_g $x_r_up $y_r] {
+    hwire metal2 $y_g $x_g_land $x_g_min
+    hwire metal2 $y_r [lindex $track(R) 1] $x_r_land
+    foreach {x_up y_track} [list $x_g_land $y_g $x_r_up $y_r] {
         vwire metal2 $x_up $y_track $y_rb
         via1 $x_up $y_rb
     }
 
-    # Cc: bottom plate NW over the shunt, its via column to the right
-    set y_cc [expr {$y_p_edge + 4.3}]
-    set x_cc_mim_right [expr {$x_nw - 0.3}]
+    # Cc: bottom plate NW over the shunt, its via column to the right, and
+    # its top plate down to G on the left
+    set y_cc [expr {$y_p_edge - 0.4 + 4.7}]
     set x_cc [expr {$x_cc_mim_right - 4.5 + 0.73}]
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 Cc w 9 l 9 nx 1 ny 1
@@ -665,18 +679,13 @@ proc head_p {} {
     via1 $x_nw $y_nw
     vwire metal2 $x_nw $y_nw [expr {$y_nw + 0.8}]
     head_p_via2 $x_nw [expr {$y_nw + 0.8}]
+    head_p_top_plate $x_g_land $y_cc [expr {$x_cc_mim_right - 8.0}]
 
-    # Cc's top plate reaches G left of the cap
-    set x_cc_mim_left [expr {$x_cc_mim_right - 9.0}]
-    set x_g_land [expr {$x_cc_mim_left - 1.64}]
-    hwire metal2 $y_g $x_g_land $x_g_min
-    vwire metal2 $x_g_land $y_g $y_cc
-    head_p_top_plate $x_g_land $y_cc [expr {$x_cc_mim_left + 1.0}]
-
-    # Cr, turned so that its bottom plate's via column faces Cc
+    # Cr over the pfet row and Rb, turned so that its bottom plate's via
+    # column faces Cc, its top plate down to R on the right
     set x_cr_plate_left [expr {$x_cc + 5.43 + 0.5}]
     set x_cr [expr {$x_cr_plate_left + 15.43}]
-    set y_cr [expr {$y_vss - 0.6 + 14.7}]
+    set y_cr [expr {$y_p_edge - 0.2 + 14.7}]
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 Cr w 29 l 29 nx 1 ny 1
     select cell Cr
@@ -687,10 +696,8 @@ proc head_p {} {
     via1 $x_vdd_via $y_vdd
     vwire metal2 $x_vdd_via $y_vdd [expr {$y_vdd + 0.6}]
     head_p_via2 $x_vdd_via [expr {$y_vdd + 0.6}]
-
-    # Cr's top plate reaches R right of the cap
-    set x_cr_mim_right [expr {$x_cr + 0.73 + 14.5}]
-    head_p_top_plate $x_r_up [expr {$y_p_edge + 2.8}] [expr {$x_cr_mim_right - 1.0}]
+    vwire metal2 $x_r_land $y_r [expr {$y_p_edge + 1.5}]
+    head_p_top_plate $x_r_land [expr {$y_p_edge + 1.5}] [expr {$x_cr + 0.73 + 14.5 - 1.0}]
 
     # ports, in the schematic's order
     port_label VDD 1 metal1 [expr {$x_vdd_left + 0.15}] $y_vdd
