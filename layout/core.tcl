@@ -518,9 +518,10 @@ proc head_p {} {
 
     # The comparator sums a few hundred nanoamperes on X, XC and Y, so every
     # femtofarad of wire there costs tens of picoseconds. The tracks are
-    # spaced wider than the keeper's, and Cr stays clear of the channel.
-    set track_pitch 0.7
-    set y_track_top 6.8
+    # spaced wider than the keeper's, widest around G and XC, and Cr stays
+    # clear of the channel.
+    set track_gaps {0.7 0.7 1.1 1.0 0.8 0.6 0.6 0.7}
+    set y_track_top [expr {1.2 + [tcl::mathop::+ {*}$track_gaps]}]
     set y_p_edge [expr {$y_track_top + 1.0}]
     set y_n_edge 0.21
 
@@ -595,7 +596,7 @@ proc head_p {} {
             {Mr4 L} {Ms4 L} {Mk L} {Mi2p L} {Mi3p R} {Md L}} {
         drop {*}$terminal $y_vdd 0
     }
-    foreach terminal {{Mb L} {Mf1 L} {Mf2 L} {Ml1 R} {Ml2 R} {Ml3 R} {Ml4 R} {Ml5 R}
+    foreach terminal {{Mb L} {Mf1 L} {Mf2 L} {Ml1 R} {Ml2 L} {Ml3 R} {Ml4 R} {Ml5 R}
             {Mf3 R} {Mf4 R} {Mq R} {Mi2n L} {Mi3n R}} {
         drop {*}$terminal $y_vss 0
     }
@@ -608,14 +609,14 @@ proc head_p {} {
     set x_nw [expr {($x_shunt + $x_clamp) / 2.0}]
 
     # Channel tracks, top down. R is on top so that the feeds can rise to it
-    # past every pfet drop, and the gate tie on VSS keeps it off G.
+    # past every pfet drop.
     set tracks {
         R   {{Mr1 L} {Mr1 GB} {Mr2 L} {Mr2 GB} {Mr3 L} {Mr3 GB} {Mr4 R} {Mr4 GB} {Mk GB}
              {Mf1 R} {Mf2 R} {Mf3 L} {Mf4 L}}
-        VSS {{Mh1 GB} {Mc GB}}
+        VSS {{Mc GB}}
         G   {{Ms1 GB} {Ms2 GB} {Ms3 GB} {Ms4 GB}}
         XC  {{Ms1 R} {Ms2 R} {Ms3 R} {Ms4 R} {Mc L}}
-        X   {{Ml1 L} {Ml2 L} {Ml3 L} {Ml4 L} {Ml5 L} {Mc R} {Mq GT}}
+        X   {{Ml1 L} {Ml2 R} {Ml3 L} {Ml4 L} {Ml5 L} {Mc R} {Mq GT}}
         Y   {{Mk R} {Mq L} {Mi2p GB}}
         YB  {{Mi2p R} {Mi2n R} {Mi3p GB}}
         YD  {{Mi3p L} {Mi3n L} {Md GB}}
@@ -623,12 +624,18 @@ proc head_p {} {
              {Ml5 GT} {Mf3 GT} {Mf4 GT}}
     }
     set y $y_track_top
-    foreach {name terminals} $tracks {
+    foreach {name terminals} $tracks gap [concat $track_gaps 0] {
         set track($name) [list $y [net $y $terminals]]
-        set y [expr {$y - $track_pitch}]
+        set y [expr {$y - $gap}]
     }
 
-    # The gate ties of Mh1 and Mc reach the VSS rail right of the nfet row.
+    # Mh1's gate crosses the channel to the sources of Ml1 and Ml2, which
+    # face it at the nfet row.
+    lassign [pin Mh1 GB] x_gate y_gate
+    vwire metal1 $x_gate $y_gate [lindex [pin Ml1 R] 1]
+    hwire metal1 [lindex [pin Ml1 R] 1] [escape_x Ml1 R] [escape_x Ml2 L]
+
+    # Mc's gate reaches the VSS rail right of the nfet row.
     lassign $track(VSS) y_track
     set x_tie [expr {$x_p_last + 1.2}]
     hwire metal2 $y_track [lindex [pin Mc GB] 0] $x_tie
