@@ -471,15 +471,22 @@ proc head_p_via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# A metal3 pad under 0.24 um2 breaks the minimum area, so each top plate comes
-# down through a pad 1.1 um long, with via3 at its far end.
-proc head_p_top_plate {x y x_plate} {
-    set dir [expr {$x_plate > $x ? -1 : 1}]
-    set x_via3 [expr {$x + $dir * 0.6}]
-    rect metal3 [expr {$x - $dir * 0.2}] [expr {$y - 0.25}] [expr {$x + $dir * 0.9}] [expr {$y + 0.25}]
+# A top plate comes down beside its cap at (x, y): a metal4 strap from the
+# plate, via3, then a metal3 pad to via2 on the net's metal2. (dx, dy) points
+# away from the plate, whose edge the strap reaches at the coordinate plate.
+# A metal3 pad under 0.24 um2 breaks the minimum area, so the pad is 1.1 um long.
+proc head_p_top_plate {x y dx dy plate} {
+    set x_via3 [expr {$x + $dx * 0.6}]
+    set y_via3 [expr {$y + $dy * 0.6}]
+    rect metal3 [expr {$x - $dx * 0.2 - $dy * 0.25}] [expr {$y - $dy * 0.2 - $dx * 0.25}] \
+        [expr {$x + $dx * 0.9 + $dy * 0.25}] [expr {$y + $dy * 0.9 + $dx * 0.25}]
     head_p_via2 $x $y
-    rect metal4 [expr {$x_via3 + $dir * 0.25}] [expr {$y - 0.3}] $x_plate [expr {$y + 0.3}]
-    rect via3 [expr {$x_via3 - 0.16}] [expr {$y - 0.16}] [expr {$x_via3 + 0.16}] [expr {$y + 0.16}]
+    if {$dx != 0} {
+        rect metal4 [expr {$x_via3 + $dx * 0.25}] [expr {$y - 0.3}] $plate [expr {$y + 0.3}]
+    } else {
+        rect metal4 [expr {$x - 0.3}] [expr {$y_via3 + $dy * 0.25}] [expr {$x + 0.3}] $plate
+    }
+    rect via3 [expr {$x_via3 - 0.16}] [expr {$y_via3 - 0.16}] [expr {$x_via3 + 0.16}] [expr {$y_via3 + 0.16}]
 }
 
 proc head_p_lvt {name cx cy w l} {
@@ -525,6 +532,12 @@ proc head_p {} {
     set y_p_edge [expr {$y_track_top + 1.0}]
     set y_n_edge 0.21
 
+    # Right of X's end only Y, YB, YD and the gate tie's track cross the
+    # channel, so the output pfets stand lower, just over Y, which shortens
+    # their gate columns.
+    set low_pfets {Mi2p Mi3p Md}
+    set y_low_edge [expr {$y_track_top - [tcl::mathop::+ {*}[lrange $track_gaps 0 4]] + 1.0}]
+
     set x 0.0
     set half_last {}
     set stubs {}
@@ -532,7 +545,7 @@ proc head_p {} {
     foreach {name w l} $pfets {
         set half [half_width $l]
         if {$half_last ne {}} { set x [expr {$x + $half_last + $half + 0.3}] }
-        set y [expr {$y_p_edge + $w / 2.0}]
+        set y [expr {($name in $low_pfets ? $y_low_edge : $y_p_edge) + $w / 2.0}]
         if {$name eq "stub"} {
             lappend stubs [list $x $y $w $l]
         } elseif {$name eq "Mc"} {
@@ -586,10 +599,12 @@ proc head_p {} {
     # rails
     set y_vdd [expr {$y_p_edge + $wp_max + 1.1}]
     set y_vss [expr {$y_n_edge - $wn_max - 1.09}]
-    set x_right [expr {$x_p_last + 4.6}]
+    set x_right [expr {$x_p_last + 2.4}]
     set x_left [expr {$x_n_first - 0.5}]
     set x_vdd_left [expr {$x_rb - $rb_half - 1.3}]
     rect nwell [expr {$x_vdd_left - 0.4}] [expr {$y_p_edge - 0.6}] [expr {$x_right + 0.4}] [expr {$y_vdd + 0.7}]
+    set x_low_left [expr {[lindex $dev([lindex $low_pfets 0]) 1] - 1.15}]
+    rect nwell $x_low_left [expr {$y_low_edge - 0.6}] [expr {$x_right + 0.4}] [expr {$y_p_edge - 0.6}]
     rail VDD $y_vdd $x_vdd_left $x_right
     rail VSS $y_vss $x_left $x_right
     foreach terminal {{Mh1 L} {Mpd R} {Ms1 L} {Mr1 R} {Mr2 R} {Ms2 L} {Ms3 L} {Mr3 R}
@@ -635,7 +650,7 @@ proc head_p {} {
     vwire metal1 $x_gate $y_gate [lindex [pin Ml1 R] 1]
     hwire metal1 [lindex [pin Ml1 R] 1] [escape_x Ml1 R] [escape_x Ml2 L]
 
-    # Mc's gate reaches the VSS rail right of the nfet row.
+    # Mc's gate reaches the VSS rail right of the output pfets.
     lassign $track(VSS) y_track
     set x_tie [expr {$x_p_last + 1.2}]
     hwire metal2 $y_track [lindex [pin Mc GB] 0] $x_tie
@@ -662,13 +677,11 @@ proc head_p {} {
         vwire metal1 $x_end $y_dummy_low $y_vdd
     }
 
-    # G and R leave the channel upwards to Rb; R also runs on to Cr's side
+    # G and R leave the channel upwards to Rb
     set x_r_up [expr {$x_rb + $rb_half - 0.68}]
-    set x_r_land [expr {$x_right - 2.2}]
     lassign $track(G) y_g x_g_min
     lassign $track(R) y_r
     hwire metal2 $y_g $x_g_land $x_g_min
-    hwire metal2 $y_r [lindex $track(R) 1] $x_r_land
     foreach {x_up y_track} [list $x_g_land $y_g $x_r_up $y_r] {
         vwire metal2 $x_up $y_track $y_rb
         via1 $x_up $y_rb
@@ -686,13 +699,14 @@ proc head_p {} {
     via1 $x_nw $y_nw
     vwire metal2 $x_nw $y_nw [expr {$y_nw + 0.8}]
     head_p_via2 $x_nw [expr {$y_nw + 0.8}]
-    head_p_top_plate $x_g_land $y_cc [expr {$x_cc_mim_right - 8.0}]
+    head_p_top_plate $x_g_land $y_cc -1 0 [expr {$x_cc_mim_right - 8.0}]
 
     # Cr over the pfet row and Rb, turned so that its bottom plate's via
-    # column faces Cc, its top plate down to R on the right
+    # column faces Cc, its top plate down onto the R track
     set x_cr_plate_left [expr {$x_cc + 5.43 + 0.5}]
     set x_cr [expr {$x_cr_plate_left + 15.43}]
-    set y_cr [expr {$y_p_edge - 0.2 + 14.7}]
+    set y_cr_plate_bottom [expr {$y_p_edge + 0.8}]
+    set y_cr [expr {$y_cr_plate_bottom + 14.7}]
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 Cr w 29 l 29 nx 1 ny 1
     select cell Cr
@@ -703,8 +717,8 @@ proc head_p {} {
     via1 $x_vdd_via $y_vdd
     vwire metal2 $x_vdd_via $y_vdd [expr {$y_vdd + 0.6}]
     head_p_via2 $x_vdd_via [expr {$y_vdd + 0.6}]
-    vwire metal2 $x_r_land $y_r [expr {$y_p_edge + 1.5}]
-    head_p_top_plate $x_r_land [expr {$y_p_edge + 1.5}] [expr {$x_cr + 0.73 + 14.5 - 1.0}]
+    set x_r_land [lindex [pin Mr3 GB] 0]
+    head_p_top_plate $x_r_land $y_r 0 -1 [expr {$y_cr_plate_bottom + 1.2}]
 
     # ports, in the schematic's order
     port_label VDD 1 metal1 [expr {$x_vdd_left + 0.15}] $y_vdd
