@@ -677,18 +677,18 @@ proc head_p {} {
         vwire metal1 $x_end $y_dummy_low $y_vdd
     }
 
-    # G and R leave the channel upwards to Rb
+    # R leaves the channel upwards to Rb. G reaches Rb only through Cc's top
+    # plate, which keeps its track short.
     set x_r_up [expr {$x_rb + $rb_half - 0.68}]
     lassign $track(G) y_g x_g_min
     lassign $track(R) y_r
-    hwire metal2 $y_g $x_g_land $x_g_min
-    foreach {x_up y_track} [list $x_g_land $y_g $x_r_up $y_r] {
-        vwire metal2 $x_up $y_track $y_rb
-        via1 $x_up $y_rb
-    }
+    vwire metal2 $x_r_up $y_r $y_rb
+    via1 $x_r_up $y_rb
+    via1 $x_g_land $y_rb
+    vwire metal2 $x_g_land [expr {$y_rb - 0.6}] $y_rb
 
     # Cc: bottom plate NW over the shunt, its via column to the right, and
-    # its top plate down to G on the left
+    # its top plate down onto the G track and to Rb on the left
     set y_cc [expr {$y_p_edge - 0.4 + 4.7}]
     set x_cc [expr {$x_cc_mim_right - 4.5 + 0.73}]
     box 0 0 0 0
@@ -699,7 +699,10 @@ proc head_p {} {
     via1 $x_nw $y_nw
     vwire metal2 $x_nw $y_nw [expr {$y_nw + 0.8}]
     head_p_via2 $x_nw [expr {$y_nw + 0.8}]
-    head_p_top_plate $x_g_land $y_cc -1 0 [expr {$x_cc_mim_right - 8.0}]
+    head_p_top_plate $x_g_land [expr {$y_rb - 0.6}] -1 0 [expr {$x_cc_mim_right - 8.0}]
+    set x_g_track_land [expr {$x_cc_mim_right - 0.5}]
+    hwire metal2 $y_g $x_g_track_land $x_g_min
+    head_p_top_plate $x_g_track_land $y_g 0 -1 [expr {$y_cc - 3.5}]
 
     # Cr over the pfet row and Rb, turned so that its bottom plate's via
     # column faces Cc, its top plate down onto the R track

@@ -31,7 +31,7 @@ Istrike NW 0 exp(0 {qstrike/(tf_strike-tr_strike)} 5n {tr_strike} 5n {tf_strike}
 
 .control
 set num_threads=1
-tran 2p 8n
+tran 2p 11n
 meas tran vsup find v(vdd) at=1n
 let vhalf = vsup/2
 meas tran lp_rest find v(lp) at=4.9n
