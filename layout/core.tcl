@@ -511,8 +511,8 @@ proc head_p {} {
     # pfet row, left to right: name, w, l; a stub keeps a unit's place
     set pfets {
         Mh1 2 0.5  Mpd 4 0.15
-        stub 2 0.5  Ms1 2 0.5  Mr1 2 0.5  Mr2 2 0.5  Ms2 2 0.5
-        Ms3 2 0.5  Mr3 2 0.5  Mr4 2 0.5  Ms4 2 0.5  stub 2 0.5
+        stub 2 0.5  Mr1 2 0.5  Ms1 2 0.5  Ms2 2 0.5  Mr2 2 0.5
+        Mr3 2 0.5  Ms3 2 0.5  Ms4 2 0.5  Mr4 2 0.5  stub 2 0.5
         Mk 2 0.5  Mc 0.84 0.35  Mi2p 0.42 0.15  Mi3p 0.84 0.15  Md 1.68 0.15
     }
     # nfet row, right to left from the Mi3 column; the loads sit between the
@@ -607,12 +607,12 @@ proc head_p {} {
     rect nwell $x_low_left [expr {$y_low_edge - 0.6}] [expr {$x_right + 0.4}] [expr {$y_p_edge - 0.6}]
     rail VDD $y_vdd $x_vdd_left $x_right
     rail VSS $y_vss $x_left $x_right
-    foreach terminal {{Mh1 L} {Mpd R} {Ms1 L} {Mr1 R} {Mr2 R} {Ms2 L} {Ms3 L} {Mr3 R}
-            {Mr4 L} {Ms4 L} {Mk L} {Mi2p L} {Mi3p R} {Md L}} {
+    foreach terminal {{Mh1 L} {Mpd R} {Mr1 R} {Ms1 L} {Ms2 R} {Mr2 L} {Mr3 R} {Ms3 L}
+            {Ms4 R} {Mr4 R} {Mk L} {Mi2p L} {Mi3p R} {Md L}} {
         drop {*}$terminal $y_vdd 0
     }
-    foreach terminal {{Mb L} {Mf1 L} {Mf2 L} {Ml1 R} {Ml2 L} {Ml3 R} {Ml4 R} {Ml5 R}
-            {Mf3 R} {Mf4 R} {Mq R} {Mi2n L} {Mi3n R}} {
+    foreach terminal {{Mb L} {Mf1 L} {Mf2 L} {Ml1 R} {Ml2 L} {Ml3 R} {Ml4 L} {Ml5 R}
+            {Mf3 L} {Mf4 R} {Mq R} {Mi2n L} {Mi3n R}} {
         drop {*}$terminal $y_vss 0
     }
 
@@ -626,12 +626,12 @@ proc head_p {} {
     # Channel tracks, top down. R is on top so that the feeds can rise to it
     # past every pfet drop.
     set tracks {
-        R   {{Mr1 L} {Mr1 GB} {Mr2 L} {Mr2 GB} {Mr3 L} {Mr3 GB} {Mr4 R} {Mr4 GB} {Mk GB}
-             {Mf1 R} {Mf2 R} {Mf3 L} {Mf4 L}}
+        R   {{Mr1 L} {Mr1 GB} {Mr2 R} {Mr2 GB} {Mr3 L} {Mr3 GB} {Mr4 L} {Mr4 GB} {Mk GB}
+             {Mf1 R} {Mf2 R} {Mf3 R} {Mf4 L}}
         VSS {{Mc GB}}
         G   {{Ms1 GB} {Ms2 GB} {Ms3 GB} {Ms4 GB}}
-        XC  {{Ms1 R} {Ms2 R} {Ms3 R} {Ms4 R} {Mc L}}
-        X   {{Ml1 L} {Ml2 R} {Ml3 L} {Ml4 L} {Ml5 L} {Mc R} {Mq GT}}
+        XC  {{Mc L}}
+        X   {{Ml1 L} {Mc R} {Mq GT}}
         Y   {{Mk R} {Mq L} {Mi2p GB}}
         YB  {{Mi2p R} {Mi2n R} {Mi3p GB}}
         YD  {{Mi3p L} {Mi3n L} {Md GB}}
@@ -642,6 +642,22 @@ proc head_p {} {
     foreach {name terminals} $tracks gap [concat $track_gaps 0] {
         set track($name) [list $y [net $y $terminals]]
         set y [expr {$y - $gap}]
+    }
+
+    # Sense units in pairs, and load units in pairs, have their drains facing:
+    # each pair is joined at its pads and reaches its track once.
+    foreach {name first second} {
+        XC {Ms1 R} {Ms2 L}  XC {Ms3 R} {Ms4 L}  X {Ml2 R} {Ml3 L}  X {Ml4 R} {Ml5 L}
+    } {
+        lassign [pin {*}$first] x1 y_pad
+        lassign [pin {*}$second] x2
+        hwire metal1 $y_pad $x1 $x2
+        set x_mid [expr {($x1 + $x2) / 2.0}]
+        lassign $track($name) y_track x_min
+        vwire metal1 $x_mid $y_pad $y_track
+        via1 $x_mid $y_track
+        hwire metal2 $y_track $x_mid $x_min
+        if {$x_mid < $x_min} { set track($name) [list $y_track $x_mid] }
     }
 
     # Mh1's gate crosses the channel to the sources of Ml1 and Ml2, which
