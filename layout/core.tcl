@@ -532,10 +532,10 @@ proc head_p {} {
     set y_p_edge [expr {$y_track_top + 1.0}]
     set y_n_edge 0.21
 
-    # Right of X's end only Y, YB, YD and the gate tie's track cross the
-    # channel, so the output pfets stand lower, just over Y, which shortens
-    # their gate columns.
-    set low_pfets {Mi2p Mi3p Md}
+    # Mk and the output pfets stand lower, just over Y, which shortens Y and
+    # the output gate columns. Only metal2 tracks pass over them, and Mk
+    # takes R from its upper gate pad.
+    set low_pfets {Mk Mi2p Mi3p Md}
     set y_low_edge [expr {$y_track_top - [tcl::mathop::+ {*}[lrange $track_gaps 0 4]] + 1.0}]
 
     set x 0.0
@@ -611,7 +611,7 @@ proc head_p {} {
             {Ms4 R} {Mr4 R} {Mk L} {Mi2p L} {Mi3p R} {Md L}} {
         drop {*}$terminal $y_vdd 0
     }
-    foreach terminal {{Mb L} {Mf1 L} {Mf2 L} {Ml1 R} {Ml2 L} {Ml3 R} {Ml4 L} {Ml5 R}
+    foreach terminal {{Mb L} {Mf1 L} {Mf2 R} {Ml1 R} {Ml2 L} {Ml3 R} {Ml4 L} {Ml5 R}
             {Mf3 L} {Mf4 R} {Mq R} {Mi2n L} {Mi3n R}} {
         drop {*}$terminal $y_vss 0
     }
@@ -626,8 +626,7 @@ proc head_p {} {
     # Channel tracks, top down. R is on top so that the feeds can rise to it
     # past every pfet drop.
     set tracks {
-        R   {{Mr1 L} {Mr1 GB} {Mr2 R} {Mr2 GB} {Mr3 L} {Mr3 GB} {Mr4 L} {Mr4 GB} {Mk GB}
-             {Mf1 R} {Mf2 R} {Mf3 R} {Mf4 L}}
+        R   {{Mr1 L} {Mr1 GB} {Mr2 R} {Mr2 GB} {Mr3 L} {Mr3 GB} {Mr4 L} {Mr4 GB} {Mk GT}}
         VSS {{Mc GB}}
         G   {{Ms1 GB} {Ms2 GB} {Ms3 GB} {Ms4 GB}}
         XC  {{Mc L}}
@@ -644,10 +643,11 @@ proc head_p {} {
         set y [expr {$y - $gap}]
     }
 
-    # Sense units in pairs, and load units in pairs, have their drains facing:
-    # each pair is joined at its pads and reaches its track once.
+    # Sense, load and feed units in pairs have their drains facing: each pair
+    # is joined at its pads and reaches its track once.
     foreach {name first second} {
         XC {Ms1 R} {Ms2 L}  XC {Ms3 R} {Ms4 L}  X {Ml2 R} {Ml3 L}  X {Ml4 R} {Ml5 L}
+        R {Mf1 R} {Mf2 L}  R {Mf3 R} {Mf4 L}
     } {
         lassign [pin {*}$first] x1 y_pad
         lassign [pin {*}$second] x2
