@@ -498,8 +498,11 @@ proc head_p_lvt {name cx cy w l} {
     centre_selection $cx $cy
     select clear
     set dev($name) [list pfet $cx $cy $w $l]
-    lassign [pin $name GT] x y
-    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.2}]
+    foreach side {GT GB} sign {1 -1} {
+        lassign [pin $name $side] x y
+        rect metal1 [expr {$x - 0.145}] [expr {$y - $sign * 0.115}] \
+            [expr {$x + 0.145}] [expr {$y + $sign * 0.2}]
+    }
 }
 
 proc head_p {} {
@@ -524,19 +527,18 @@ proc head_p {} {
     }
 
     # The comparator sums a few hundred nanoamperes on X, XC and Y, so every
-    # femtofarad of wire there costs tens of picoseconds. The tracks are
-    # spaced wider than the keeper's, widest around G and XC, and Cr stays
-    # clear of the channel.
-    set track_gaps {0.7 0.7 1.1 1.0 0.8 0.6 0.6 0.7}
-    set y_track_top [expr {1.2 + [tcl::mathop::+ {*}$track_gaps]}]
-    set y_p_edge [expr {$y_track_top + 1.0}]
+    # femtofarad of wire there costs tens of picoseconds. X runs low, close to
+    # its loads, the tracks are spaced wider than the keeper's, and Cr stays
+    # clear of the channel. X and YB share a level, end to end.
+    array set level {R 6.6 VSS 5.5 G 4.7 XC 3.6 Y 3.1 X 2.5 YB 2.5 YD 1.9 IBP 1.2}
+    set y_p_edge [expr {$level(R) + 1.0}]
     set y_n_edge 0.21
 
-    # Mk and the output pfets stand lower, just over Y, which shortens Y and
-    # the output gate columns. Only metal2 tracks pass over them, and Mk
-    # takes R from its upper gate pad.
-    set low_pfets {Mk Mi2p Mi3p Md}
-    set y_low_edge [expr {$y_track_top - [tcl::mathop::+ {*}[lrange $track_gaps 0 4]] + 1.0}]
+    # The comparator and output pfets stand lower, just over Y, which
+    # shortens X, Y and the output gate columns. Only metal2 tracks pass over
+    # them, and Mk and Mc take R and VSS from their upper gate pads.
+    set low_pfets {Mk Mc Mi2p Mi3p Md}
+    set y_low_edge [expr {$level(Y) + 1.0}]
 
     set x 0.0
     set half_last {}
@@ -623,11 +625,11 @@ proc head_p {} {
     hwire metal1 $y_nw $x_shunt $x_clamp
     set x_nw [expr {($x_shunt + $x_clamp) / 2.0}]
 
-    # Channel tracks, top down. R is on top so that the feeds can rise to it
-    # past every pfet drop.
+    # Channel tracks. R is on top so that the feeds can rise to it past every
+    # pfet drop.
     set tracks {
         R   {{Mr1 L} {Mr1 GB} {Mr2 R} {Mr2 GB} {Mr3 L} {Mr3 GB} {Mr4 L} {Mr4 GB} {Mk GT}}
-        VSS {{Mc GB}}
+        VSS {{Mc GT}}
         G   {{Ms1 GB} {Ms2 GB} {Ms3 GB} {Ms4 GB}}
         XC  {{Mc L}}
         X   {{Ml1 L} {Mc R} {Mq GT}}
@@ -637,10 +639,8 @@ proc head_p {} {
         IBP {{Mb GT} {Mb R} {Mf1 GT} {Mf2 GT} {Ml1 GT} {Ml2 GT} {Ml3 GT} {Ml4 GT}
              {Ml5 GT} {Mf3 GT} {Mf4 GT}}
     }
-    set y $y_track_top
-    foreach {name terminals} $tracks gap [concat $track_gaps 0] {
-        set track($name) [list $y [net $y $terminals]]
-        set y [expr {$y - $gap}]
+    foreach {name terminals} $tracks {
+        set track($name) [list $level($name) [net $level($name) $terminals]]
     }
 
     # Sense, load and feed units in pairs have their drains facing: each pair
