@@ -528,9 +528,9 @@ proc head_p {} {
 
     # The comparator sums a few hundred nanoamperes on X, XC and Y, so every
     # femtofarad of wire there costs tens of picoseconds. X runs low, close to
-    # its loads, the tracks are spaced wider than the keeper's, and Cr stays
-    # clear of the channel. X and YB share a level, end to end.
-    array set level {R 6.6 VSS 5.5 G 4.7 XC 3.6 Y 3.1 X 2.5 YB 2.5 YD 1.9 IBP 1.2}
+    # its loads, IBP runs under the nfet row, away from X, the tracks are
+    # spaced wider than the keeper's, and Cr stays clear of the channel.
+    array set level {R 6.6 VSS 5.5 G 4.7 XC 3.6 Y 3.1 YB 2.5 YD 1.9 X 1.5 IBP -1.0}
     set y_p_edge [expr {$level(R) + 1.0}]
     set y_n_edge 0.21
 
@@ -636,8 +636,8 @@ proc head_p {} {
         Y   {{Mk R} {Mq L} {Mi2p GB}}
         YB  {{Mi2p R} {Mi2n R} {Mi3p GB}}
         YD  {{Mi3p L} {Mi3n L} {Md GB}}
-        IBP {{Mb GT} {Mb R} {Mf1 GT} {Mf2 GT} {Ml1 GT} {Ml2 GT} {Ml3 GT} {Ml4 GT}
-             {Ml5 GT} {Mf3 GT} {Mf4 GT}}
+        IBP {{Mb GB} {Mb R} {Mf1 GB} {Mf2 GB} {Ml1 GB} {Ml2 GB} {Ml3 GB} {Ml4 GB}
+             {Ml5 GB} {Mf3 GB} {Mf4 GB}}
     }
     foreach {name terminals} $tracks {
         set track($name) [list $level($name) [net $level($name) $terminals]]
