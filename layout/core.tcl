@@ -613,7 +613,7 @@ proc head_p {} {
             {Ms4 R} {Mr4 R} {Mk L} {Mi2p L} {Mi3p R} {Md L}} {
         drop {*}$terminal $y_vdd 0
     }
-    foreach terminal {{Mb L} {Mf1 L} {Mf2 R} {Ml1 R} {Ml2 L} {Ml3 R} {Ml4 L} {Ml5 R}
+    foreach terminal {{Mb L} {Mf1 L} {Mf2 R} {Ml1 L} {Ml2 L} {Ml3 R} {Ml4 L} {Ml5 R}
             {Mf3 L} {Mf4 R} {Mq R} {Mi2n L} {Mi3n R}} {
         drop {*}$terminal $y_vss 0
     }
@@ -632,7 +632,7 @@ proc head_p {} {
         VSS {{Mc GT}}
         G   {{Ms1 GB} {Ms2 GB} {Ms3 GB} {Ms4 GB}}
         XC  {{Mc L}}
-        X   {{Ml1 L} {Mc R} {Mq GT}}
+        X   {{Ml1 R} {Mc R} {Mq GT}}
         Y   {{Mk R} {Mq L} {Mi2p GB}}
         YB  {{Mi2p R} {Mi2n R} {Mi3p GB}}
         YD  {{Mi3p L} {Mi3n L} {Md GB}}
@@ -660,11 +660,12 @@ proc head_p {} {
         if {$x_mid < $x_min} { set track($name) [list $y_track $x_mid] }
     }
 
-    # Mh1's gate crosses the channel to the sources of Ml1 and Ml2, which
-    # face it at the nfet row.
+    # Mh1's gate steps right under its pad and crosses the channel onto the
+    # source of Ml2, clear of Ml1's drain.
     lassign [pin Mh1 GB] x_gate y_gate
-    vwire metal1 $x_gate $y_gate [lindex [pin Ml1 R] 1]
-    hwire metal1 [lindex [pin Ml1 R] 1] [escape_x Ml1 R] [escape_x Ml2 L]
+    set x_tie_shunt [escape_x Ml2 L]
+    hwire metal1 $y_gate $x_gate $x_tie_shunt
+    vwire metal1 $x_tie_shunt $y_gate [lindex [pin Ml2 L] 1]
 
     # Mc's gate reaches the VSS rail right of the output pfets.
     lassign $track(VSS) y_track
