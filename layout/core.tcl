@@ -610,11 +610,11 @@ proc head_p {} {
     rail VDD $y_vdd $x_vdd_left $x_right
     rail VSS $y_vss $x_left $x_right
     foreach terminal {{Mh1 L} {Mpd R} {Mr1 R} {Ms1 L} {Ms2 R} {Mr2 L} {Mr3 R} {Ms3 L}
-            {Ms4 R} {Mr4 R} {Mk L} {Mi2p L} {Mi3p R} {Md L}} {
+            {Ms4 R} {Mr4 R} {Mk L} {Mi2p L} {Mi3p L} {Md L}} {
         drop {*}$terminal $y_vdd 0
     }
     foreach terminal {{Mb L} {Mf1 L} {Mf2 R} {Ml1 L} {Ml2 L} {Ml3 R} {Ml4 L} {Ml5 R}
-            {Mf3 L} {Mf4 R} {Mq R} {Mi2n L} {Mi3n R}} {
+            {Mf3 L} {Mf4 R} {Mq R} {Mi2n L} {Mi3n L}} {
         drop {*}$terminal $y_vss 0
     }
 
@@ -635,7 +635,7 @@ proc head_p {} {
         X   {{Ml1 R} {Mc R} {Mq GT}}
         Y   {{Mk R} {Mq L} {Mi2p GB}}
         YB  {{Mi2p R} {Mi2n R} {Mi3p GB}}
-        YD  {{Mi3p L} {Mi3n L} {Md GB}}
+        YD  {{Mi3p R} {Mi3n R} {Md GB}}
         IBP {{Mb GB} {Mb R} {Mf1 GB} {Mf2 GB} {Ml1 GB} {Ml2 GB} {Ml3 GB} {Ml4 GB}
              {Ml5 GB} {Mf3 GB} {Mf4 GB}}
     }
