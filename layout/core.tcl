@@ -489,6 +489,20 @@ proc head_p_top_plate {x y dx dy plate} {
     rect via3 [expr {$x_via3 - 0.16}] [expr {$y_via3 - 0.16}] [expr {$x_via3 + 0.16}] [expr {$y_via3 + 0.16}]
 }
 
+# A drain pad reaches its track from the pad's channel end rather than its
+# middle, which keeps the drop short on a wide device.
+proc head_p_drain {name side y_track} {
+    global dev
+    lassign $dev($name) type cx cy w l
+    lassign [pin $name $side] x_pad
+    set y_pad [expr {$type eq "pfet" ? $cy - $w / 2.0 + 0.2 : $cy + $w / 2.0 - 0.2}]
+    set x [escape_x $name $side]
+    hwire metal1 $y_pad $x_pad $x
+    vwire metal1 $x $y_pad $y_track
+    via1 $x $y_track
+    return $x
+}
+
 proc head_p_lvt {name cx cy w l} {
     global dev
     box 0 0 0 0
@@ -631,16 +645,26 @@ proc head_p {} {
         R   {{Mr1 L} {Mr1 GB} {Mr2 R} {Mr2 GB} {Mr3 L} {Mr3 GB} {Mr4 L} {Mr4 GB} {Mk GT}}
         VSS {{Mc GT}}
         G   {{Ms1 GB} {Ms2 GB} {Ms3 GB} {Ms4 GB}}
-        XC  {{Mc L}}
-        X   {{Ml1 R} {Mc R} {Mq GT}}
-        Y   {{Mk R} {Mq L} {Mi2p GB}}
+        XC  {}
+        X   {{Ml1 R} {Mq GT}}
+        Y   {{Mq L} {Mi2p GB}}
         YB  {{Mi2p R} {Mi2n R} {Mi3p GB}}
         YD  {{Mi3p R} {Mi3n R} {Md GB}}
         IBP {{Mb GB} {Mb R} {Mf1 GB} {Mf2 GB} {Ml1 GB} {Ml2 GB} {Ml3 GB} {Ml4 GB}
              {Ml5 GB} {Mf3 GB} {Mf4 GB}}
     }
     foreach {name terminals} $tracks {
-        set track($name) [list $level($name) [net $level($name) $terminals]]
+        if {$terminals eq {}} {
+            set track($name) [list $level($name) {}]
+        } else {
+            set track($name) [list $level($name) [net $level($name) $terminals]]
+        }
+    }
+    foreach {name terminal} {XC {Mc L} X {Mc R} Y {Mk R}} {
+        lassign $track($name) y_track x_min
+        set x [head_p_drain {*}$terminal $y_track]
+        if {$x_min ne {}} { hwire metal2 $y_track $x $x_min }
+        if {$x_min eq {} || $x < $x_min} { set track($name) [list $y_track $x] }
     }
 
     # Sense, load and feed units in pairs have their drains facing: each pair
@@ -649,8 +673,10 @@ proc head_p {} {
         XC {Ms1 R} {Ms2 L}  XC {Ms3 R} {Ms4 L}  X {Ml2 R} {Ml3 L}  X {Ml4 R} {Ml5 L}
         R {Mf1 R} {Mf2 L}  R {Mf3 R} {Mf4 L}
     } {
-        lassign [pin {*}$first] x1 y_pad
+        lassign [pin {*}$first] x1
         lassign [pin {*}$second] x2
+        lassign $dev([lindex $first 0]) type cx cy w
+        set y_pad [expr {$type eq "pfet" ? $cy - $w / 2.0 + 0.2 : $cy + $w / 2.0 - 0.2}]
         hwire metal1 $y_pad $x1 $x2
         set x_mid [expr {($x1 + $x2) / 2.0}]
         lassign $track($name) y_track x_min
