@@ -530,7 +530,7 @@ proc head_p {} {
         Mh1 2 0.5  Mpd 4 0.15
         stub 2 0.5  Mr1 2 0.5  Ms1 2 0.5  Ms2 2 0.5  Mr2 2 0.5
         Mr3 2 0.5  Ms3 2 0.5  Ms4 2 0.5  Mr4 2 0.5  stub 2 0.5
-        Mk 2 0.5  Mc 0.84 0.35  Mi2p 0.42 0.15  Mi3p 0.84 0.15  Md 1.68 0.15
+        Mc 0.84 0.35  Mk 2 0.5  Mi2p 0.42 0.15  Mi3p 0.84 0.15  Md 1.68 0.15
     }
     # nfet row, right to left from the Mi3 column; the loads sit between the
     # feeds, so both groups have their centroid on Ml3
@@ -619,7 +619,7 @@ proc head_p {} {
     set x_left [expr {$x_n_first - 0.5}]
     set x_vdd_left [expr {$x_rb - $rb_half - 1.3}]
     rect nwell [expr {$x_vdd_left - 0.4}] [expr {$y_p_edge - 0.6}] [expr {$x_right + 0.4}] [expr {$y_vdd + 0.7}]
-    set x_low_left [expr {[lindex $dev([lindex $low_pfets 0]) 1] - 1.15}]
+    set x_low_left [expr {[tcl::mathfunc::min {*}[lmap name $low_pfets {lindex $dev($name) 1}]] - 1.15}]
     rect nwell $x_low_left [expr {$y_low_edge - 0.6}] [expr {$x_right + 0.4}] [expr {$y_p_edge - 0.6}]
     rail VDD $y_vdd $x_vdd_left $x_right
     rail VSS $y_vss $x_left $x_right
