@@ -503,17 +503,28 @@ proc head_p_drain {name side y_track} {
     return $x
 }
 
-proc head_p_lvt {name cx cy w l} {
+# Each head_p device has a gate contact on one end only, the end its gate is
+# wired from (GB or GT), so no unused gate pad sits beside X, XC or G. The
+# generator then no longer centres the device: its bounding box reaches
+# 0.44 um (nfet) or 0.5 um (pfet) past the diffusion on the contact end and
+# 0.13 or 0.31 um on the other.
+proc head_p_device {name model cx cy w l gate} {
     global dev
+    set type [string range $model 0 3]
+    set bottom [expr {$gate eq "GB"}]
+    set shift [expr {($type eq "nfet" ? 0.155 : 0.095) * ($bottom ? 1 : -1)}]
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt $name w $w l $l nf 1 m 1 \
-        guard 0 topc 1 botc 1 full_metal 1
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 m 1 \
+        guard 0 topc [expr {!$bottom}] botc $bottom full_metal 1
     select cell $name
-    centre_selection $cx $cy
+    centre_selection $cx [expr {$cy - $shift}]
     select clear
-    set dev($name) [list pfet $cx $cy $w $l]
-    foreach side {GT GB} sign {1 -1} {
-        lassign [pin $name $side] x y
+    set dev($name) [list $type $cx $cy $w $l]
+
+    # a short device's gate pad is under the metal1 minimum area
+    if {$l < 0.5} {
+        set sign [expr {$bottom ? -1 : 1}]
+        lassign [pin $name $gate] x y
         rect metal1 [expr {$x - 0.145}] [expr {$y - $sign * 0.115}] \
             [expr {$x + 0.145}] [expr {$y + $sign * 0.2}]
     }
@@ -564,10 +575,9 @@ proc head_p {} {
         set y [expr {($name in $low_pfets ? $y_low_edge : $y_p_edge) + $w / 2.0}]
         if {$name eq "stub"} {
             lappend stubs [list $x $y $w $l]
-        } elseif {$name eq "Mc"} {
-            head_p_lvt $name $x $y $w $l
         } else {
-            device $name pfet $x $y $w $l
+            head_p_device $name [expr {$name eq "Mc" ? "pfet_01v8_lvt" : "pfet_01v8"}] \
+                $x $y $w $l [expr {$name in {Mk Mc} ? "GT" : "GB"}]
         }
         set wp_max [expr {max($wp_max, $w)}]
         set half_last $half
@@ -584,7 +594,8 @@ proc head_p {} {
         } elseif {$half_last ne {}} {
             set x [expr {$x - $half_last - $half - 0.3}]
         }
-        device $name nfet $x [expr {$y_n_edge - $w / 2.0}] $w $l
+        head_p_device $name nfet_01v8 $x [expr {$y_n_edge - $w / 2.0}] $w $l \
+            [expr {$name in {Mq Mi2n Mi3n} ? "GT" : "GB"}]
         set wn_max [expr {max($wn_max, $w)}]
         set half_last $half
     }
