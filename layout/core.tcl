@@ -555,7 +555,7 @@ proc head_p {} {
     # femtofarad of wire there costs tens of picoseconds. X runs low, close to
     # its loads, IBP runs under the nfet row, away from X, the tracks are
     # spaced wider than the keeper's, and Cr stays clear of the channel.
-    array set level {R 6.6 VSS 5.5 G 4.7 XC 3.6 Y 3.1 YB 2.5 YD 1.9 X 1.5 IBP -1.0}
+    array set level {R 6.6 VSS 5.5 G 5.2 XC 3.6 Y 3.1 YB 2.5 YD 1.9 X 1.5 IBP -1.0}
     set y_p_edge [expr {$level(R) + 1.0}]
     set y_n_edge 0.21
 
