@@ -454,16 +454,14 @@ proc keeper {} {
 
 # head_p
 #
-# The pfet row holds the shunt and clamp on NW, then the sense and replica
-# units interdigitated at one pitch with a poly stub at each end, then the
-# comparator source and cascode and the output columns. The nfet row under it
-# holds the bias diode and its feed and load units in a common-centroid row,
-# then the comparator nfet and the output columns, aligned on the pfets they
-# share a gate with. G and R are the top tracks, so each can leave the channel
-# upwards on metal2 to Rb, which lies above the VDD rail. Cc sits over the NW
-# end of the pfet row and Cr over the rest, turned so that its bottom plate's
-# via column faces Cc, and each top plate reaches its net beside the cap on
-# metal4.
+# The pfet row holds the shunt and clamp on NW, then the replica and sense
+# units interdigitated at one pitch (R S S R R S S R) with a poly stub at each
+# end, then the cascode, the comparator source and the output columns, which
+# stand lower. The nfet row under it holds the bias diode, then the feed and
+# load units in a common-centroid row, then the comparator nfet and the output
+# columns. Rb lies above the VDD rail between two dummy strips. Cc sits over
+# the NW end of the pfet row and Cr over the rest and over Rb, both clear of
+# the channel, and each top plate comes down beside its cap on metal4.
 
 proc head_p_via2 {x y} {
     rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
@@ -491,11 +489,15 @@ proc head_p_top_plate {x y dx dy plate} {
 
 # A drain pad reaches its track from the pad's channel end rather than its
 # middle, which keeps the drop short on a wide device.
-proc head_p_drain {name side y_track} {
+proc head_p_pad_end {name} {
     global dev
-    lassign $dev($name) type cx cy w l
+    lassign $dev($name) type cx cy w
+    return [expr {$type eq "pfet" ? $cy - $w / 2.0 + 0.2 : $cy + $w / 2.0 - 0.2}]
+}
+
+proc head_p_drain {name side y_track} {
     lassign [pin $name $side] x_pad
-    set y_pad [expr {$type eq "pfet" ? $cy - $w / 2.0 + 0.2 : $cy + $w / 2.0 - 0.2}]
+    set y_pad [head_p_pad_end $name]
     set x [escape_x $name $side]
     hwire metal1 $y_pad $x_pad $x
     vwire metal1 $x $y_pad $y_track
@@ -512,7 +514,7 @@ proc head_p_device {name model cx cy w l gate} {
     global dev
     set type [string range $model 0 3]
     set bottom [expr {$gate eq "GB"}]
-    set shift [expr {($type eq "nfet" ? 0.155 : 0.095) * ($bottom ? 1 : -1)}]
+    set shift [expr {($type eq "nfet" ? (0.44 - 0.13) : (0.5 - 0.31)) / 2.0 * ($bottom ? 1 : -1)}]
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 m 1 \
         guard 0 topc [expr {!$bottom}] botc $bottom full_metal 1
@@ -651,7 +653,7 @@ proc head_p {} {
     set x_nw [expr {($x_shunt + $x_clamp) / 2.0}]
 
     # Channel tracks. R is on top so that the feeds can rise to it past every
-    # pfet drop.
+    # pfet drop. XC, X and Y also take the drains below.
     set tracks {
         R   {{Mr1 L} {Mr1 GB} {Mr2 R} {Mr2 GB} {Mr3 L} {Mr3 GB} {Mr4 L} {Mr4 GB} {Mk GT}}
         VSS {{Mc GT}}
@@ -686,8 +688,7 @@ proc head_p {} {
     } {
         lassign [pin {*}$first] x1
         lassign [pin {*}$second] x2
-        lassign $dev([lindex $first 0]) type cx cy w
-        set y_pad [expr {$type eq "pfet" ? $cy - $w / 2.0 + 0.2 : $cy + $w / 2.0 - 0.2}]
+        set y_pad [head_p_pad_end [lindex $first 0]]
         hwire metal1 $y_pad $x1 $x2
         set x_mid [expr {($x1 + $x2) / 2.0}]
         lassign $track($name) y_track x_min
@@ -707,7 +708,7 @@ proc head_p {} {
     # Mc's gate reaches the VSS rail right of the output pfets.
     lassign $track(VSS) y_track
     set x_tie [expr {$x_p_last + 1.2}]
-    hwire metal2 $y_track [lindex [pin Mc GB] 0] $x_tie
+    hwire metal2 $y_track [lindex [pin Mc GT] 0] $x_tie
     via1 $x_tie $y_track
     vwire metal1 $x_tie $y_track $y_vss
 
