@@ -763,7 +763,7 @@ proc head_p {} {
     # column faces Cc, its top plate down onto the R track
     set x_cr_plate_left [expr {$x_cc + 5.43 + 0.5}]
     set x_cr [expr {$x_cr_plate_left + 15.43}]
-    set y_cr_plate_bottom [expr {$y_p_edge + 0.8}]
+    set y_cr_plate_bottom [expr {$y_p_edge + 2.2}]
     set y_cr [expr {$y_cr_plate_bottom + 14.7}]
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 Cr w 29 l 29 nx 1 ny 1
