@@ -759,7 +759,7 @@ proc head_p {} {
     hwire metal2 $y_g $x_g_track_land $x_g_min
     head_p_top_plate $x_g_track_land $y_g 0 -1 [expr {$y_cc - 3.5}]
 
-    # Cr over the pfet row and Rb, turned so that its bottom plate's via
+    # Cr above the sense row and over Rb, turned so that its bottom plate's via
     # column faces Cc, its top plate down onto the R track
     set x_cr_plate_left [expr {$x_cc + 5.43 + 0.5}]
     set x_cr [expr {$x_cr_plate_left + 15.43}]
