@@ -700,7 +700,349 @@ proc head_n {} {
     finish head_n
 }
 
+# head_p
+#
+# The pfet row holds the shunt and clamp on NW, then the replica and sense
+# units interdigitated at one pitch (R S S R R S S R) with a poly stub at each
+# end, then the cascode, the comparator source and the output columns, which
+# stand lower. The nfet row under it holds the bias diode, then the feed and
+# load units in a common-centroid row, then the comparator nfet and the output
+# columns. Rb lies above the VDD rail between two dummy strips. Cc sits over
+# the NW end of the pfet row and Cr over the rest and over Rb, both clear of
+# the channel, and each top plate comes down beside its cap on metal4.
+
+proc head_p_via2 {x y} {
+    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# A top plate comes down beside its cap at (x, y): a metal4 strap from the
+# plate, via3, then a metal3 pad to via2 on the net's metal2. (dx, dy) points
+# away from the plate, whose edge the strap reaches at the coordinate plate.
+# A metal3 pad under 0.24 um2 breaks the minimum area, so the pad is 1.1 um long.
+proc head_p_top_plate {x y dx dy plate} {
+    set x_via3 [expr {$x + $dx * 0.6}]
+    set y_via3 [expr {$y + $dy * 0.6}]
+    rect metal3 [expr {$x - $dx * 0.2 - $dy * 0.25}] [expr {$y - $dy * 0.2 - $dx * 0.25}] \
+        [expr {$x + $dx * 0.9 + $dy * 0.25}] [expr {$y + $dy * 0.9 + $dx * 0.25}]
+    head_p_via2 $x $y
+    if {$dx != 0} {
+        rect metal4 [expr {$x_via3 + $dx * 0.25}] [expr {$y - 0.3}] $plate [expr {$y + 0.3}]
+    } else {
+        rect metal4 [expr {$x - 0.3}] [expr {$y_via3 + $dy * 0.25}] [expr {$x + 0.3}] $plate
+    }
+    rect via3 [expr {$x_via3 - 0.16}] [expr {$y_via3 - 0.16}] [expr {$x_via3 + 0.16}] [expr {$y_via3 + 0.16}]
+}
+
+# A drain pad reaches its track from the pad's channel end rather than its
+# middle, which keeps the drop short on a wide device.
+proc head_p_pad_end {name} {
+    global dev
+    lassign $dev($name) type cx cy w
+    return [expr {$type eq "pfet" ? $cy - $w / 2.0 + 0.2 : $cy + $w / 2.0 - 0.2}]
+}
+
+proc head_p_drain {name side y_track} {
+    lassign [pin $name $side] x_pad
+    set y_pad [head_p_pad_end $name]
+    set x [escape_x $name $side]
+    hwire metal1 $y_pad $x_pad $x
+    vwire metal1 $x $y_pad $y_track
+    via1 $x $y_track
+    return $x
+}
+
+# Each head_p device has a gate contact on one end only, the end its gate is
+# wired from (GB or GT), so no unused gate pad sits beside X, XC or G. The
+# generator then no longer centres the device: its bounding box reaches
+# 0.44 um (nfet) or 0.5 um (pfet) past the diffusion on the contact end and
+# 0.13 or 0.31 um on the other.
+proc head_p_device {name model cx cy w l gate} {
+    global dev
+    set type [string range $model 0 3]
+    set bottom [expr {$gate eq "GB"}]
+    set shift [expr {($type eq "nfet" ? (0.44 - 0.13) : (0.5 - 0.31)) / 2.0 * ($bottom ? 1 : -1)}]
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 m 1 \
+        guard 0 topc [expr {!$bottom}] botc $bottom full_metal 1
+    select cell $name
+    centre_selection $cx [expr {$cy - $shift}]
+    select clear
+    set dev($name) [list $type $cx $cy $w $l]
+
+    # a short device's gate pad is under the metal1 minimum area
+    if {$l < 0.5} {
+        set sign [expr {$bottom ? -1 : 1}]
+        lassign [pin $name $gate] x y
+        rect metal1 [expr {$x - 0.145}] [expr {$y - $sign * 0.115}] \
+            [expr {$x + 0.145}] [expr {$y + $sign * 0.2}]
+    }
+}
+
+proc head_p {} {
+    global dev
+    array unset dev
+    load head_p -force
+    snap internal
+
+    # pfet row, left to right: name, w, l; a stub keeps a unit's place
+    set pfets {
+        Mh1 2 0.5  Mpd 4 0.15
+        stub 2 0.5  Mr1 2 0.5  Ms1 2 0.5  Ms2 2 0.5  Mr2 2 0.5
+        Mr3 2 0.5  Ms3 2 0.5  Ms4 2 0.5  Mr4 2 0.5  stub 2 0.5
+        Mc 0.84 0.35  Mk 2 0.5  Mi2p 0.42 0.15  Mi3p 0.84 0.15  Md 1.68 0.15
+    }
+    # nfet row, right to left from the Mi3 column; the loads sit between the
+    # feeds, so both groups have their centroid on Ml3
+    set nfets {
+        Mi3n 0.42 0.15  Mi2n 0.42 0.15  Mq 0.84 0.15
+        Mf4 0.42 2.8  Mf3 0.42 2.8  Ml5 0.42 2.8  Ml4 0.42 2.8  Ml3 0.42 2.8
+        Ml2 0.42 2.8  Ml1 0.42 2.8  Mf2 0.42 2.8  Mf1 0.42 2.8  Mb 0.42 6
+    }
+
+    # The comparator sums a few hundred nanoamperes on X, XC and Y, so every
+    # femtofarad of wire there costs tens of picoseconds. X runs low, close to
+    # its loads, IBP runs under the nfet row, away from X, the tracks are
+    # spaced wider than the keeper's, and Cr stays clear of the channel.
+    array set level {R 6.6 VSS 5.5 G 5.2 XC 3.6 Y 3.1 YB 2.5 YD 1.9 X 1.5 IBP -1.0}
+    set y_p_edge [expr {$level(R) + 1.0}]
+    set y_n_edge 0.21
+
+    # The comparator and output pfets stand lower, just over Y, which
+    # shortens X, Y and the output gate columns. Only metal2 tracks pass over
+    # them, and Mk and Mc take R and VSS from their upper gate pads.
+    set low_pfets {Mk Mc Mi2p Mi3p Md}
+    set y_low_edge [expr {$level(Y) + 1.0}]
+
+    set x 0.0
+    set half_last {}
+    set stubs {}
+    set wp_max 0
+    foreach {name w l} $pfets {
+        set half [half_width $l]
+        if {$half_last ne {}} { set x [expr {$x + $half_last + $half + 0.3}] }
+        set y [expr {($name in $low_pfets ? $y_low_edge : $y_p_edge) + $w / 2.0}]
+        if {$name eq "stub"} {
+            lappend stubs [list $x $y $w $l]
+        } else {
+            head_p_device $name [expr {$name eq "Mc" ? "pfet_01v8_lvt" : "pfet_01v8"}] \
+                $x $y $w $l [expr {$name in {Mk Mc} ? "GT" : "GB"}]
+        }
+        set wp_max [expr {max($wp_max, $w)}]
+        set half_last $half
+    }
+    set x_p_last $x
+
+    set x [lindex $dev(Mi3p) 1]
+    set half_last {}
+    set wn_max 0
+    foreach {name w l} $nfets {
+        set half [half_width $l]
+        if {$name eq "Mi2n"} {
+            set x [lindex $dev(Mi2p) 1]
+        } elseif {$half_last ne {}} {
+            set x [expr {$x - $half_last - $half - 0.3}]
+        }
+        head_p_device $name nfet_01v8 $x [expr {$y_n_edge - $w / 2.0}] $w $l \
+            [expr {$name in {Mq Mi2n Mi3n} ? "GT" : "GB"}]
+        set wn_max [expr {max($wn_max, $w)}]
+        set half_last $half
+    }
+    set x_n_first [expr {$x - $half_last}]
+
+    # Dummies are bare poly at the unit pitch, so the outer units see the
+    # same poly on both sides and nothing extracts as a device.
+    foreach stub $stubs {
+        lassign $stub xs ys w l
+        rect poly [expr {$xs - $l / 2.0}] [expr {$ys - $w / 2.0 - 0.13}] \
+            [expr {$xs + $l / 2.0}] [expr {$ys + $w / 2.0 + 0.13}]
+    }
+
+    # output columns share their gate lines
+    foreach {mp mn} {Mi2p Mi2n Mi3p Mi3n} {
+        lassign [pin $mp GB] xg yt
+        lassign [pin $mn GT] xg yb
+        vwire metal1 $xg $yt $yb
+    }
+
+    # Rb lies above the VDD rail with its G end left of Cc, so the rail and
+    # its well reach out under the dummy ties.
+    set rb_half 11.0
+    set x_cc_mim_right [expr {([lindex [pin Mh1 R] 0] + [lindex [pin Mpd L] 0]) / 2.0 - 0.3}]
+    set x_g_land [expr {$x_cc_mim_right - 9.0 - 1.64}]
+    set x_rb [expr {$x_g_land + $rb_half - 0.18}]
+
+    # rails
+    set y_vdd [expr {$y_p_edge + $wp_max + 1.1}]
+    set y_vss [expr {$y_n_edge - $wn_max - 1.09}]
+    set x_right [expr {$x_p_last + 2.4}]
+    set x_left [expr {$x_n_first - 0.5}]
+    set x_vdd_left [expr {$x_rb - $rb_half - 1.3}]
+    rect nwell [expr {$x_vdd_left - 0.4}] [expr {$y_p_edge - 0.6}] [expr {$x_right + 0.4}] [expr {$y_vdd + 0.7}]
+    set x_low_left [expr {[tcl::mathfunc::min {*}[lmap name $low_pfets {lindex $dev($name) 1}]] - 1.15}]
+    rect nwell $x_low_left [expr {$y_low_edge - 0.6}] [expr {$x_right + 0.4}] [expr {$y_p_edge - 0.6}]
+    rail VDD $y_vdd $x_vdd_left $x_right
+    rail VSS $y_vss $x_left $x_right
+    foreach terminal {{Mh1 L} {Mpd R} {Mr1 R} {Ms1 L} {Ms2 R} {Mr2 L} {Mr3 R} {Ms3 L}
+            {Ms4 R} {Mr4 R} {Mk L} {Mi2p L} {Mi3p L} {Md L}} {
+        drop {*}$terminal $y_vdd 0
+    }
+    foreach terminal {{Mb L} {Mf1 L} {Mf2 R} {Ml1 L} {Ml2 L} {Ml3 R} {Ml4 L} {Ml5 R}
+            {Mf3 L} {Mf4 R} {Mq R} {Mi2n L} {Mi3n L}} {
+        drop {*}$terminal $y_vss 0
+    }
+
+    # NW: the shunt and clamp drains face each other, joined level with the
+    # shorter pad
+    lassign [pin Mh1 R] x_shunt y_nw
+    set x_clamp [lindex [pin Mpd L] 0]
+    hwire metal1 $y_nw $x_shunt $x_clamp
+    set x_nw [expr {($x_shunt + $x_clamp) / 2.0}]
+
+    # Channel tracks. R is on top so that the feeds can rise to it past every
+    # pfet drop. XC, X and Y also take the drains below.
+    set tracks {
+        R   {{Mr1 L} {Mr1 GB} {Mr2 R} {Mr2 GB} {Mr3 L} {Mr3 GB} {Mr4 L} {Mr4 GB} {Mk GT}}
+        VSS {{Mc GT}}
+        G   {{Ms1 GB} {Ms2 GB} {Ms3 GB} {Ms4 GB}}
+        XC  {}
+        X   {{Ml1 R} {Mq GT}}
+        Y   {{Mq L} {Mi2p GB}}
+        YB  {{Mi2p R} {Mi2n R} {Mi3p GB}}
+        YD  {{Mi3p R} {Mi3n R} {Md GB}}
+        IBP {{Mb GB} {Mb R} {Mf1 GB} {Mf2 GB} {Ml1 GB} {Ml2 GB} {Ml3 GB} {Ml4 GB}
+             {Ml5 GB} {Mf3 GB} {Mf4 GB}}
+    }
+    foreach {name terminals} $tracks {
+        if {$terminals eq {}} {
+            set track($name) [list $level($name) {}]
+        } else {
+            set track($name) [list $level($name) [net $level($name) $terminals]]
+        }
+    }
+    foreach {name terminal} {XC {Mc L} X {Mc R} Y {Mk R}} {
+        lassign $track($name) y_track x_min
+        set x [head_p_drain {*}$terminal $y_track]
+        if {$x_min ne {}} { hwire metal2 $y_track $x $x_min }
+        if {$x_min eq {} || $x < $x_min} { set track($name) [list $y_track $x] }
+    }
+
+    # Sense, load and feed units in pairs have their drains facing: each pair
+    # is joined at its pads and reaches its track once.
+    foreach {name first second} {
+        XC {Ms1 R} {Ms2 L}  XC {Ms3 R} {Ms4 L}  X {Ml2 R} {Ml3 L}  X {Ml4 R} {Ml5 L}
+        R {Mf1 R} {Mf2 L}  R {Mf3 R} {Mf4 L}
+    } {
+        lassign [pin {*}$first] x1
+        lassign [pin {*}$second] x2
+        set y_pad [head_p_pad_end [lindex $first 0]]
+        hwire metal1 $y_pad $x1 $x2
+        set x_mid [expr {($x1 + $x2) / 2.0}]
+        lassign $track($name) y_track x_min
+        vwire metal1 $x_mid $y_pad $y_track
+        via1 $x_mid $y_track
+        hwire metal2 $y_track $x_mid $x_min
+        if {$x_mid < $x_min} { set track($name) [list $y_track $x_mid] }
+    }
+
+    # Mh1's gate steps right under its pad and crosses the channel onto the
+    # source of Ml2, clear of Ml1's drain.
+    lassign [pin Mh1 GB] x_gate y_gate
+    set x_tie_shunt [escape_x Ml2 L]
+    hwire metal1 $y_gate $x_gate $x_tie_shunt
+    vwire metal1 $x_tie_shunt $y_gate [lindex [pin Ml2 L] 1]
+
+    # Mc's gate reaches the VSS rail right of the output pfets.
+    lassign $track(VSS) y_track
+    set x_tie [expr {$x_p_last + 1.2}]
+    hwire metal2 $y_track [lindex [pin Mc GT] 0] $x_tie
+    via1 $x_tie $y_track
+    vwire metal1 $x_tie $y_track $y_vss
+
+    # Rb: the middle strip of three. The outer strips are dummies with both
+    # ends on VDD.
+    set y_rb [expr {$y_vdd + 3.0}]
+    set strip_pitch 0.83
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 Rb w 0.35 l 20 nx 3 m 1 guard 0 full_metal 1
+    select cell Rb
+    rotate 90
+    centre_selection $x_rb $y_rb
+    select clear
+    set y_dummy_low [expr {$y_rb - $strip_pitch}]
+    set y_dummy_high [expr {$y_rb + $strip_pitch}]
+    foreach sign {-1 1} {
+        set x_end [expr {$x_rb + $sign * ($rb_half + 0.68)}]
+        via1 $x_end $y_dummy_low
+        via1 $x_end $y_dummy_high
+        vwire metal2 $x_end $y_dummy_low $y_dummy_high
+        vwire metal1 $x_end $y_dummy_low $y_vdd
+    }
+
+    # R leaves the channel upwards to Rb. G reaches Rb only through Cc's top
+    # plate, which keeps its track short.
+    set x_r_up [expr {$x_rb + $rb_half - 0.68}]
+    lassign $track(G) y_g x_g_min
+    lassign $track(R) y_r
+    vwire metal2 $x_r_up $y_r $y_rb
+    via1 $x_r_up $y_rb
+    via1 $x_g_land $y_rb
+    vwire metal2 $x_g_land [expr {$y_rb - 0.6}] $y_rb
+
+    # Cc: bottom plate NW over the shunt, its via column to the right, and
+    # its top plate down onto the G track and to Rb on the left
+    set y_cc [expr {$y_p_edge - 0.4 + 4.7}]
+    set x_cc [expr {$x_cc_mim_right - 4.5 + 0.73}]
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 Cc w 9 l 9 nx 1 ny 1
+    select cell Cc
+    centre_selection $x_cc $y_cc
+    select clear
+    via1 $x_nw $y_nw
+    vwire metal2 $x_nw $y_nw [expr {$y_nw + 0.8}]
+    head_p_via2 $x_nw [expr {$y_nw + 0.8}]
+    head_p_top_plate $x_g_land [expr {$y_rb - 0.6}] -1 0 [expr {$x_cc_mim_right - 8.0}]
+    set x_g_track_land [expr {$x_cc_mim_right - 0.5}]
+    hwire metal2 $y_g $x_g_track_land $x_g_min
+    head_p_top_plate $x_g_track_land $y_g 0 -1 [expr {$y_cc - 3.5}]
+
+    # Cr above the sense row and over Rb, turned so that its bottom plate's via
+    # column faces Cc, its top plate down onto the R track
+    set x_cr_plate_left [expr {$x_cc + 5.43 + 0.5}]
+    set x_cr [expr {$x_cr_plate_left + 15.43}]
+    set y_cr_plate_bottom [expr {$y_p_edge + 2.2}]
+    set y_cr [expr {$y_cr_plate_bottom + 14.7}]
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 Cr w 29 l 29 nx 1 ny 1
+    select cell Cr
+    sideways
+    centre_selection $x_cr $y_cr
+    select clear
+    set x_vdd_via [expr {$x_cr_plate_left + 1.14}]
+    via1 $x_vdd_via $y_vdd
+    vwire metal2 $x_vdd_via $y_vdd [expr {$y_vdd + 0.6}]
+    head_p_via2 $x_vdd_via [expr {$y_vdd + 0.6}]
+    set x_r_land [lindex [pin Mr3 GB] 0]
+    head_p_top_plate $x_r_land $y_r 0 -1 [expr {$y_cr_plate_bottom + 1.2}]
+
+    # ports, in the schematic's order
+    port_label VDD 1 metal1 [expr {$x_vdd_left + 0.15}] $y_vdd
+    port_label VSS 2 metal1 [expr {$x_left + 0.15}] $y_vss
+    port_label PDB 3 metal1 {*}[pin Mpd GB]
+    port_label NW 4 metal2 $x_nw [expr {$y_nw + 0.4}]
+    lassign [pin Md R] x_lp y_lp
+    set x_lp_escape [escape_x Md R]
+    hwire metal1 $y_lp $x_lp $x_lp_escape
+    port_label LP 5 metal1 $x_lp_escape $y_lp
+    lassign $track(IBP) y x_min
+    hwire metal2 $y [expr {$x_min - 0.6}] $x_min
+    port_label IBP 6 metal2 [expr {$x_min - 0.5}] $y
+    finish head_p
+}
+
 tail
 keeper
 head_n
+head_p
 quit -noprompt
