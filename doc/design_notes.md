@@ -156,3 +156,7 @@ The strike bisections and the head window runs were the next largest share (stri
 ## Peak threshold against the head's current
 
 A comparator whose trip for a 300 ps pulse is within 10 percent of its static trip needs its first switching node to swing by about a threshold (0.4 to 0.6 V on 1.5 to 2 fF, so 0.6 to 1 fC) with the excess current that a 10 mV overdrive gives. In weak inversion that excess is about 0.3 times the trip current, and the trip current is the rest current times e to the trip over n kT/q, about nine times at 80 mV. Moving 0.6 fC in 200 ps then takes about 1 uA of rest current in the sense alone, against the plan's 0.6 uA for the whole head. Positive feedback at X does not change this while X rests at its rail, because the loop has no gain until X has already swung by a threshold. A node that rests where the feedback has gain needs a standing current of its own of the same order. A capacitor between X and the comparator, with the comparator biased at its own turn-on, cuts the swing at X but leaves the comparator with only its bias current to move its output, which is the same budget one stage later. Attempts 10 to 12 (doc/attempts/detect_pw_20fc.md) measured it: raising the static trip to 52 and 79 mV moved the pulse trip to 117 and 151 mV, above the 20 fC strike at G. The head therefore keeps the summing comparator, and the rows trip_pulse_ramp_n and trip_pulse_ramp_p stay open.
+
+## Summing comparator against its own wiring
+
+Both heads were drawn (layout/core.tcl) and pass DRC and LVS, but their extracted netlists are much slower than the schematics. From strike onset to the line at mid-supply, head_n takes 819 to 1,425 ps extracted against 290 to 518 ps on the schematic for 40 fC, and head_p 545 to 1,138 ps against 317 to 583 ps for 60 fC (`signoff run signoff/head_n.toml` and `signoff/head_p.toml`, the schematic with `signoff sim --schematic`). The comparator integrates a few hundred nanoamperes on X, so every femtofarad of wire on X, XC (the sense drains) and Y costs tens of picoseconds. At tt in head_n, removing the extracted wiring from X (2.8 fF) alone saved 285 ps, from Y (4.8 fF) 271 ps and from XC (7.9 fF) 253 ps. With both extracted heads in the macro, the least p-well charge at tt rose from 17.8 to 31.8 fC and the main bench failed two steps at tt (`signoff sim` of strike_pw and main at tt on a copy of signoff/jords.toml with the two layouts, commit c924670). The macro's benches therefore still simulate the heads' schematics, and the schematics carry no estimate of this wiring. A head whose comparator does not integrate on its internal nodes would not pay this, which is one more reason for the peak threshold of design review R1.
