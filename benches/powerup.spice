@@ -3,7 +3,7 @@
 .include wells.spice
 
 .param vdd=1.8
-.param tramp=1u tpdhigh=15u
+.param tramp=1u tpdhigh=9u
 .param tpd={tramp + tpdhigh}
 .param tready={tpd + 12n}
 .param tstrike={tready + 1n}
@@ -45,19 +45,29 @@ Ipw 0 PW exp(0 {20f/(tf_strike-tr_strike)} {tstrike} {tr_strike} {tstrike} {tf_s
 Vstep step 0 pulse(0 1 {tready - 0.5n} 2.5p 2.5p 2.5p 10p)
 Rstep step 0 1k
 
+* the bench's times, read back by the control block
+Vt_pd t_pd 0 {tpd}
+Vt_strike t_strike 0 {tstrike}
+
 .control
 set num_threads=1
-tran 1n 16.02u 0 1n
+let stop = 0
+op
+let stop = v(t_strike) + 7n
+set stop = "$&stop"
+tran 1n $stop 0 1n
 meas tran vsup find v(vdd) at=2u
+let tpd = v(t_pd)[0]
+let tstrike = v(t_strike)[0]
 let half = vsup/2
 let high = 0.9*vsup
 let failures = 0
 
-* no FLAG before the strike's onset at 16.013 us, FLAG within 2 ns of it
+* no FLAG before the strike's onset, FLAG within 2 ns of it
 let early = -1
 let tflag = -1
-meas tran early max v(flag) from=1u to=16.013u
-meas tran tflag when v(flag)=$&high rise=1 from=16.013u
+meas tran early max v(flag) from=1u to=$&tstrike
+meas tran tflag when v(flag)=$&high rise=1 from=$&tstrike
 if early < 0 or early > half
   echo "FLAG before the strike"
   let failures = failures + 1
@@ -66,15 +76,43 @@ if tflag < 0
   echo "strike missed after power-up"
   let failures = failures + 1
 else
-  if tflag - 16.013e-6 > 2e-9
+  if tflag - tstrike > 2e-9
     echo "strike late after power-up"
     let failures = failures + 1
   end
 end
-if time[length(time) - 1] < 16.0199e-6
+if time[length(time) - 1] < $&stop - 1e-12
   echo "power-up run void: the transient stopped early"
 else
   print failures
+end
+
+* Replica nodes when PD falls: the last time each left a 2 mV band around its
+* value then, from VDD valid. A node still drifting by 1 mV over the last
+* microsecond has not settled, and leaves the figure unprinted.
+let t_early = tpd - 1u
+let rn_pd = -1
+let rp_pd = -1
+let rn_early = -1
+let rp_early = -1
+meas tran rn_pd find v(xcore.xhead_n.r) at=$&tpd
+meas tran rp_pd find v(xcore.xhead_p.r) at=$&tpd
+meas tran rn_early find v(xcore.xhead_n.r) at=$&t_early
+meas tran rp_early find v(xcore.xhead_p.r) at=$&t_early
+let drift = max(abs(rn_pd - rn_early), abs(rp_pd - rp_early))
+let off_n = abs(v(xcore.xhead_n.r) - rn_pd)
+let off_p = abs(v(xcore.xhead_p.r) - rp_pd)
+let tn = -1
+let tp = -1
+meas tran tn when off_n=2m cross=LAST from=0 to=$&tpd
+meas tran tp when off_p=2m cross=LAST from=0 to=$&tpd
+if rn_pd > 0 and rp_pd > 0 and drift < 1m and tn > 0 and tp > 0
+  let replica_n_us = (tn - 1u)*1e6
+  let replica_p_us = (tp - 1u)*1e6
+  let replica_settle_us = max(replica_n_us, replica_p_us)
+  print replica_n_us replica_p_us replica_settle_us
+else
+  echo "replica settling void: a node was still moving when PD fell, or a measure failed"
 end
 .endc
 .end

@@ -129,10 +129,14 @@ with ``signoff run signoff/jords.toml`` and ``signoff sim`` at the corner named.
      - Shown at tt: with PD released 1 us after VDD is valid, FLAG rises by
        itself as RST falls and the 20 fC strike cannot be told apart. The
        replica nodes settle to 2 mV in 12.5 us at ss_cold and 12 us at ss_hot
-       (5.4 us at ff_cold), so the datasheet asks for PD to stay high for
-       15 us after VDD is valid. The powerup bench ramps VDD, releases PD after
-       15 us and strikes 1 ns after READY.
-     - powerup_strike
+       (5.4 us at ff_cold) with the first cut's keeper. With the PTAT
+       reference they settled in 6.5 us at ss_cold (``signoff sim`` of
+       powerup at ss_cold on the tree after commit c924670), so the minimum PD
+       time after VDD is valid is now 9 us. The powerup bench ramps VDD,
+       releases PD exactly 9 us after VDD is valid, strikes 1 ns after READY,
+       and prints the replicas' settling time, which its own row holds within
+       those 9 us.
+     - powerup_strike, powerup_replica_settled
      - fixed at tt; the other corners are pending with the detect rows
 
 Review of the first cut and of the revised head

@@ -694,7 +694,11 @@ def test_wake_void(tmp_path, fault):
 
 # Power-up
 
-POWERUP_ONSET = 16.013e-6
+POWERUP_ONSET = 10.013e-6
+
+# The replica nodes must move after the supply ramps, as the real ones do, or the
+# settling measures find nothing to time.
+POWERUP_SETTLE = {"settle_pw": 2e-6, "settle_nw": 2e-6}
 
 
 def powerup_core(core):
@@ -716,9 +720,9 @@ def powerup_core(core):
 ], ids=["on_time", "late", "missed", "flag_before_strike"])
 def test_powerup_counts_failures(tmp_path, change, failures):
     if change == "planted":
-        core = plant_flag(standin("core", **MAIN_TRIPS), "pw", POWERUP_ONSET)
+        core = plant_flag(standin("core", **MAIN_TRIPS, **POWERUP_SETTLE), "pw", POWERUP_ONSET)
     else:
-        core = standin("core", **{**MAIN_TRIPS, **change})
+        core = standin("core", **{**MAIN_TRIPS, **POWERUP_SETTLE, **change})
     returncode, log = simulate(tmp_path, "powerup", core=powerup_core(core), timeout=300)
     assert returncode == 0, log
     if not failures:
@@ -726,8 +730,28 @@ def test_powerup_counts_failures(tmp_path, change, failures):
     assert figure(log, "failures") == failures
 
 
+# Replica ramps from 0 V: the last time each left 2 mV of its final value, from
+# VDD valid at 1 us, is settle x (1 - 2 mV / replica) - 1 us.
+@pytest.mark.parametrize("settle_pw, settle_nw", [(5e-6, 3e-6), (3e-6, 5e-6)])
+def test_powerup_replica_settling_takes_the_later(tmp_path, settle_pw, settle_nw):
+    core = standin("core", **MAIN_TRIPS, settle_pw=settle_pw, settle_nw=settle_nw)
+    returncode, log = simulate(tmp_path, "powerup", core=powerup_core(core), timeout=300)
+    clean(returncode, log)
+    expected_n = (settle_pw * (1 - 0.002 / 0.5) - 1e-6) * 1e6
+    expected_p = (settle_nw * (1 - 0.002 / 1.3) - 1e-6) * 1e6
+    assert figure(log, "replica_n_us") == pytest.approx(expected_n, abs=0.01)
+    assert figure(log, "replica_p_us") == pytest.approx(expected_p, abs=0.01)
+    assert figure(log, "replica_settle_us") == pytest.approx(max(expected_n, expected_p), abs=0.01)
+
+
+def test_powerup_replica_still_moving_is_void(tmp_path):
+    core = standin("core", **MAIN_TRIPS, settle_pw=2e-6, settle_nw=12e-6)
+    returncode, log = simulate(tmp_path, "powerup", core=powerup_core(core), timeout=300)
+    void(returncode, log, "replica_settle_us")
+
+
 def test_powerup_void_when_run_stops(tmp_path):
-    core = standin("core", **MAIN_TRIPS, stall=POWERUP_ONSET + 3e-9)
+    core = standin("core", **MAIN_TRIPS, **POWERUP_SETTLE, stall=POWERUP_ONSET + 3e-9)
     returncode, log = simulate(tmp_path, "powerup", core=powerup_core(core), timeout=300)
     void(returncode, log, "failures")
 

@@ -8,6 +8,7 @@
 .param standin_stall=0
 .param standin_start=0 standin_first=0 standin_second=0 standin_step=60n
 .param standin_lag=0
+.param standin_settle_pw=0 standin_settle_nw=0
 
 * One head serves either well. It senses V(HIGH) - V(LOW), so head_n sees PW
 * above VSS and head_p sees NW below VDD, or else its sense gate's excursion
@@ -15,7 +16,7 @@
 * The sensed excursion passes a first-order lag of standin_lag, X falls 5 V per
 * volt from 1.5 V, and Y crosses mid-supply exactly where the lagged excursion
 * equals trip.
-.subckt standin_head VDD VSS PD HIGH LOW OUT trip=0.1 replica=0.5 sign=1
+.subckt standin_head VDD VSS PD HIGH LOW OUT trip=0.1 replica=0.5 sign=1 settle=0
 Eexcursion e VSS HIGH LOW {sign}
 
 * power-down clamp
@@ -26,7 +27,8 @@ Sclamp HIGH LOW PD VSS standin_clamp
 Ccouple e g {standin_cc}
 Cgate g VSS {standin_cg}
 Rbias g r {standin_rb}
-Vreplica r VSS {replica}
+* A positive settle ramps the replica from 0 V over that time.
+Vreplica r VSS pwl(0 {replica*(settle <= 0)} {max(settle, 1p)} {replica})
 
 * node X and comparator (tests that sense the gate read g r in place of e VSS)
 Einput input VSS e VSS {sign}
@@ -47,8 +49,8 @@ Bstall 0 n i = 1m*(1 + v(n)*v(n))*(time > v(when))*(v(when) > 0)
 .ends standin_runaway
 
 .subckt jords_core VDD VSS PD PW NW RST EN FLAG
-xhead_n VDD VSS PD PW VSS yn standin_head trip={standin_trip_pw} replica={standin_replica_pw}
-xhead_p VDD VSS PD VDD NW yp standin_head trip={standin_trip_nw} replica={standin_replica_nw} sign=-1
+xhead_n VDD VSS PD PW VSS yn standin_head trip={standin_trip_pw} replica={standin_replica_pw} settle={standin_settle_pw}
+xhead_p VDD VSS PD VDD NW yp standin_head trip={standin_trip_nw} replica={standin_replica_nw} sign=-1 settle={standin_settle_nw}
 
 * lines: LN idle high, LP idle low
 Eln LN VSS VDD yn 1
