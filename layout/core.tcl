@@ -266,9 +266,23 @@ proc tail {} {
 # line, and MNleak with its gate on VSS. Right, the reference's mirror units:
 # eleven nfets in a common-centroid row around MNdiode, and above them the pfets
 # as output, diode, mirror, output, then MPsense, shifted along the row so that
-# no pfet drop shares a column with an nfet rise. The resistor lies under the
-# VSS rail as the generator's array of 20 strips, turned on its side and joined
-# in series at alternate ends.
+# no pfet drop shares a column with an nfet rise. MNk4 is the row's one lvt
+# unit. The resistor lies under the VSS rail as the generator's array of
+# strips, turned on its side and joined in series at alternate ends, with a
+# dummy strip tied to VSS at each end.
+
+# an lvt unit placed as the device procedure places its svt units
+proc keeper_lvt_unit {name cx cy w l} {
+    global dev
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt $name w $w l $l nf 1 m 1 \
+        guard 0 topc 1 botc 1 full_metal 1
+    select cell $name
+    centre_selection $cx $cy
+    select clear
+    set dev($name) [list nfet $cx $cy $w $l]
+}
+
 proc keeper {} {
     global dev
     array unset dev
@@ -280,8 +294,9 @@ proc keeper {} {
     set pfet_units {MPout1 MPdiode MPmir MPout2 MPsense}
     lassign {3 6 2 8} w_nunit l_nunit w_punit l_punit
     set pfet_first 3
-    set resistor_strips 20
-    set resistor_length 68
+    set lvt_units {MNk4}
+    set resistor_strips 24
+    set resistor_length 82.5
 
     set y_p 6.6
     set y_n 0.0
@@ -325,7 +340,12 @@ proc keeper {} {
     set x_mirror [expr {$x + $half_last + [half_width $l_nunit] + 0.4}]
     set k 0
     foreach name $nfet_units {
-        device $name nfet [expr {$x_mirror + $k * $pitch_n}] [expr {0.5 - $w_nunit / 2.0}] $w_nunit $l_nunit
+        set place [list $name [expr {$x_mirror + $k * $pitch_n}] [expr {0.5 - $w_nunit / 2.0}] $w_nunit $l_nunit]
+        if {$name in $lvt_units} {
+            keeper_lvt_unit {*}$place
+        } else {
+            device [lindex $place 0] nfet {*}[lrange $place 1 end]
+        }
         incr k
     }
 
@@ -398,16 +418,18 @@ proc keeper {} {
         set y [expr {$y - 0.5}]
     }
 
-    # resistor: the generator's strips, turned so that they run along x
+    # resistor: the generator's strips, turned so that they run along x, with
+    # a dummy above and below the strips in use
     set x_res_left [escape_x MNk1 L]
     set res_half [expr {$resistor_length / 2.0 + 1.0}]
     set x_res_centre [expr {$x_res_left + $res_half}]
     set strip_pitch 0.83
-    set y_res_top [expr {$y_vss - 2.0}]
+    set y_dummy_top [expr {$y_vss - 2.0}]
+    set y_res_top [expr {$y_dummy_top - $strip_pitch}]
     set y_res_centre [expr {$y_res_top - ($resistor_strips - 1) * $strip_pitch / 2.0}]
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 Rarray w 0.35 l $resistor_length \
-        nx $resistor_strips m 1 guard 0 full_metal 1
+        nx [expr {$resistor_strips + 2}] m 1 guard 0 full_metal 1
     select cell Rarray
     rotate 90
     centre_selection $x_res_centre $y_res_centre
@@ -431,6 +453,18 @@ proc keeper {} {
     set x_tie [expr {$x_res_left - 1.7}]
     hwire metal1 $y_res_bottom $x_tie $x_res_left
     vwire metal1 $x_tie $y_res_bottom $y_vss
+
+    # Dummies: the top one rises to the rail at both ends, and the bottom one
+    # joins its ends on metal2 under the strip, because the series joins hold
+    # the right-hand column above it.
+    foreach x [list $x_res_left $x_res_right] {
+        vwire metal1 $x $y_dummy_top $y_vss
+    }
+    set y_dummy_bottom [expr {$y_res_bottom - $strip_pitch}]
+    hwire metal1 $y_dummy_bottom $x_tie $x_res_left
+    vwire metal1 $x_tie $y_dummy_bottom $y_res_bottom
+    foreach x [list $x_res_left $x_res_right] { via1 $x $y_dummy_bottom }
+    hwire metal2 $y_dummy_bottom $x_res_left $x_res_right
 
     # ports, in the schematic's order
     set x_port [expr {$x_left + 0.15}]

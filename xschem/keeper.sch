@@ -130,8 +130,8 @@ C {devices/lab_pin.sym} 1360 -430 0 1 {name=p30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1360 -460 0 1 {name=p31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 -460 0 0 {name=p32 sig_type=std_logic lab=PD}
 T {min, nothing to fight} 1420 -470 0 0 0.25 0.25 {}
-T {bias reference, PTAT, not gated by PD} -40 -260 0 0 0.4 0.4 {}
-T {Beta multiplier in weak inversion: Iref = n Vt ln(8) / R, about 52 nA at tt, so IBN = IBP = 2 Iref.} -40 -220 0 0 0.25 0.25 {}
+T {bias reference, not gated by PD} -40 -260 0 0 0.4 0.4 {}
+T {Beta multiplier in weak inversion, about 52 nA at tt, so IBN = IBP = 2 Iref. MNk4 is an lvt unit, whose gate sits about 107 mV below the others at 52 nA, so it carries most of the K side.} -40 -220 0 0 0.25 0.25 {}
 T {Every ratio is a count of identical units, because the threshold moves with W in this kit.} -40 -190 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MNdiode
 L=6
@@ -206,7 +206,7 @@ C {devices/lab_pin.sym} 540 -90 0 1 {name=p213 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 540 -30 0 1 {name=p214 sig_type=std_logic lab=RS}
 C {devices/lab_pin.sym} 540 -60 0 1 {name=p215 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 500 -60 0 0 {name=p216 sig_type=std_logic lab=NBIAS}
-C {sky130_fd_pr/nfet_01v8.sym} 660 -60 0 0 {name=MNk4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 -60 0 0 {name=MNk4
 L=6
 W=3
 nf=1
@@ -217,7 +217,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 680 -90 0 1 {name=p217 sig_type=std_logic lab=PBIAS}
@@ -296,7 +296,7 @@ C {devices/lab_pin.sym} 1240 -90 0 1 {name=p233 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 1240 -30 0 1 {name=p234 sig_type=std_logic lab=RS}
 C {devices/lab_pin.sym} 1240 -60 0 1 {name=p235 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1200 -60 0 0 {name=p236 sig_type=std_logic lab=NBIAS}
-T {K = 8 units over R: about 75 mV across R, far above the pair's mismatch} 240 20 0 0 0.25 0.25 {}
+T {7 units and MNk4 over R: about 105 mV across R at tt, of which the lvt step gives a part that hardly moves with temperature. The current rises 5 to 10 percent from -40 to 125 C instead of 60.} 240 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 -60 0 0 {name=MNout1
 L=6
 W=3
@@ -408,167 +408,199 @@ C {devices/lab_pin.sym} 620 190 0 1 {name=p258 sig_type=std_logic lab=IBP}
 C {devices/lab_pin.sym} 620 160 0 1 {name=p259 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 580 160 0 0 {name=p260 sig_type=std_logic lab=PBIAS}
 T {2 units to IBP, into head_p} 380 210 0 0 0.25 0.25 {}
-T {R: 20 x res_high_po_0p35 L=68 in series, 1.54 Mohm with the ends} -40 320 0 0 0.25 0.25 {}
+T {R: 24 x res_high_po_0p35 L=82.5 in series, about 2.0 Mohm at tt} -40 320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 400 0 0 {name=R1
-L=68
+L=82.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 370 0 1 {name=p261 sig_type=std_logic lab=RS}
-C {devices/lab_pin.sym} 0 430 0 1 {name=p262 sig_type=std_logic lab=RES1}
-C {devices/lab_pin.sym} -20 400 0 0 {name=p263 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 0 370 0 1 {name=r1t sig_type=std_logic lab=RS}
+C {devices/lab_pin.sym} 0 430 0 1 {name=r1b sig_type=std_logic lab=RES1}
+C {devices/lab_pin.sym} -20 400 0 0 {name=r1s sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 80 400 0 0 {name=R2
-L=68
+L=82.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 80 370 0 1 {name=p264 sig_type=std_logic lab=RES1}
-C {devices/lab_pin.sym} 80 430 0 1 {name=p265 sig_type=std_logic lab=RES2}
-C {devices/lab_pin.sym} 60 400 0 0 {name=p266 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 80 370 0 1 {name=r2t sig_type=std_logic lab=RES1}
+C {devices/lab_pin.sym} 80 430 0 1 {name=r2b sig_type=std_logic lab=RES2}
+C {devices/lab_pin.sym} 60 400 0 0 {name=r2s sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 160 400 0 0 {name=R3
-L=68
+L=82.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 160 370 0 1 {name=p267 sig_type=std_logic lab=RES2}
-C {devices/lab_pin.sym} 160 430 0 1 {name=p268 sig_type=std_logic lab=RES3}
-C {devices/lab_pin.sym} 140 400 0 0 {name=p269 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 160 370 0 1 {name=r3t sig_type=std_logic lab=RES2}
+C {devices/lab_pin.sym} 160 430 0 1 {name=r3b sig_type=std_logic lab=RES3}
+C {devices/lab_pin.sym} 140 400 0 0 {name=r3s sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 240 400 0 0 {name=R4
-L=68
+L=82.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 240 370 0 1 {name=p270 sig_type=std_logic lab=RES3}
-C {devices/lab_pin.sym} 240 430 0 1 {name=p271 sig_type=std_logic lab=RES4}
-C {devices/lab_pin.sym} 220 400 0 0 {name=p272 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 240 370 0 1 {name=r4t sig_type=std_logic lab=RES3}
+C {devices/lab_pin.sym} 240 430 0 1 {name=r4b sig_type=std_logic lab=RES4}
+C {devices/lab_pin.sym} 220 400 0 0 {name=r4s sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 320 400 0 0 {name=R5
-L=68
+L=82.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 320 370 0 1 {name=p273 sig_type=std_logic lab=RES4}
-C {devices/lab_pin.sym} 320 430 0 1 {name=p274 sig_type=std_logic lab=RES5}
-C {devices/lab_pin.sym} 300 400 0 0 {name=p275 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 370 0 1 {name=r5t sig_type=std_logic lab=RES4}
+C {devices/lab_pin.sym} 320 430 0 1 {name=r5b sig_type=std_logic lab=RES5}
+C {devices/lab_pin.sym} 300 400 0 0 {name=r5s sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 400 0 0 {name=R6
-L=68
+L=82.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 400 370 0 1 {name=p276 sig_type=std_logic lab=RES5}
-C {devices/lab_pin.sym} 400 430 0 1 {name=p277 sig_type=std_logic lab=RES6}
-C {devices/lab_pin.sym} 380 400 0 0 {name=p278 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 400 370 0 1 {name=r6t sig_type=std_logic lab=RES5}
+C {devices/lab_pin.sym} 400 430 0 1 {name=r6b sig_type=std_logic lab=RES6}
+C {devices/lab_pin.sym} 380 400 0 0 {name=r6s sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 480 400 0 0 {name=R7
-L=68
+L=82.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 480 370 0 1 {name=p279 sig_type=std_logic lab=RES6}
-C {devices/lab_pin.sym} 480 430 0 1 {name=p280 sig_type=std_logic lab=RES7}
-C {devices/lab_pin.sym} 460 400 0 0 {name=p281 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 480 370 0 1 {name=r7t sig_type=std_logic lab=RES6}
+C {devices/lab_pin.sym} 480 430 0 1 {name=r7b sig_type=std_logic lab=RES7}
+C {devices/lab_pin.sym} 460 400 0 0 {name=r7s sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 560 400 0 0 {name=R8
-L=68
+L=82.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 560 370 0 1 {name=p282 sig_type=std_logic lab=RES7}
-C {devices/lab_pin.sym} 560 430 0 1 {name=p283 sig_type=std_logic lab=RES8}
-C {devices/lab_pin.sym} 540 400 0 0 {name=p284 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 560 370 0 1 {name=r8t sig_type=std_logic lab=RES7}
+C {devices/lab_pin.sym} 560 430 0 1 {name=r8b sig_type=std_logic lab=RES8}
+C {devices/lab_pin.sym} 540 400 0 0 {name=r8s sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 640 400 0 0 {name=R9
-L=68
+L=82.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 640 370 0 1 {name=p285 sig_type=std_logic lab=RES8}
-C {devices/lab_pin.sym} 640 430 0 1 {name=p286 sig_type=std_logic lab=RES9}
-C {devices/lab_pin.sym} 620 400 0 0 {name=p287 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 640 370 0 1 {name=r9t sig_type=std_logic lab=RES8}
+C {devices/lab_pin.sym} 640 430 0 1 {name=r9b sig_type=std_logic lab=RES9}
+C {devices/lab_pin.sym} 620 400 0 0 {name=r9s sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 720 400 0 0 {name=R10
-L=68
+L=82.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 720 370 0 1 {name=p288 sig_type=std_logic lab=RES9}
-C {devices/lab_pin.sym} 720 430 0 1 {name=p289 sig_type=std_logic lab=RES10}
-C {devices/lab_pin.sym} 700 400 0 0 {name=p290 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 520 0 0 {name=R11
-L=68
+C {devices/lab_pin.sym} 720 370 0 1 {name=r10t sig_type=std_logic lab=RES9}
+C {devices/lab_pin.sym} 720 430 0 1 {name=r10b sig_type=std_logic lab=RES10}
+C {devices/lab_pin.sym} 700 400 0 0 {name=r10s sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 400 0 0 {name=R11
+L=82.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 490 0 1 {name=p291 sig_type=std_logic lab=RES10}
-C {devices/lab_pin.sym} 0 550 0 1 {name=p292 sig_type=std_logic lab=RES11}
-C {devices/lab_pin.sym} -20 520 0 0 {name=p293 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 80 520 0 0 {name=R12
-L=68
+C {devices/lab_pin.sym} 800 370 0 1 {name=r11t sig_type=std_logic lab=RES10}
+C {devices/lab_pin.sym} 800 430 0 1 {name=r11b sig_type=std_logic lab=RES11}
+C {devices/lab_pin.sym} 780 400 0 0 {name=r11s sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 880 400 0 0 {name=R12
+L=82.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 80 490 0 1 {name=p294 sig_type=std_logic lab=RES11}
-C {devices/lab_pin.sym} 80 550 0 1 {name=p295 sig_type=std_logic lab=RES12}
-C {devices/lab_pin.sym} 60 520 0 0 {name=p296 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 160 520 0 0 {name=R13
-L=68
+C {devices/lab_pin.sym} 880 370 0 1 {name=r12t sig_type=std_logic lab=RES11}
+C {devices/lab_pin.sym} 880 430 0 1 {name=r12b sig_type=std_logic lab=RES12}
+C {devices/lab_pin.sym} 860 400 0 0 {name=r12s sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 960 400 0 0 {name=R13
+L=82.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 160 490 0 1 {name=p297 sig_type=std_logic lab=RES12}
-C {devices/lab_pin.sym} 160 550 0 1 {name=p298 sig_type=std_logic lab=RES13}
-C {devices/lab_pin.sym} 140 520 0 0 {name=p299 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 240 520 0 0 {name=R14
-L=68
+C {devices/lab_pin.sym} 960 370 0 1 {name=r13t sig_type=std_logic lab=RES12}
+C {devices/lab_pin.sym} 960 430 0 1 {name=r13b sig_type=std_logic lab=RES13}
+C {devices/lab_pin.sym} 940 400 0 0 {name=r13s sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 400 0 0 {name=R14
+L=82.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 240 490 0 1 {name=p300 sig_type=std_logic lab=RES13}
-C {devices/lab_pin.sym} 240 550 0 1 {name=p301 sig_type=std_logic lab=RES14}
-C {devices/lab_pin.sym} 220 520 0 0 {name=p302 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 320 520 0 0 {name=R15
-L=68
+C {devices/lab_pin.sym} 1040 370 0 1 {name=r14t sig_type=std_logic lab=RES13}
+C {devices/lab_pin.sym} 1040 430 0 1 {name=r14b sig_type=std_logic lab=RES14}
+C {devices/lab_pin.sym} 1020 400 0 0 {name=r14s sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1120 400 0 0 {name=R15
+L=82.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 320 490 0 1 {name=p303 sig_type=std_logic lab=RES14}
-C {devices/lab_pin.sym} 320 550 0 1 {name=p304 sig_type=std_logic lab=RES15}
-C {devices/lab_pin.sym} 300 520 0 0 {name=p305 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 520 0 0 {name=R16
-L=68
+C {devices/lab_pin.sym} 1120 370 0 1 {name=r15t sig_type=std_logic lab=RES14}
+C {devices/lab_pin.sym} 1120 430 0 1 {name=r15b sig_type=std_logic lab=RES15}
+C {devices/lab_pin.sym} 1100 400 0 0 {name=r15s sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 520 0 0 {name=R16
+L=82.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 400 490 0 1 {name=p306 sig_type=std_logic lab=RES15}
-C {devices/lab_pin.sym} 400 550 0 1 {name=p307 sig_type=std_logic lab=RES16}
-C {devices/lab_pin.sym} 380 520 0 0 {name=p308 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 480 520 0 0 {name=R17
-L=68
+C {devices/lab_pin.sym} 0 490 0 1 {name=r16t sig_type=std_logic lab=RES15}
+C {devices/lab_pin.sym} 0 550 0 1 {name=r16b sig_type=std_logic lab=RES16}
+C {devices/lab_pin.sym} -20 520 0 0 {name=r16s sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 80 520 0 0 {name=R17
+L=82.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 480 490 0 1 {name=p309 sig_type=std_logic lab=RES16}
-C {devices/lab_pin.sym} 480 550 0 1 {name=p310 sig_type=std_logic lab=RES17}
-C {devices/lab_pin.sym} 460 520 0 0 {name=p311 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 560 520 0 0 {name=R18
-L=68
+C {devices/lab_pin.sym} 80 490 0 1 {name=r17t sig_type=std_logic lab=RES16}
+C {devices/lab_pin.sym} 80 550 0 1 {name=r17b sig_type=std_logic lab=RES17}
+C {devices/lab_pin.sym} 60 520 0 0 {name=r17s sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 160 520 0 0 {name=R18
+L=82.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 560 490 0 1 {name=p312 sig_type=std_logic lab=RES17}
-C {devices/lab_pin.sym} 560 550 0 1 {name=p313 sig_type=std_logic lab=RES18}
-C {devices/lab_pin.sym} 540 520 0 0 {name=p314 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 640 520 0 0 {name=R19
-L=68
+C {devices/lab_pin.sym} 160 490 0 1 {name=r18t sig_type=std_logic lab=RES17}
+C {devices/lab_pin.sym} 160 550 0 1 {name=r18b sig_type=std_logic lab=RES18}
+C {devices/lab_pin.sym} 140 520 0 0 {name=r18s sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 240 520 0 0 {name=R19
+L=82.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 640 490 0 1 {name=p315 sig_type=std_logic lab=RES18}
-C {devices/lab_pin.sym} 640 550 0 1 {name=p316 sig_type=std_logic lab=RES19}
-C {devices/lab_pin.sym} 620 520 0 0 {name=p317 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 720 520 0 0 {name=R20
-L=68
+C {devices/lab_pin.sym} 240 490 0 1 {name=r19t sig_type=std_logic lab=RES18}
+C {devices/lab_pin.sym} 240 550 0 1 {name=r19b sig_type=std_logic lab=RES19}
+C {devices/lab_pin.sym} 220 520 0 0 {name=r19s sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 320 520 0 0 {name=R20
+L=82.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 720 490 0 1 {name=p318 sig_type=std_logic lab=RES19}
-C {devices/lab_pin.sym} 720 550 0 1 {name=p319 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 700 520 0 0 {name=p320 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 490 0 1 {name=r20t sig_type=std_logic lab=RES19}
+C {devices/lab_pin.sym} 320 550 0 1 {name=r20b sig_type=std_logic lab=RES20}
+C {devices/lab_pin.sym} 300 520 0 0 {name=r20s sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 520 0 0 {name=R21
+L=82.5
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 400 490 0 1 {name=r21t sig_type=std_logic lab=RES20}
+C {devices/lab_pin.sym} 400 550 0 1 {name=r21b sig_type=std_logic lab=RES21}
+C {devices/lab_pin.sym} 380 520 0 0 {name=r21s sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 480 520 0 0 {name=R22
+L=82.5
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 480 490 0 1 {name=r22t sig_type=std_logic lab=RES21}
+C {devices/lab_pin.sym} 480 550 0 1 {name=r22b sig_type=std_logic lab=RES22}
+C {devices/lab_pin.sym} 460 520 0 0 {name=r22s sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 560 520 0 0 {name=R23
+L=82.5
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 560 490 0 1 {name=r23t sig_type=std_logic lab=RES22}
+C {devices/lab_pin.sym} 560 550 0 1 {name=r23b sig_type=std_logic lab=RES23}
+C {devices/lab_pin.sym} 540 520 0 0 {name=r23s sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 640 520 0 0 {name=R24
+L=82.5
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 640 490 0 1 {name=r24t sig_type=std_logic lab=RES23}
+C {devices/lab_pin.sym} 640 550 0 1 {name=r24b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 520 0 0 {name=r24s sig_type=std_logic lab=VSS}
 T {start-up, off once the loop runs} -40 680 0 0 0.4 0.4 {}
 T {SU rests low on MNleak's leakage when no current flows, so MPstart feeds NBIAS. A running loop lifts SU to VDD through MPsense.} -40 710 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 820 0 0 {name=MPstart
