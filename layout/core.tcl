@@ -340,11 +340,12 @@ proc keeper {} {
     set x_mirror [expr {$x + $half_last + [half_width $l_nunit] + 0.4}]
     set k 0
     foreach name $nfet_units {
-        set place [list $name [expr {$x_mirror + $k * $pitch_n}] [expr {0.5 - $w_nunit / 2.0}] $w_nunit $l_nunit]
+        set x_unit [expr {$x_mirror + $k * $pitch_n}]
+        set y_unit [expr {0.5 - $w_nunit / 2.0}]
         if {$name in $lvt_units} {
-            keeper_lvt_unit {*}$place
+            keeper_lvt_unit $name $x_unit $y_unit $w_nunit $l_nunit
         } else {
-            device [lindex $place 0] nfet {*}[lrange $place 1 end]
+            device $name nfet $x_unit $y_unit $w_nunit $l_nunit
         }
         incr k
     }
@@ -455,7 +456,7 @@ proc keeper {} {
     vwire metal1 $x_tie $y_res_bottom $y_vss
 
     # Dummies: the top one rises to the rail at both ends, and the bottom one
-    # joins its ends on metal2 under the strip, because the series joins hold
+    # joins its ends on metal2 along the strip, because the series joins hold
     # the right-hand column above it.
     foreach x [list $x_res_left $x_res_right] {
         vwire metal1 $x $y_dummy_top $y_vss
