@@ -122,7 +122,7 @@ Every ratio is a count of identical units, W = 3, L = 6 for the nfets and W = 2,
 
 The currents and the supply figure come from `signoff run signoff/keeper.toml` on a clean copy of commit 2920d22 (bench keeper_bias, extracted keeper), and the start-up times from `signoff sim signoff/jords.toml bias_startup --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0` on commit 633481f, which has the same circuit and layout (extracted keeper). The keeper's own supply current without IBP is 102.6 nA at tt, about what the chain drew. Over 30 mismatch samples at tt (`signoff sim signoff/keeper.toml keeper_bias --corner tt --samples 30`) IBN has a sigma of 6.5 nA and IBP of 4.1 nA. The chain gave 5.0 and 9.1 nA over 20 samples of the same bench on its schematic (commit af98e45).
 
-The corners do not stay inside 0.75 to 1.4 times the typical value. The reference alone spans about 0.8 to 1.27 from -40 to 125 C, and the sign-off pairs ss with high resistors and ff with low ones, which moves the res_high_po sheet by 13.8 percent and the current by as much in the other direction. A current set by one resistor cannot avoid this without trim, so keeper_ibn_band and keeper_ibp_band stand in signoff/pending.
+These corners did not stay inside 0.75 to 1.4 times the typical value. The reference alone spans about 0.8 to 1.27 from -40 to 125 C, and the sign-off pairs ss with high resistors and ff with low ones, which moves the res_high_po sheet by 13.8 percent and the current by as much in the other direction. "Keeper bias over the corners" below describes the change that brought both bands in.
 
 ### Start-up
 
@@ -156,3 +156,62 @@ The strike bisections and the head window runs were the next largest share (stri
 ## Peak threshold against the head's current
 
 A comparator whose trip for a 300 ps pulse is within 10 percent of its static trip needs its first switching node to swing by about a threshold (0.4 to 0.6 V on 1.5 to 2 fF, so 0.6 to 1 fC) with the excess current that a 10 mV overdrive gives. In weak inversion that excess is about 0.3 times the trip current, and the trip current is the rest current times e to the trip over n kT/q, about nine times at 80 mV. Moving 0.6 fC in 200 ps then takes about 1 uA of rest current in the sense alone, against the plan's 0.6 uA for the whole head. Positive feedback at X does not change this while X rests at its rail, because the loop has no gain until X has already swung by a threshold. A node that rests where the feedback has gain needs a standing current of its own of the same order. A capacitor between X and the comparator, with the comparator biased at its own turn-on, cuts the swing at X but leaves the comparator with only its bias current to move its output, which is the same budget one stage later. Attempts 10 to 12 (doc/attempts/detect_pw_20fc.md) measured it: raising the static trip to 52 and 79 mV moved the pulse trip to 117 and 151 mV, above the 20 fC strike at G. The head therefore keeps the summing comparator, and the rows trip_pulse_ramp_n and trip_pulse_ramp_p stay open.
+
+## Keeper bias over the corners
+
+MNk4, the K unit beside MNdiode, is now an nfet_01v8_lvt of the same W = 3, L = 6. At 52 nA its gate-source voltage is about 107 mV below an svt unit's (plain ngspice, one diode-connected unit of each at tt), so it carries most of the K side's current, and the voltage across R rises from 71 mV to about 105 mV at tt. The extra part comes from the threshold step and hardly moves with temperature, so the current now rises by about 10 percent from -40 to 125 C at ss and 5 percent at ff, where it rose by about 57 percent before. R is 24 res_high_po_0p35 strips of L = 82.5 in series (about 2.0 Mohm at tt), which keeps 104 nA, and the drawn array has a dummy strip tied to VSS at each end. The keeper grew from 3,104 to 3,620 um2.
+
+| Extracted keeper | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| IBN (nA) | 105.5 | 97.4 | 88.3 | 124.7 | 131.3 |
+| IBP (nA) | 103.3 | 95.8 | 89.1 | 121.0 | 126.2 |
+| largest change of IBN or IBP at 1.62 and 1.98 V | 2.6 % | 2.1 % | 3.3 % | 3.1 % | 2.0 % |
+| start of the supply ramp to 90 % of IBN and IBP (us) | 2.24 | 2.12 | 4.07 | 2.11 | 1.39 |
+
+The currents come from `signoff run signoff/keeper.toml` on commit 191bd33, which ends SIGNOFF PASS with 49 devices matched, and the start-up times from `signoff sim signoff/jords.toml bias_startup --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0` on the same tree. Over 30 mismatch samples of keeper_bias (`--samples 30`) IBN has a sigma of 6.2 nA at tt and IBP of 4.2 nA, as before, and IBN spans 75.5 to 104.9 nA at ss_cold and 118.5 to 147.2 nA at ff_hot, against 64.5 to 87.7 and 140.3 to 167.8 nA with the all-svt reference. The band rows judge nominal devices only. At the four crossings of doc/crossings.md, which no band row judges, IBN stays within 93.8 to 130.6 nA against 75.1 to 156.1 nA before (keeper_bias with the crossings' corners in a copy of signoff/keeper.toml outside the tree, extracted keeper).
+
+### Why the resistor stayed
+
+The kit's cards (the continuous library that the sign-off loads) give these resistors at the res = high and res = low corners:
+
+| Resistor | Sheet (ohm/sq) | high, low | tc1 (1/K) |
+|---|---|---|---|
+| res_high_po | 325 | +13.8 %, -14.8 % | +0.51e-3 |
+| res_xhigh_po | 2000 | +15 %, -15 % | -1.47e-3 |
+| res_generic_po | 48.2 | +15.4 %, -12.7 % | +0.89e-3 |
+| res_generic_nd | 120 | +10 %, -10 % | +1.42e-3 |
+| res_generic_pd | 197 | +15.7 %, -15.7 % | +1.26e-3 |
+
+No poly helps. res_xhigh_po's coefficient steepens the slope, and res_generic_po needs about six times the area of res_high_po for a slightly flatter slope and a wider spread. The n+ diffusion has the right coefficient and the smallest spread, but its junction to the substrate leaks: a 5,000 um strip of W = 0.42 with 70 mV across it lost 66 nA to the substrate at 125 C (plain ngspice with the sign-off's ss and ff corner files), and that leakage lands on RS and raises the hot currents. Note also that one card parameter (sw_activecd) narrows the FETs at ss but widens the diffusion resistors there by 45 nm, which flatters any narrow diffusion resistor at the paired corners.
+
+### Designs tried
+
+IBN from the keeper_bias bench on the schematic, at each corner's supply. The band allows ff_hot to be 1.87 times ss_cold.
+
+| Design | tt (nA) | ss_cold (nA) | ff_hot (nA) | ff_hot over ss_cold |
+|---|---|---|---|---|
+| all-svt K units, 20 high_po strips of L = 68 (before) | 104.7 | 74.6 | 152.5 | 2.04 |
+| 62 res_generic_nd strips, W = 0.42, L = 80.5 | 104.9 | 88.8 | 234.2 | 2.64 |
+| 10 high_po strips, then 25 res_generic_nd (W = 0.42, L = 80) at the VSS end | 116.6 | 89.5 | 168.9 | 1.89 |
+| 10 high_po strips, then 10 res_generic_nd (W = 0.15, L = 95) | 105.0 | 86.6 | 131.8 | 1.52 |
+| K units W = 6, L = 12 against MNdiode's W = 3, L = 6 | 117.3 | 87.2 | 165.0 | 1.89 |
+| the same, with 16 high_po strips and 20 res_generic_nd (W = 0.42) | 104.5 | 81.3 | 144.8 | 1.78 |
+| all eight K units lvt | 236.9 | 199.4 | 284.5 | 1.43 |
+| MNk4 lvt at W = 1.5, L = 6, 30 high_po strips of L = 66 | 89.5 | 72.5 | 116.7 | 1.61 |
+| MNk4 lvt at W = 3, L = 6, 24 high_po strips of L = 82.5 (taken) | 105.5 | 88.3 | 131.3 | 1.49 |
+
+The design with W = 0.15 diffusion meets the band while keeping the PTAT slope, but its width is below the generator's 0.42 um, and it depends on the width term above and on the diffusion's leakage, so we did not take it. An nfet in place of R, with its gate on NBIAS, gave no usable operating point at four sizes. The K units' own size moves the voltage across R a little (about 8 mV from W = 3, L = 6 to W = 6, L = 12) and takes out only part of the spread.
+
+### Effect on the heads
+
+The flatter slope gives the hot corners less bias, and ss_hot, the slowest corner, now has 97 nA instead of 117 nA. Nominal devices, extracted keeper and tail, schematic heads (`signoff sim signoff/jords.toml strike_pw strike_nw --corner C --samples 0`, on 191bd33 and on 7ad42d8 before it):
+
+| Corner | least p-well charge (fC), before and now | FLAG delay at 20 fC (ns) | least n-well charge (fC) | FLAG delay at 30 fC (ns) |
+|---|---|---|---|---|
+| tt | 17.78, 17.78 | 1.263, 1.256 | not run | not run |
+| ss_hot | 19.75, 20.88 | 2.187, no flag | 27.63, 29.03 | 1.945, 2.402 |
+| ss_cold | 19.19, 18.06 | 2.188, 1.822 | 23.41, 22.56 | 1.288, 1.238 |
+| ff_cold | 18.06, 16.94 | 1.078, 0.915 | 23.41, 22.56 | 0.857, 0.809 |
+| ff_hot | 14.97, 15.53 | 0.843, 0.899 | 25.66, 26.22 | 1.213, 1.341 |
+
+head_n now misses 20 fC at ss_hot on nominal devices. With the present heads the two aims pull apart. Interpolating between the two runs, head_n needs about 112 nA at ss_hot, and ff_hot sits about 1.3 times above ss_hot at 125 C, so a bias that leaves ss_hot there puts ff_hot near 146 nA. The W = 0.15 diffusion design, which flattens the process instead, gave 19.19 fC and 1.72 ns at ss_hot and 18.91 fC and 1.23 ns at ff_cold (schematic keeper and tail, run on a copy of 7ad42d8 with that resistor).
