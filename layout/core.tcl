@@ -264,12 +264,15 @@ proc tail {} {
 # MNhold, MPhold over MNkeep. Their drains on LN and LP face each other, so each
 # line is one short link. Then the start-up: MPstart over MNcap on the SU gate
 # line, and MNleak with its gate on VSS. Right, the reference's mirror units:
-# eleven nfets in a common-centroid row around MNdiode, and above them the pfets
-# as output, diode, mirror, output, then MPsense, shifted along the row so that
-# no pfet drop shares a column with an nfet rise. MNk4 is the row's one lvt
-# unit. The resistor lies under the VSS rail as the generator's array of
-# strips, turned on its side and joined in series at alternate ends, with a
-# dummy strip tied to VSS at each end.
+# seventeen nfets in one row, where the eight K units, the three diode units
+# and the six IBN units each have their centroid on MNdiode2, and above them
+# the pfets as output, diode, mirror, output, then MPsense, shifted along the
+# row so that no pfet drop shares a column with an nfet rise. MNk4 is the row's
+# one lvt unit, and it and the diode and IBN units are narrower than the rest.
+# They share the K units' length and so their pitch. The resistor lies under
+# the VSS rail as the generator's array of strips, turned on its side and
+# joined in series at alternate ends, with a dummy strip tied to VSS at each
+# end.
 
 # an lvt unit placed as the device procedure places its svt units
 proc keeper_lvt_unit {name cx cy w l} {
@@ -290,11 +293,20 @@ proc keeper {} {
     snap internal
 
     # reference units in row order, their sizes, and the resistor
-    set nfet_units {MNk1 MNout1 MNk2 MNk3 MNk4 MNdiode MNk5 MNk6 MNk7 MNout2 MNk8}
+    set nfet_units {
+        MNk1 MNout1 MNk2 MNout2 MNk3 MNout3 MNdiode1 MNk4 MNdiode2
+        MNk5 MNdiode3 MNout4 MNk6 MNout5 MNk7 MNout6 MNk8
+    }
     set pfet_units {MPout1 MPdiode MPmir MPout2 MPsense}
     lassign {3 6 2 8} w_nunit l_nunit w_punit l_punit
-    set pfet_first 3
+    # With the pfets from the sixth unit on, a PBIAS gate via fell 0.03 um
+    # from a K unit's drain via, which breaks the via spacing rule.
+    set pfet_first 4
     set lvt_units {MNk4}
+    set unit_width {MNk4 1.2}
+    foreach name {MNdiode1 MNdiode2 MNdiode3 MNout1 MNout2 MNout3 MNout4 MNout5 MNout6} {
+        lappend unit_width $name 0.6
+    }
     set resistor_strips 24
     set resistor_length 82.5
 
@@ -340,12 +352,14 @@ proc keeper {} {
     set x_mirror [expr {$x + $half_last + [half_width $l_nunit] + 0.4}]
     set k 0
     foreach name $nfet_units {
+        set w $w_nunit
+        if {[dict exists $unit_width $name]} { set w [dict get $unit_width $name] }
         set x_unit [expr {$x_mirror + $k * $pitch_n}]
-        set y_unit [expr {0.5 - $w_nunit / 2.0}]
+        set y_unit [expr {0.5 - $w / 2.0}]
         if {$name in $lvt_units} {
-            keeper_lvt_unit $name $x_unit $y_unit $w_nunit $l_nunit
+            keeper_lvt_unit $name $x_unit $y_unit $w $l_nunit
         } else {
-            device $name nfet $x_unit $y_unit $w_nunit $l_nunit
+            device $name nfet $x_unit $y_unit $w $l_nunit
         }
         incr k
     }
@@ -390,7 +404,8 @@ proc keeper {} {
         drop {*}$terminal $y_vdd 0
     }
     foreach terminal {{MNinv L} {MNhold L} {MNkeep R} {MNcap L} {MNcap R} {MNleak L} {MNleak GB}
-            {MNout1 L} {MNdiode R} {MNout2 R}} {
+            {MNout1 L} {MNout2 L} {MNout3 L} {MNdiode1 L} {MNdiode2 R} {MNdiode3 R}
+            {MNout4 R} {MNout5 R} {MNout6 R}} {
         drop {*}$terminal $y_vss 0
     }
 
@@ -410,8 +425,8 @@ proc keeper {} {
         PDB   {{MPinv R} {MNinv R} {MPhold GB}} \
         PD    {{MPinv GB} {MPkeep GB}} \
         SU    {{MPstart GB} {MPsense L} {MNleak R}} \
-        NBIAS [concat $nbias_gates {{MNdiode L} {MPmir R} {MPstart R}}] \
-        IBN   {{MNout1 R} {MNout2 L}} \
+        NBIAS [concat $nbias_gates {{MNdiode1 R} {MNdiode2 L} {MNdiode3 L} {MPmir R} {MPstart R}}] \
+        IBN   {{MNout1 R} {MNout2 R} {MNout3 R} {MNout4 L} {MNout5 L} {MNout6 L}} \
         RS    $rs_terminals]
     set y 4.7
     foreach {name terminals} $tracks {

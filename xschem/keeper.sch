@@ -131,11 +131,11 @@ C {devices/lab_pin.sym} 1360 -460 0 1 {name=p31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 -460 0 0 {name=p32 sig_type=std_logic lab=PD}
 T {min, nothing to fight} 1420 -470 0 0 0.25 0.25 {}
 T {bias reference, not gated by PD} -40 -260 0 0 0.4 0.4 {}
-T {Beta multiplier in weak inversion, about 52 nA at tt, so IBN = IBP = 2 Iref. MNk4 is an lvt unit, whose gate sits about 107 mV below the others at 52 nA, so it carries most of the K side.} -40 -220 0 0 0.25 0.25 {}
-T {Every ratio is a count of identical units, because the threshold moves with W in this kit.} -40 -190 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MNdiode
+T {Beta multiplier in weak inversion, about 54 nA at tt, so IBN = IBP = 2 Iref. MNk4 is an lvt unit (W=1.2), whose lower threshold lets it carry most of the K side.} -40 -220 0 0 0.25 0.25 {}
+T {Mirror ratios are counts of identical units, because the threshold moves with W in this kit. The diode and IBN units are 0.6 wide against the K units' 3: the ss corner narrows every unit by 45 nm, which raises the K-to-diode ratio and the voltage across R there (and lowers both at ff), against the resistor's own spread.} -40 -190 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MNdiode1
 L=6
-W=3
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -151,7 +151,43 @@ C {devices/lab_pin.sym} 20 -90 0 1 {name=p201 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=p202 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=p203 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=p204 sig_type=std_logic lab=NBIAS}
-T {unit diode, W=3 L=6: weak inversion at 52 nA, 18 um2 for matching} -20 -10 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} -140 -60 0 0 {name=MNdiode2
+L=6
+W=0.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -120 -90 0 1 {name=p340 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} -120 -30 0 1 {name=p341 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -120 -60 0 1 {name=p342 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -160 -60 0 0 {name=p343 sig_type=std_logic lab=NBIAS}
+C {sky130_fd_pr/nfet_01v8.sym} -280 -60 0 0 {name=MNdiode3
+L=6
+W=0.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -260 -90 0 1 {name=p344 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} -260 -30 0 1 {name=p345 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -260 -60 0 1 {name=p346 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -300 -60 0 0 {name=p347 sig_type=std_logic lab=NBIAS}
+T {3 diode units, W=0.6 L=6, narrow on purpose (see the note above)} -300 -10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -60 0 0 {name=MNk1
 L=6
 W=3
@@ -208,7 +244,7 @@ C {devices/lab_pin.sym} 540 -60 0 1 {name=p215 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 500 -60 0 0 {name=p216 sig_type=std_logic lab=NBIAS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 -60 0 0 {name=MNk4
 L=6
-W=3
+W=1.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -296,10 +332,10 @@ C {devices/lab_pin.sym} 1240 -90 0 1 {name=p233 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 1240 -30 0 1 {name=p234 sig_type=std_logic lab=RS}
 C {devices/lab_pin.sym} 1240 -60 0 1 {name=p235 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1200 -60 0 0 {name=p236 sig_type=std_logic lab=NBIAS}
-T {7 units and MNk4 over R: about 105 mV across R at tt, of which the lvt step gives a part that hardly moves with temperature. The current rises 5 to 10 percent from -40 to 125 C instead of 60.} 240 20 0 0 0.25 0.25 {}
+T {7 units and MNk4 over R: about 107 mV across R at tt. The lvt step gives a part that hardly moves with temperature, so the current rises 25 to 30 percent from -40 to 125 C, against 57 with svt units only.} 240 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 -60 0 0 {name=MNout1
 L=6
-W=3
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -317,7 +353,7 @@ C {devices/lab_pin.sym} 1480 -60 0 1 {name=p239 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1440 -60 0 0 {name=p240 sig_type=std_logic lab=NBIAS}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -60 0 0 {name=MNout2
 L=6
-W=3
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -333,7 +369,79 @@ C {devices/lab_pin.sym} 1620 -90 0 1 {name=p241 sig_type=std_logic lab=IBN}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=p242 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1620 -60 0 1 {name=p243 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 -60 0 0 {name=p244 sig_type=std_logic lab=NBIAS}
-T {2 units from IBN, out of head_n} 1440 -10 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 -60 0 0 {name=MNout3
+L=6
+W=0.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1760 -90 0 1 {name=p348 sig_type=std_logic lab=IBN}
+C {devices/lab_pin.sym} 1760 -30 0 1 {name=p349 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1760 -60 0 1 {name=p350 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1720 -60 0 0 {name=p351 sig_type=std_logic lab=NBIAS}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 -60 0 0 {name=MNout4
+L=6
+W=0.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1900 -90 0 1 {name=p352 sig_type=std_logic lab=IBN}
+C {devices/lab_pin.sym} 1900 -30 0 1 {name=p353 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1900 -60 0 1 {name=p354 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1860 -60 0 0 {name=p355 sig_type=std_logic lab=NBIAS}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 -60 0 0 {name=MNout5
+L=6
+W=0.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2040 -90 0 1 {name=p356 sig_type=std_logic lab=IBN}
+C {devices/lab_pin.sym} 2040 -30 0 1 {name=p357 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2040 -60 0 1 {name=p358 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2000 -60 0 0 {name=p359 sig_type=std_logic lab=NBIAS}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 -60 0 0 {name=MNout6
+L=6
+W=0.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2180 -90 0 1 {name=p360 sig_type=std_logic lab=IBN}
+C {devices/lab_pin.sym} 2180 -30 0 1 {name=p361 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2180 -60 0 1 {name=p362 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2140 -60 0 0 {name=p363 sig_type=std_logic lab=NBIAS}
+T {6 units from IBN, out of head_n, the same as the diode units} 1440 -10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=MPmir
 L=8
 W=2
@@ -370,7 +478,7 @@ C {devices/lab_pin.sym} 220 130 0 1 {name=p249 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 190 0 1 {name=p250 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 220 160 0 1 {name=p251 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 180 160 0 0 {name=p252 sig_type=std_logic lab=PBIAS}
-T {1:1 mirror, W=2 L=8: the largest mismatch term} -20 210 0 0 0.25 0.25 {}
+T {1:1 mirror, W=2 L=8} -20 210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 160 0 0 {name=MPout1
 L=8
 W=2
