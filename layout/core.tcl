@@ -307,8 +307,8 @@ proc keeper {} {
     foreach name {MNdiode1 MNdiode2 MNdiode3 MNout1 MNout2 MNout3 MNout4 MNout5 MNout6} {
         lappend unit_width $name 0.6
     }
-    set resistor_strips 24
-    set resistor_length 82.5
+    set resistor_strips 16
+    set resistor_length 124.2
 
     set y_p 6.6
     set y_n 0.0

@@ -516,9 +516,9 @@ C {devices/lab_pin.sym} 620 190 0 1 {name=p258 sig_type=std_logic lab=IBP}
 C {devices/lab_pin.sym} 620 160 0 1 {name=p259 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 580 160 0 0 {name=p260 sig_type=std_logic lab=PBIAS}
 T {2 units to IBP, into head_p} 380 210 0 0 0.25 0.25 {}
-T {R: 24 x res_high_po_0p35 L=82.5 in series, about 2.0 Mohm at tt} -40 320 0 0 0.25 0.25 {}
+T {R: 16 x res_high_po_0p35 L=124.2 in series, about 2.0 Mohm at tt} -40 320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 400 0 0 {name=R1
-L=82.5
+L=124.2
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -526,7 +526,7 @@ C {devices/lab_pin.sym} 0 370 0 1 {name=r1t sig_type=std_logic lab=RS}
 C {devices/lab_pin.sym} 0 430 0 1 {name=r1b sig_type=std_logic lab=RES1}
 C {devices/lab_pin.sym} -20 400 0 0 {name=r1s sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 80 400 0 0 {name=R2
-L=82.5
+L=124.2
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -534,7 +534,7 @@ C {devices/lab_pin.sym} 80 370 0 1 {name=r2t sig_type=std_logic lab=RES1}
 C {devices/lab_pin.sym} 80 430 0 1 {name=r2b sig_type=std_logic lab=RES2}
 C {devices/lab_pin.sym} 60 400 0 0 {name=r2s sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 160 400 0 0 {name=R3
-L=82.5
+L=124.2
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -542,7 +542,7 @@ C {devices/lab_pin.sym} 160 370 0 1 {name=r3t sig_type=std_logic lab=RES2}
 C {devices/lab_pin.sym} 160 430 0 1 {name=r3b sig_type=std_logic lab=RES3}
 C {devices/lab_pin.sym} 140 400 0 0 {name=r3s sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 240 400 0 0 {name=R4
-L=82.5
+L=124.2
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -550,7 +550,7 @@ C {devices/lab_pin.sym} 240 370 0 1 {name=r4t sig_type=std_logic lab=RES3}
 C {devices/lab_pin.sym} 240 430 0 1 {name=r4b sig_type=std_logic lab=RES4}
 C {devices/lab_pin.sym} 220 400 0 0 {name=r4s sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 320 400 0 0 {name=R5
-L=82.5
+L=124.2
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -558,7 +558,7 @@ C {devices/lab_pin.sym} 320 370 0 1 {name=r5t sig_type=std_logic lab=RES4}
 C {devices/lab_pin.sym} 320 430 0 1 {name=r5b sig_type=std_logic lab=RES5}
 C {devices/lab_pin.sym} 300 400 0 0 {name=r5s sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 400 0 0 {name=R6
-L=82.5
+L=124.2
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -566,7 +566,7 @@ C {devices/lab_pin.sym} 400 370 0 1 {name=r6t sig_type=std_logic lab=RES5}
 C {devices/lab_pin.sym} 400 430 0 1 {name=r6b sig_type=std_logic lab=RES6}
 C {devices/lab_pin.sym} 380 400 0 0 {name=r6s sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 480 400 0 0 {name=R7
-L=82.5
+L=124.2
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -574,7 +574,7 @@ C {devices/lab_pin.sym} 480 370 0 1 {name=r7t sig_type=std_logic lab=RES6}
 C {devices/lab_pin.sym} 480 430 0 1 {name=r7b sig_type=std_logic lab=RES7}
 C {devices/lab_pin.sym} 460 400 0 0 {name=r7s sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 560 400 0 0 {name=R8
-L=82.5
+L=124.2
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -582,7 +582,7 @@ C {devices/lab_pin.sym} 560 370 0 1 {name=r8t sig_type=std_logic lab=RES7}
 C {devices/lab_pin.sym} 560 430 0 1 {name=r8b sig_type=std_logic lab=RES8}
 C {devices/lab_pin.sym} 540 400 0 0 {name=r8s sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 640 400 0 0 {name=R9
-L=82.5
+L=124.2
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -590,7 +590,7 @@ C {devices/lab_pin.sym} 640 370 0 1 {name=r9t sig_type=std_logic lab=RES8}
 C {devices/lab_pin.sym} 640 430 0 1 {name=r9b sig_type=std_logic lab=RES9}
 C {devices/lab_pin.sym} 620 400 0 0 {name=r9s sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 720 400 0 0 {name=R10
-L=82.5
+L=124.2
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -598,7 +598,7 @@ C {devices/lab_pin.sym} 720 370 0 1 {name=r10t sig_type=std_logic lab=RES9}
 C {devices/lab_pin.sym} 720 430 0 1 {name=r10b sig_type=std_logic lab=RES10}
 C {devices/lab_pin.sym} 700 400 0 0 {name=r10s sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 400 0 0 {name=R11
-L=82.5
+L=124.2
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -606,7 +606,7 @@ C {devices/lab_pin.sym} 800 370 0 1 {name=r11t sig_type=std_logic lab=RES10}
 C {devices/lab_pin.sym} 800 430 0 1 {name=r11b sig_type=std_logic lab=RES11}
 C {devices/lab_pin.sym} 780 400 0 0 {name=r11s sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 880 400 0 0 {name=R12
-L=82.5
+L=124.2
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -614,7 +614,7 @@ C {devices/lab_pin.sym} 880 370 0 1 {name=r12t sig_type=std_logic lab=RES11}
 C {devices/lab_pin.sym} 880 430 0 1 {name=r12b sig_type=std_logic lab=RES12}
 C {devices/lab_pin.sym} 860 400 0 0 {name=r12s sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 960 400 0 0 {name=R13
-L=82.5
+L=124.2
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -622,7 +622,7 @@ C {devices/lab_pin.sym} 960 370 0 1 {name=r13t sig_type=std_logic lab=RES12}
 C {devices/lab_pin.sym} 960 430 0 1 {name=r13b sig_type=std_logic lab=RES13}
 C {devices/lab_pin.sym} 940 400 0 0 {name=r13s sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 400 0 0 {name=R14
-L=82.5
+L=124.2
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -630,7 +630,7 @@ C {devices/lab_pin.sym} 1040 370 0 1 {name=r14t sig_type=std_logic lab=RES13}
 C {devices/lab_pin.sym} 1040 430 0 1 {name=r14b sig_type=std_logic lab=RES14}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=r14s sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1120 400 0 0 {name=R15
-L=82.5
+L=124.2
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -638,77 +638,13 @@ C {devices/lab_pin.sym} 1120 370 0 1 {name=r15t sig_type=std_logic lab=RES14}
 C {devices/lab_pin.sym} 1120 430 0 1 {name=r15b sig_type=std_logic lab=RES15}
 C {devices/lab_pin.sym} 1100 400 0 0 {name=r15s sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 520 0 0 {name=R16
-L=82.5
+L=124.2
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 490 0 1 {name=r16t sig_type=std_logic lab=RES15}
-C {devices/lab_pin.sym} 0 550 0 1 {name=r16b sig_type=std_logic lab=RES16}
+C {devices/lab_pin.sym} 0 550 0 1 {name=r16b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 520 0 0 {name=r16s sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 80 520 0 0 {name=R17
-L=82.5
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 80 490 0 1 {name=r17t sig_type=std_logic lab=RES16}
-C {devices/lab_pin.sym} 80 550 0 1 {name=r17b sig_type=std_logic lab=RES17}
-C {devices/lab_pin.sym} 60 520 0 0 {name=r17s sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 160 520 0 0 {name=R18
-L=82.5
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 160 490 0 1 {name=r18t sig_type=std_logic lab=RES17}
-C {devices/lab_pin.sym} 160 550 0 1 {name=r18b sig_type=std_logic lab=RES18}
-C {devices/lab_pin.sym} 140 520 0 0 {name=r18s sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 240 520 0 0 {name=R19
-L=82.5
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 240 490 0 1 {name=r19t sig_type=std_logic lab=RES18}
-C {devices/lab_pin.sym} 240 550 0 1 {name=r19b sig_type=std_logic lab=RES19}
-C {devices/lab_pin.sym} 220 520 0 0 {name=r19s sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 320 520 0 0 {name=R20
-L=82.5
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 320 490 0 1 {name=r20t sig_type=std_logic lab=RES19}
-C {devices/lab_pin.sym} 320 550 0 1 {name=r20b sig_type=std_logic lab=RES20}
-C {devices/lab_pin.sym} 300 520 0 0 {name=r20s sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 520 0 0 {name=R21
-L=82.5
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 400 490 0 1 {name=r21t sig_type=std_logic lab=RES20}
-C {devices/lab_pin.sym} 400 550 0 1 {name=r21b sig_type=std_logic lab=RES21}
-C {devices/lab_pin.sym} 380 520 0 0 {name=r21s sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 480 520 0 0 {name=R22
-L=82.5
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 480 490 0 1 {name=r22t sig_type=std_logic lab=RES21}
-C {devices/lab_pin.sym} 480 550 0 1 {name=r22b sig_type=std_logic lab=RES22}
-C {devices/lab_pin.sym} 460 520 0 0 {name=r22s sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 560 520 0 0 {name=R23
-L=82.5
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 560 490 0 1 {name=r23t sig_type=std_logic lab=RES22}
-C {devices/lab_pin.sym} 560 550 0 1 {name=r23b sig_type=std_logic lab=RES23}
-C {devices/lab_pin.sym} 540 520 0 0 {name=r23s sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 640 520 0 0 {name=R24
-L=82.5
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 640 490 0 1 {name=r24t sig_type=std_logic lab=RES23}
-C {devices/lab_pin.sym} 640 550 0 1 {name=r24b sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 620 520 0 0 {name=r24s sig_type=std_logic lab=VSS}
 T {start-up, off once the loop runs} -40 680 0 0 0.4 0.4 {}
 T {SU rests low on MNleak's leakage when no current flows, so MPstart feeds NBIAS. A running loop lifts SU to VDD through MPsense.} -40 710 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 820 0 0 {name=MPstart
