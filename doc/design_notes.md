@@ -159,16 +159,22 @@ A comparator whose trip for a 300 ps pulse is within 10 percent of its static tr
 
 ## Keeper bias over the corners
 
-MNk4, the K unit beside MNdiode, is now an nfet_01v8_lvt of the same W = 3, L = 6. At 52 nA its gate-source voltage is about 107 mV below an svt unit's (plain ngspice, one diode-connected unit of each at tt), so it carries most of the K side's current, and the voltage across R rises from 71 mV to about 105 mV at tt. The extra part comes from the threshold step and hardly moves with temperature, so the current now rises by about 10 percent from -40 to 125 C at ss and 5 percent at ff, where it rose by about 57 percent before. R is 24 res_high_po_0p35 strips of L = 82.5 in series (about 2.0 Mohm at tt), which keeps 104 nA, and the drawn array has a dummy strip tied to VSS at each end. The keeper grew from 3,104 to 3,620 um2.
+IBN and IBP must stay within 78 to 146 nA at all five corners, and head_n needs about 112 nA at ss_hot to detect 20 fC there. The sign-off pairs ss devices with high resistors and ff devices with low ones, and at 125 C the resistors alone put ff_hot about 1.34 times above ss_hot, while the two limits allow 146 / 112 = 1.30. The reference's temperature slope does not move that ratio, so the reference also has to lean against the process.
+
+Two changes do this. MNk4, one of the eight K units, is an nfet_01v8_lvt, whose lower threshold lets it carry most of the K side's current. Its share of the voltage across R comes from the threshold step and hardly moves with temperature, which flattens the PTAT slope. At W = 1.2, L = 6 it leaves a rise of 25 to 30 percent from -40 to 125 C (57 percent with svt units only), so the hot corners keep their bias. The diode side is three units of W = 0.6, L = 6 in parallel, IBN comes from six units of the same size, and the K units stay at W = 3. The ss corner narrows every device by 45 nm (sw_activecd in the kit's corner cards), which is 8 percent of a 0.6 um unit and 1.5 percent of a K unit. The K-to-diode ratio, and with it the voltage across R, therefore rises at ss and falls at ff, against the resistors' spread. The diode and IBN units share their size, so IBN is still two Iref by a count of equal units. R has about the same length of res_high_po_0p35 as before, now as 16 strips of L = 124.2 that span the longer unit row (24 of L = 82.5 before) with a dummy at each end, and about 107 mV sits across it at tt.
 
 | Extracted keeper | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| IBN (nA) | 105.5 | 97.4 | 88.3 | 124.7 | 131.3 |
-| IBP (nA) | 103.3 | 95.8 | 89.1 | 121.0 | 126.2 |
-| largest change of IBN or IBP at 1.62 and 1.98 V | 2.6 % | 2.1 % | 3.3 % | 3.1 % | 2.0 % |
-| start of the supply ramp to 90 % of IBN and IBP (us) | 2.24 | 2.12 | 4.07 | 2.11 | 1.39 |
+| IBN (nA) | 108.7 | 116.8 | 89.7 | 113.3 | 141.2 |
+| IBP (nA) | 107.0 | 115.7 | 90.6 | 110.3 | 136.6 |
+| largest change of IBN or IBP at 1.62 and 1.98 V | 2.3 % | 1.7 % | 2.8 % | 3.0 % | 1.8 % |
+| start of the supply ramp to 90 % of IBN and IBP (us) | 2.04 | 1.92 | 3.80 | 1.96 | 1.30 |
 
-The currents come from `signoff run signoff/keeper.toml` on commit 191bd33, which ends SIGNOFF PASS with 49 devices matched, and the start-up times from `signoff sim signoff/jords.toml bias_startup --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0` on the same tree. Over 30 mismatch samples of keeper_bias (`--samples 30`) IBN has a sigma of 6.2 nA at tt and IBP of 4.2 nA, as before, and IBN spans 75.5 to 104.9 nA at ss_cold and 118.5 to 147.2 nA at ff_hot, against 64.5 to 87.7 and 140.3 to 167.8 nA with the all-svt reference. The band rows judge nominal devices only. At the four crossings of doc/crossings.md, which no band row judges, IBN stays within 93.8 to 130.6 nA against 75.1 to 156.1 nA before (keeper_bias with the crossings' corners in a copy of signoff/keeper.toml outside the tree, extracted keeper).
+The currents come from `signoff run signoff/keeper.toml` on commit 9a52ddd, which ends SIGNOFF PASS with 47 devices matched and DRC clean. The start-up times come from `signoff sim signoff/jords.toml bias_startup --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0` on the same tree, where the late drift is at most 0.013 percent. The keeper's own current without IBP is 107 nA at tt. The keeper grew from 3,620 to 4,305 um2, because the six added units take the K units' pitch.
+
+The narrow units match somewhat worse. Over 30 mismatch samples of keeper_bias on the extracted keeper (`signoff sim signoff/keeper.toml keeper_bias --corner C --samples 30`), IBN has a sigma of 6.7 nA at tt against 6.2 nA with the W = 3 lvt unit, and IBP of 4.5 nA against 4.2 nA. Thirty samples give a rough sigma: the same units with 24 strips (commit d2c5a74) drew other samples and gave 8.6 nA. IBN spans 105.4 to 128.3 nA at ss_hot, 76.7 to 103.3 nA at ss_cold and 127.3 to 155.2 nA at ff_hot, against 75.5 to 104.9 nA at ss_cold with the W = 3 lvt unit. The band rows judge nominal devices only.
+
+Leaning against the resistors also widens the crossings, where process and resistors go the other way. IBN is 102.6 nA at ss_cold_lowv, 115.8 nA at ff_hot_lowv, 157.0 nA at ss_low_rc and 84.6 nA at ff_high_rc (keeper_bias with the crossings' corners in a copy of signoff/keeper.toml outside the tree, extracted keeper), against 93.8 to 130.6 nA with the W = 3 lvt unit and 75.1 to 156.1 nA with svt units only. No band row judges the crossings.
 
 ### Why the resistor stayed
 
@@ -198,20 +204,38 @@ IBN from the keeper_bias bench on the schematic, at each corner's supply. The ba
 | the same, with 16 high_po strips and 20 res_generic_nd (W = 0.42) | 104.5 | 81.3 | 144.8 | 1.78 |
 | all eight K units lvt | 236.9 | 199.4 | 284.5 | 1.43 |
 | MNk4 lvt at W = 1.5, L = 6, 30 high_po strips of L = 66 | 89.5 | 72.5 | 116.7 | 1.61 |
-| MNk4 lvt at W = 3, L = 6, 24 high_po strips of L = 82.5 (taken) | 105.5 | 88.3 | 131.3 | 1.49 |
+| MNk4 lvt at W = 3, L = 6, 24 high_po strips of L = 82.5 (the previous design) | 105.5 | 88.3 | 131.3 | 1.49 |
 
 The design with W = 0.15 diffusion meets the band while keeping the PTAT slope, but its width is below the generator's 0.42 um, and it depends on the width term above and on the diffusion's leakage, so we did not take it. An nfet in place of R, with its gate on NBIAS, gave no usable operating point at four sizes. The K units' own size moves the voltage across R a little (about 8 mV from W = 3, L = 6 to W = 6, L = 12) and takes out only part of the spread.
 
+Those designs left ff_hot at 1.30 times ss_hot or more. The next table has the designs tried against that ratio, all with IBN on nominal devices from the keeper_bias deck that signoff writes, run in plain ngspice on an edited copy of the schematic netlist. R is 24 strips, their length chosen to bring tt near 106 nA except where the lvt width alone changed.
+
+| Design | strip L | tt | ss_hot | ss_cold | ff_cold | ff_hot | ff_hot over ss_hot |
+|---|---|---|---|---|---|---|---|
+| svt K units (20 strips) | 68 | 104.7 | 116.8 | 74.5 | 101.0 | 152.4 | 1.305 |
+| MNk4 lvt, W = 3 (before) | 82.5 | 105.5 | 97.5 | 88.4 | 124.6 | 131.3 | 1.347 |
+| MNk4 lvt, W = 1.5 | 82.5 | 89.8 | 86.9 | 72.7 | 104.6 | 117.0 | 1.347 |
+| MNk4 lvt, W = 0.42 | 82.5 | 73.1 | 77.7 | 53.2 | 79.2 | 104.1 | 1.339 |
+| MNdiode and IBN units W = 1, L = 2, MNk4 W = 1.5 | 86.0 | 106.0 | 101.3 | 88.9 | 122.5 | 129.7 | 1.281 |
+| MNdiode and IBN units W = 0.75, L = 1.5, MNk4 W = 1.5 | 89.3 | 106.0 | 104.5 | 89.5 | 119.9 | 130.3 | 1.247 |
+| MNdiode and IBN units W = 1, L = 6, MNk4 W = 1.5 | 108.3 | 106.0 | 110.1 | 84.8 | 113.1 | 140.1 | 1.273 |
+| MNdiode and IBN units W = 0.6, L = 6, MNk4 W = 1 | 116.7 | 106.1 | 115.4 | 86.0 | 108.4 | 140.8 | 1.219 |
+| MNdiode and IBN units W = 0.6, L = 6, MNk4 W = 1.5 | 120.5 | 108.1 | 115.0 | 89.2 | 112.5 | 140.7 | 1.224 |
+| three diode and six IBN units W = 0.6, L = 6, MNk4 W = 1.2 (taken, then 16 strips of L = 124.2) | 82.5 | 108.7 | 116.8 | 89.7 | 113.3 | 141.1 | 1.208 |
+| MNdiode W = 1, L = 2, IBN units W = 3, L = 6, MNk4 W = 3 | 162.3 | 106.0 | 91.3 | 120.8 | 127.7 | 96.3 | 1.055 |
+
+A smaller lvt unit steepens the temperature slope but leaves ff_hot near 1.34 times ss_hot, because the lvt step moves with the process the same way as the resistors (the ss card raises the lvt threshold by 19 mV and the svt one by 15 mV). With only the lvt width and the strips to choose, 112 nA at ss_hot puts ff_hot near 150 nA, 4 nA over the band. Short diode and IBN units gave the process slope, but IBN then moved 4.8 and 5.2 percent with the supply against the 5 percent limit, because the IBN units' drains follow the supply. Long narrow units give both. One narrow diode unit and two IBN units met every band, but IBN's sigma at tt over 30 mismatch runs in the same plain ngspice set-up was 9.6 nA against 6.1 nA. The taken design therefore has three diode units and six IBN units (7.2 nA in that set-up), and R keeps its 24 strips of L = 82.5, which later became 16 longer ones. A narrow diode with wide IBN units makes the IBN to Iref ratio follow the process far too strongly (last row), and IBP falls to 61.6 nA at tt while IBN stays at 106 nA.
+
 ### Effect on the heads
 
-The flatter slope gives the hot corners less bias, and ss_hot, the slowest corner, now has 97 nA instead of 117 nA. Nominal devices, extracted keeper and tail, schematic heads (`signoff sim signoff/jords.toml strike_pw strike_nw --corner C --samples 0`, on 191bd33 and on 7ad42d8 before it):
+Nominal devices, extracted keeper and tail, schematic heads (`signoff sim signoff/jords.toml strike_pw strike_nw --corner C --samples 0`). Each cell gives the figure with svt K units (commit 7ad42d8), with the W = 3 lvt unit (191bd33) and with this design (9a52ddd), in that order.
 
-| Corner | least p-well charge (fC), before and now | FLAG delay at 20 fC (ns) | least n-well charge (fC) | FLAG delay at 30 fC (ns) |
+| Corner | least p-well charge (fC) | FLAG delay at 20 fC (ns) | least n-well charge (fC) | FLAG delay at 30 fC (ns) |
 |---|---|---|---|---|
-| tt | 17.78, 17.78 | 1.263, 1.256 | not run | not run |
-| ss_hot | 19.75, 20.88 | 2.187, no flag | 27.63, 29.03 | 1.945, 2.402 |
-| ss_cold | 19.19, 18.06 | 2.188, 1.822 | 23.41, 22.56 | 1.288, 1.238 |
-| ff_cold | 18.06, 16.94 | 1.078, 0.915 | 23.41, 22.56 | 0.857, 0.809 |
-| ff_hot | 14.97, 15.53 | 0.843, 0.899 | 25.66, 26.22 | 1.213, 1.341 |
+| tt | 17.78, 17.78, 17.50 | 1.263, 1.256, 1.228 | not run, not run, 25.38 | not run, not run, 1.247 |
+| ss_hot | 19.75, 20.88, 19.75 | 2.187, no flag, 2.175 | 27.63, 29.03, 27.34 | 1.945, 2.402, 1.937 |
+| ss_cold | 19.19, 18.06, 18.06 | 2.188, 1.822, 1.796 | 23.41, 22.56, 22.56 | 1.288, 1.238, 1.234 |
+| ff_cold | 18.06, 16.94, 17.22 | 1.078, 0.915, 0.976 | 23.41, 22.56, 22.84 | 0.857, 0.809, 0.829 |
+| ff_hot | 14.97, 15.53, 15.25 | 0.843, 0.899, 0.867 | 25.66, 26.22, 25.94 | 1.213, 1.341, 1.272 |
 
-head_n now misses 20 fC at ss_hot on nominal devices. With the present heads the two aims pull apart. Interpolating between the two runs, head_n needs about 112 nA at ss_hot, and ff_hot sits about 1.3 times above ss_hot at 125 C, so a bias that leaves ss_hot there puts ff_hot near 146 nA. The W = 0.15 diffusion design, which flattens the process instead, gave 19.19 fC and 1.72 ns at ss_hot and 18.91 fC and 1.23 ns at ff_cold (schematic keeper and tail, run on a copy of 7ad42d8 with that resistor).
+head_n detects 20 fC at every corner again. At ss_hot its FLAG follows a 20 fC strike after 2.18 ns, as with svt units only, which is still over the 2 ns of flag_delay_pw. head_p's n-well delay at ss_hot is back at 1.94 ns, and ss_cold keeps the gains of the flatter slope. At the crossings ss_low_rc and ff_high_rc (`signoff sim benches/unit/crossings.toml strike_pw strike_nw --corner C --samples 0`, schematic leaves) head_n detects 19.75 and 18.06 fC with FLAG after 1.87 and 1.08 ns, and head_p 27.63 and 22.00 fC with FLAG after 1.81 and 0.80 ns. doc/crossings.md has head_n missing at ss_low_rc (20.0 fC) with svt units only.
