@@ -264,11 +264,28 @@ proc tail {} {
 # MNhold, MPhold over MNkeep. Their drains on LN and LP face each other, so each
 # line is one short link. Then the start-up: MPstart over MNcap on the SU gate
 # line, and MNleak with its gate on VSS. Right, the reference's mirror units:
-# eleven nfets in a common-centroid row around MNdiode, and above them the pfets
-# as output, diode, mirror, output, then MPsense, shifted along the row so that
-# no pfet drop shares a column with an nfet rise. The resistor lies under the
-# VSS rail as the generator's array of 20 strips, turned on its side and joined
-# in series at alternate ends.
+# seventeen nfets in one row, where the eight K units, the three diode units
+# and the six IBN units each have their centroid on MNdiode2, and above them
+# the pfets as output, diode, mirror, output, then MPsense, shifted along the
+# row so that no pfet drop shares a column with an nfet rise. MNk4 is the row's
+# one lvt unit, and it and the diode and IBN units are narrower than the rest.
+# They share the K units' length and so their pitch. The resistor lies under
+# the VSS rail as the generator's array of strips, turned on its side and
+# joined in series at alternate ends, with a dummy strip tied to VSS at each
+# end.
+
+# an lvt unit placed as the device procedure places its svt units
+proc keeper_lvt_unit {name cx cy w l} {
+    global dev
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt $name w $w l $l nf 1 m 1 \
+        guard 0 topc 1 botc 1 full_metal 1
+    select cell $name
+    centre_selection $cx $cy
+    select clear
+    set dev($name) [list nfet $cx $cy $w $l]
+}
+
 proc keeper {} {
     global dev
     array unset dev
@@ -276,12 +293,22 @@ proc keeper {} {
     snap internal
 
     # reference units in row order, their sizes, and the resistor
-    set nfet_units {MNk1 MNout1 MNk2 MNk3 MNk4 MNdiode MNk5 MNk6 MNk7 MNout2 MNk8}
+    set nfet_units {
+        MNk1 MNout1 MNk2 MNout2 MNk3 MNout3 MNdiode1 MNk4 MNdiode2
+        MNk5 MNdiode3 MNout4 MNk6 MNout5 MNk7 MNout6 MNk8
+    }
     set pfet_units {MPout1 MPdiode MPmir MPout2 MPsense}
     lassign {3 6 2 8} w_nunit l_nunit w_punit l_punit
-    set pfet_first 3
-    set resistor_strips 20
-    set resistor_length 68
+    # With the pfets from the sixth unit on, a PBIAS gate via fell 0.03 um
+    # from a K unit's drain via, which breaks the via spacing rule.
+    set pfet_first 4
+    set lvt_units {MNk4}
+    set unit_width {MNk4 1.2}
+    foreach name {MNdiode1 MNdiode2 MNdiode3 MNout1 MNout2 MNout3 MNout4 MNout5 MNout6} {
+        lappend unit_width $name 0.6
+    }
+    set resistor_strips 16
+    set resistor_length 124.2
 
     set y_p 6.6
     set y_n 0.0
@@ -325,7 +352,15 @@ proc keeper {} {
     set x_mirror [expr {$x + $half_last + [half_width $l_nunit] + 0.4}]
     set k 0
     foreach name $nfet_units {
-        device $name nfet [expr {$x_mirror + $k * $pitch_n}] [expr {0.5 - $w_nunit / 2.0}] $w_nunit $l_nunit
+        set w $w_nunit
+        if {[dict exists $unit_width $name]} { set w [dict get $unit_width $name] }
+        set x_unit [expr {$x_mirror + $k * $pitch_n}]
+        set y_unit [expr {0.5 - $w / 2.0}]
+        if {$name in $lvt_units} {
+            keeper_lvt_unit $name $x_unit $y_unit $w $l_nunit
+        } else {
+            device $name nfet $x_unit $y_unit $w $l_nunit
+        }
         incr k
     }
 
@@ -369,7 +404,8 @@ proc keeper {} {
         drop {*}$terminal $y_vdd 0
     }
     foreach terminal {{MNinv L} {MNhold L} {MNkeep R} {MNcap L} {MNcap R} {MNleak L} {MNleak GB}
-            {MNout1 L} {MNdiode R} {MNout2 R}} {
+            {MNout1 L} {MNout2 L} {MNout3 L} {MNdiode1 L} {MNdiode2 R} {MNdiode3 R}
+            {MNout4 R} {MNout5 R} {MNout6 R}} {
         drop {*}$terminal $y_vss 0
     }
 
@@ -389,8 +425,8 @@ proc keeper {} {
         PDB   {{MPinv R} {MNinv R} {MPhold GB}} \
         PD    {{MPinv GB} {MPkeep GB}} \
         SU    {{MPstart GB} {MPsense L} {MNleak R}} \
-        NBIAS [concat $nbias_gates {{MNdiode L} {MPmir R} {MPstart R}}] \
-        IBN   {{MNout1 R} {MNout2 L}} \
+        NBIAS [concat $nbias_gates {{MNdiode1 R} {MNdiode2 L} {MNdiode3 L} {MPmir R} {MPstart R}}] \
+        IBN   {{MNout1 R} {MNout2 R} {MNout3 R} {MNout4 L} {MNout5 L} {MNout6 L}} \
         RS    $rs_terminals]
     set y 4.7
     foreach {name terminals} $tracks {
@@ -398,16 +434,18 @@ proc keeper {} {
         set y [expr {$y - 0.5}]
     }
 
-    # resistor: the generator's strips, turned so that they run along x
+    # resistor: the generator's strips, turned so that they run along x, with
+    # a dummy above and below the strips in use
     set x_res_left [escape_x MNk1 L]
     set res_half [expr {$resistor_length / 2.0 + 1.0}]
     set x_res_centre [expr {$x_res_left + $res_half}]
     set strip_pitch 0.83
-    set y_res_top [expr {$y_vss - 2.0}]
+    set y_dummy_top [expr {$y_vss - 2.0}]
+    set y_res_top [expr {$y_dummy_top - $strip_pitch}]
     set y_res_centre [expr {$y_res_top - ($resistor_strips - 1) * $strip_pitch / 2.0}]
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 Rarray w 0.35 l $resistor_length \
-        nx $resistor_strips m 1 guard 0 full_metal 1
+        nx [expr {$resistor_strips + 2}] m 1 guard 0 full_metal 1
     select cell Rarray
     rotate 90
     centre_selection $x_res_centre $y_res_centre
@@ -431,6 +469,18 @@ proc keeper {} {
     set x_tie [expr {$x_res_left - 1.7}]
     hwire metal1 $y_res_bottom $x_tie $x_res_left
     vwire metal1 $x_tie $y_res_bottom $y_vss
+
+    # Dummies: the top one rises to the rail at both ends, and the bottom one
+    # joins its ends on metal2 along the strip, because the series joins hold
+    # the right-hand column above it.
+    foreach x [list $x_res_left $x_res_right] {
+        vwire metal1 $x $y_dummy_top $y_vss
+    }
+    set y_dummy_bottom [expr {$y_res_bottom - $strip_pitch}]
+    hwire metal1 $y_dummy_bottom $x_tie $x_res_left
+    vwire metal1 $x_tie $y_dummy_bottom $y_res_bottom
+    foreach x [list $x_res_left $x_res_right] { via1 $x $y_dummy_bottom }
+    hwire metal2 $y_dummy_bottom $x_res_left $x_res_right
 
     # ports, in the schematic's order
     set x_port [expr {$x_left + 0.15}]
