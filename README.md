@@ -50,7 +50,7 @@ The runs of that whole run took 9,461 s in all (noise_white 3,066 s, noise_lp 1,
 
 Each head couples its well onto the sense gate G through Cc (9 x 9 um MIM) and biases G from a replica through Rb. The replica has four units, the same count and size as the sense (W 2, L 0.5 each), and each unit has its own feed, so the sense's standing current equals the replica's and their mismatch is that of two 4 um2 devices. The replica's decoupling Cr is a 29 x 29 um MIM (1.7 pF, ten times Cc), returned to the rail of the sense sources, VSS in head_n and VDD in head_p. The sense drives node X through a cascode against a pfet (head_n) or nfet (head_p) load, and a comparator and two inverters drive the line. head_p's X load is five units of its replica feed, 1.25 times the sense current at any bias, so that X rests at its rail at -40 C.
 
-The keeper makes IBN and IBP from a beta-multiplier in weak inversion: one nfet unit against eight with a 1.5 Mohm high_po resistor in their source, closed by a 1:1 pfet mirror, so each output is two units of n Vt ln 8 / R, about 104 nA at tt. It is proportional to absolute temperature and moves 1.9 to 3.3 percent between 1.62 and 1.98 V, where the chain of long pfets it replaces followed the supply. With it head_n detects 20 fC at every corner on nominal devices. Its start-up feeds NBIAS until the loop runs and then draws only leakage. doc/design_notes.md ("Bias that followed the supply") has the figures.
+The keeper makes IBN and IBP from a beta-multiplier in weak inversion, closed by a 1:1 pfet mirror. Its diode side is three nfet units of W 0.6, L 6, its other side eight units of L 6 (seven of W 3 and one lvt unit of W 1.2) over about 2 Mohm of res_high_po, and each output repeats the diode side's units twice, so IBN and IBP are about 108 nA at tt. The lvt unit carries most of that side's current, which flattens the law's slope with temperature to 25 to 30 percent over the range, and the narrow diode units lean against the resistors' process corner, so the currents stay within 90 to 141 nA (IBN) over the five corners while head_n still gets about 117 nA at ss_hot. They move 1.7 to 3.0 percent between 1.62 and 1.98 V. The start-up feeds the diode node until the loop runs and then draws only leakage, and a step of current into the diode node returns with under 1 percent of overshoot (bias_loop). doc/design_notes.md ("Bias that followed the supply", "Keeper bias over the corners") has the figures and every design tried.
 
 What is not done yet: the comparator still sums the sense current on X, so its trip depends on how long an excursion lasts (design review R1), a second reference to shape the trip's temperature slope is not built, and the armed current has grown with the matched replicas. doc/attempts/ records each attempt at the missed rows, and doc/windows.md the detection windows measured for three candidate networks.
 
