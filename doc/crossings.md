@@ -25,7 +25,7 @@ The unit benches judge themselves and stop with exit code 1 on a miss, which `si
 
 ## Results
 
-Run with `make crossings` on commit c366127, on the schematic netlists of the leaves with estimated wire loads, nominal devices (one sample each, `--samples 0`). That commit has the keeper's PTAT reference, head_p's X load of five feed units and the resized tail.
+Run with `make crossings` on commit 7f70c2d, on the schematic netlists of the leaves with estimated wire loads, nominal devices (one sample each, `--samples 0`). That commit has the keeper with one lvt K unit and narrow diode and output units (doc/design_notes.md, "Keeper bias over the corners"), head_p's X load of five feed units and the resized tail.
 
 | Block | Crossing | Figure | Result |
 |---|---|---|---|
@@ -41,17 +41,17 @@ Run with `make crossings` on commit c366127, on the schematic netlists of the le
 | keeper | ff_hot_lowv | marginn 24600, marginp 64 | met |
 | keeper | ss_low_rc | marginn 1.1e5, marginp 1230 | met |
 | keeper | ff_high_rc | marginn 3.3e6, marginp 2.8e5 | met |
-| head_n | ss_cold_lowv | 18.9 fC, 1.97 ns | met |
-| head_n | ff_hot_lowv | 15.3 fC, 0.97 ns | met |
-| head_n | ss_low_rc | 20.0 fC, 2.08 ns | missed |
-| head_n | ff_high_rc | 18.6 fC, 1.23 ns | met |
-| head_p | ss_cold_lowv | 23.7 fC, 1.22 ns | met |
-| head_p | ff_hot_lowv | 27.1 fC, 1.47 ns | met |
-| head_p | ss_low_rc | 27.9 fC, 1.84 ns | met |
-| head_p | ff_high_rc | 22.3 fC, 0.83 ns | met |
+| head_n | ss_cold_lowv | 17.8 fC, 1.62 ns | met |
+| head_n | ff_hot_lowv | 15.5 fC, 1.00 ns | met |
+| head_n | ss_low_rc | 19.8 fC, 1.87 ns | met |
+| head_n | ff_high_rc | 18.1 fC, 1.08 ns | met |
+| head_p | ss_cold_lowv | 22.6 fC, 1.17 ns | met |
+| head_p | ff_hot_lowv | 27.6 fC, 1.58 ns | met |
+| head_p | ss_low_rc | 27.6 fC, 1.81 ns | met |
+| head_p | ff_high_rc | 22.0 fC, 0.80 ns | met |
 
-The keeper, the tail and outdrv work at every crossing. Their slowest case is ss_cold_lowv, and the keeper's smallest margin, on LP at ff_hot_lowv, is still six times its limit.
+Every block works at every crossing on nominal devices. The keeper, the tail and outdrv are slowest at ss_cold_lowv, and the keeper's smallest margin, on LP at ff_hot_lowv, is still six times its limit. head_n's worst case is ss_low_rc, at 19.8 fC and 1.87 ns, one bisection step inside the limit. On commit c366127, with the purely PTAT keeper, head_n missed there at 20.03 fC and 2.08 ns, and on commit e2aff4c, with the chain bias and the first cut's heads, the heads missed at four crossings (head_n 21.4 fC at ss_cold_lowv and 26.2 fC at ss_low_rc, head_p 32.4 fC at ff_hot_lowv and 39.4 fC at ss_low_rc). The present keeper's currents spread wider at the crossings than at the corners (84.6 to 157.0 nA), because its narrow units lean against the resistors' corner, and no band row judges them there.
 
-head_n misses only at ss_low_rc, by one bisection step (20.03 fC) and 80 ps of delay. Its cause has not been traced: the low resistors there should raise the PTAT bias current above its ss_hot value, where head_n detects 19.5 fC. On commit e2aff4c, with the chain bias and the first cut's heads, the heads missed at four crossings (head_n 21.4 fC at ss_cold_lowv and 26.2 fC at ss_low_rc, head_p 32.4 fC at ff_hot_lowv and 39.4 fC at ss_low_rc). The miss stands as a listed case with detect_pw_20fc and flag_delay_pw, which are pending.
+The crossings take the heads on their schematics, which carry no estimate of their internal wiring (signoff/pending, head_wire_loads).
 
 Not run at the crossings: the noise, wake, main and power-up benches, and any mismatch sample.
