@@ -38,6 +38,13 @@ proc via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+# via2 with its metal2 and metal3 pads, half-sizes in um
+proc via2 {x y m2x m2y m3} {
+    rect metal2 [expr {$x - $m2x}] [expr {$y - $m2y}] [expr {$x + $m2x}] [expr {$y + $m2y}]
+    rect metal3 [expr {$x - $m3}] [expr {$y - $m3}] [expr {$x + $m3}] [expr {$y + $m3}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
 # Devices
 #
 # The generator centres a device on its origin when it has gate contacts at
@@ -517,11 +524,7 @@ proc keeper {} {
 # to the VDD rail. Rb lies under the VSS rail between two plain poly strips,
 # and reaches R and G on metal2 from Mr1's drain and Ms4's lower gate pad. Cc
 # stands over the shunt and Cr over the rest, with R brought up between them.
-proc head_n_via2 {x y} {
-    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.16}] [expr {$x + 0.185}] [expr {$y + 0.16}]
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
+proc head_n_via2 {x y} { via2 $x $y 0.185 0.16 0.25 }
 
 proc head_n_via3 {x y} {
     rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
@@ -761,11 +764,7 @@ proc head_n {} {
 # the NW end of the pfet row and Cr over the rest and over Rb, both clear of
 # the channel, and each top plate comes down beside its cap on metal4.
 
-proc head_p_via2 {x y} {
-    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
+proc head_p_via2 {x y} { via2 $x $y 0.19 0.19 0.19 }
 
 # A top plate comes down beside its cap at (x, y): a metal4 strap from the
 # plate, via3, then a metal3 pad to via2 on the net's metal2. (dx, dy) points
