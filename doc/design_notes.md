@@ -151,7 +151,7 @@ With the PTAT reference, head_p held LP high with no strike at ff_cold, where IB
 
 In the whole run of 55431b4 (CI clone, 8 cores) the 20 noise runs took 6,590 s of the 10,739 s of all runs, about 300 s each, and the sum exceeded the 8,000 s that a 2-core machine allows. Their transients ran with a 5 ps step limit across 500 ns. They now take the wake bench's breakpoint sawtooth and a 50 ps step: on a shared machine a noise_lp run at tt took 126 to 136 s and a noise_white run 260 to 270 s, with false-flag counts of 12 and 189 (white) and 13 and 108 (low-passed) against 11 and 621 and 13 and 109 before (the cap below came in between) (`signoff sim signoff/jords.toml noise_white noise_lp --corner tt --samples 2` on the tree after 55431b4). The bench-side clear also gives up once its RST pulses have charged a 1 pF integrator at 1 uA to 30 mV, about 80 pulses a record in the whole run of c366127, because with the present heads some samples' lines stayed asserted and the clear set FLAG again every few nanoseconds (2,086 rises in one ff_cold sample). A count above zero still fails its row.
 
-The strike bisections and the head window runs were the next largest share (strike_pw 1,595 s and strike_nw 1,132 s in the whole run of 6de29df). Their transients ran at 2 ps steps from start to end, because ngspice takes the print step as its step limit when none is given, so each 9 ns run had at least 4,500 points. They now have a 10 ps step limit, which ngspice still refines around the strike. At tt, nominal devices, strike_pw took 10 s instead of 34 s and printed the same least charge (17.78 fC) and a delay of 1.2625 ns against 1.2630 ns (`signoff sim signoff/jords.toml strike_pw --corner tt --samples 0` on 9dda610, with and without the limit). The noise benches' sawtooth set a breakpoint every 50 ps in the head window runs too, which carry no records, and each 480 ns ramp run took 23 s. Its period is now a parameter that those runs set to 1 us, and a ramp run takes about 1 s. The whole noise_white run at tt went from 195 s to 156 s with the same trips within 0.1 mV at head_n and 2.5 mV at head_p (bisection resolution), and strike peaks within 0.5 percent.
+The strike bisections and the head window runs were the next largest share (strike_pw 1,595 s and strike_nw 1,132 s in the whole run of 6de29df). Their transients ran at 2 ps steps from start to end, because ngspice takes the print step as its step limit when none is given, so each 9 ns run had at least 4,500 points. They now have a 10 ps step limit, which ngspice still refines around the strike. At tt, nominal devices, strike_pw took 10 s instead of 34 s and printed the same least charge (17.78 fC) and a delay of 1.2625 ns against 1.2630 ns (`signoff sim signoff/jords.toml strike_pw --corner tt --samples 0` on 9dda610, with and without the limit). The noise benches' sawtooth set a breakpoint every 50 ps in the head window runs too, which carry no records, and each 480 ns ramp run took 23 s. Its period is now a parameter that those runs set to 1 us, and a ramp run takes about 1 s. The whole noise_white run at tt went from 195 s to 156 s with the same trips within 0.1 mV at head_n and 2.5 mV at head_p (bisection resolution), and strike peaks within 0.5 percent. In the whole run of a4fb198 (CI clone, 8 cores) every run of the five configurations took 5,323 s in all, with strike_pw at 298 s and strike_nw at 268 s.
 
 ## Peak threshold against the head's current
 
