@@ -92,11 +92,15 @@ with ``signoff run signoff/jords.toml`` and ``signoff sim`` at the corner named.
    * - F9
      - The first run counts came to about 9,600 CPU-seconds.
      - minor
-     - Samples as in the locked limits. Each configuration's wall time is
-       printed by .ci/run.
+     - Samples as in the locked limits. Each configuration's wall time and
+       the sum of every run's time are printed by .ci/run. The wake and noise
+       records take long steps between breakpoints at the noise samples, and
+       the strike bisections a 10 ps step limit (design notes, "Wake run
+       time", "Noise bench run time").
      - .ci/run
-     - the sign-off took 809 s of wall time on 8 cores in the whole run of
-       4330467
+     - every run of the five configurations took 5,323 s in all, within the
+       8,000 s of a 2-core machine, and jords took 667 s of wall time on 8
+       cores, in the whole run of a4fb198
    * - S1
      - An I0 inversely proportional to the shunt's resistance against a fixed
        load current moves the trip by only a few mV at ss_cold and ff_hot,
