@@ -549,7 +549,8 @@ proc head_n {} {
 
     # matched row in order, the feeds above it, and their places
     set units {Mr1 Ms1 Ms2 Mr2 Mr3 Ms3 Ms4 Mr4 Mk}
-    set feeds {Mf1 2.5 Mf2 2.5 Mb 4 Mf3 2.5 Mf4 2.5}
+    set feeds {Mf1 2.2 Mf2 2.2 Mb 4 Mf3 2.2 Mf4 2.2}
+    set feed_slot 2.5
     lassign {2 0.5} w_unit l_unit
     set x_diode 14.0
     set x_sink 26.0
@@ -579,12 +580,13 @@ proc head_n {} {
     set x_centroid [expr {$x_sink - $count / 2.0 * $pitch}]
 
     # Feeds and bias diode, centred on Mb. The row stops short of Mk, so that
-    # the comparator pfet can stand over it and Y stays short.
+    # the comparator pfet can stand over it and Y stays short. Each feed keeps
+    # a 2.5 um slot, so that its pads' drops clear the matched row's.
     set width 0
-    foreach {name l} $feeds { set width [expr {$width + 2 * [half_width $l] + 0.3}] }
+    foreach {name l} $feeds { set width [expr {$width + 2 * [half_width [expr {max($l, $feed_slot)}]] + 0.3}] }
     set x [expr {$x_diode - ($width - 0.3) / 2.0}]
     foreach {name l} $feeds {
-        set half [half_width $l]
+        set half [half_width [expr {max($l, $feed_slot)}]]
         set x [expr {$x + $half}]
         device $name pfet $x [expr {$y_p_edge + 0.21}] 0.42 $l
         set x [expr {$x + $half + 0.3}]

@@ -78,12 +78,12 @@ C {devices/lab_pin.sym} 1180 600 0 0 {name=l41 lab=IBN}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l42 lab=VDD}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l43 lab=VDD}
 T {bias diode, IBN drawn by the keeper} 1260 540 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=Mf1 L=2.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=Mf1 L=2.2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l44 lab=R}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l45 lab=IBN}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l46 lab=VDD}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l47 lab=VDD}
-T {replica feed 1 of 4, one per replica unit} 60 840 0 0 0.25 0.25 {}
+T {replica feed 1 of 4, one per replica unit; L 2.2 for the rest current that 20 fC at ss_hot needs} 60 840 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=Ml L=0.5 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 930 0 0 {name=l48 lab=X}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l49 lab=IBN}
@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} 20 1770 0 0 {name=l100 lab=R}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l101 lab=R}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l102 lab=VSS}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l103 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=Mf2 L=2.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=Mf2 L=2.2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2130 0 0 {name=l104 lab=R}
 C {devices/lab_pin.sym} -20 2100 0 0 {name=l105 lab=IBN}
 C {devices/lab_pin.sym} 20 2070 0 0 {name=l106 lab=VDD}
@@ -147,7 +147,7 @@ C {devices/lab_pin.sym} 420 1770 0 0 {name=l108 lab=R}
 C {devices/lab_pin.sym} 380 1800 0 0 {name=l109 lab=R}
 C {devices/lab_pin.sym} 420 1830 0 0 {name=l110 lab=VSS}
 C {devices/lab_pin.sym} 420 1800 0 0 {name=l111 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2100 0 0 {name=Mf3 L=2.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2100 0 0 {name=Mf3 L=2.2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 2130 0 0 {name=l112 lab=R}
 C {devices/lab_pin.sym} 380 2100 0 0 {name=l113 lab=IBN}
 C {devices/lab_pin.sym} 420 2070 0 0 {name=l114 lab=VDD}
@@ -157,7 +157,7 @@ C {devices/lab_pin.sym} 820 1770 0 0 {name=l116 lab=R}
 C {devices/lab_pin.sym} 780 1800 0 0 {name=l117 lab=R}
 C {devices/lab_pin.sym} 820 1830 0 0 {name=l118 lab=VSS}
 C {devices/lab_pin.sym} 820 1800 0 0 {name=l119 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2100 0 0 {name=Mf4 L=2.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2100 0 0 {name=Mf4 L=2.2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 2130 0 0 {name=l120 lab=R}
 C {devices/lab_pin.sym} 780 2100 0 0 {name=l121 lab=IBN}
 C {devices/lab_pin.sym} 820 2070 0 0 {name=l122 lab=VDD}
