@@ -37,5 +37,8 @@ These raise head_n's static trip towards the window's centre by loading X with m
 | 11 | The committed feeds (0.67 uA rest), X load W = 1.7, L = 0.5, the same low-threshold comparator pfet | ramp trip 51.6 mV, pulse trip 117.3 mV (128 percent over), 21.2 fC | The same charge at X, with more rest current: the pulse trip moves up with the static one and passes the 20 fC strike (113.3 mV) before the static trip reaches the low-passed noise's largest peaks at the hot corners |
 
 | 12 | Attempt 10's sense and X load (feeds L = 5 um), with the comparator pfet's gate coupled from X through an 18 fF MIM capacitor and biased at its own turn-on by a diode replica (pfet W = 0.84, L = 0.5, at about 20 nA from an nfet on R) through 100 um of xhigh_po, so that X needs to fall by tens of millivolts rather than a threshold | ramp trip 79.8 mV, pulse trip 156.1 mV (96 percent over), 28.8 fC, 3.18 uA armed; 0 false flags | In a transient of the 20 fC strike at tt (a probing deck run through `signoff sim` and not kept) the sense drains' node jumped 90 mV with G and took 200 ps to come back, so X fell only 70 mV, and after it fell the coupled pfet at 20 nA moved its output by 8 mV in 500 ps. The coupling cut the swing at X, but the stage behind it had no current to use it. Its output also rested at 0.58 V, between the rails, at the sizes that let it move at all |
+| 13 | Not a peak threshold: the committed head with its replica feeds at L = 2.2 um instead of 2.5 um (about 15 percent more rest current in the sense and the replica), with the keeper of 9a52ddd, as committed in 00ed53f | 16.9 to 19.2 fC and 1.46 to 1.81 ns at ss_hot over the five samples (before 18.9 to 20.9 fC, two without a flag at 20 fC), 14.4 to 18.1 fC and 1.34 to 1.72 ns at ss_cold (before 16.7 to 19.5 fC, up to 2.16 ns); armed current 3.60 to 4.01 uA at tt | Meets the row at the slow corners on the schematic, at 0.2 uA more armed current (idd_armed, attempt 7). The trip still sums charge, so the noise rows stay open, and the head's extracted wiring is not in these figures |
+
+Figures of attempt 13 come from `signoff sim` of strike_pw at ss_hot and ss_cold with the five samples, on a copy of signoff/jords.toml with the variant as head_n's schematic, on the tree of ae99ab8; the whole run that follows it is in the README.
 
 Attempts 10 to 12 show the budget behind design review R1 and A2 (doc/design_notes.md, "Peak threshold against the head's current").

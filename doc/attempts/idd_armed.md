@@ -22,6 +22,7 @@ Made with `signoff sim` on the project's idd and strike_pw benches at tt, nomina
 | 5 | As 3, with head_n's replica feeds at L = 3.5 um | 2.50 uA | The least detected p-well charge rose to 20.0 fC at tt |
 
 | 6 | As 3, with the keeper's PTAT reference and head_p's bias diode at L = 6 um (its feeds 1.4 times stronger, for detection at the hot corners), as committed in c366127 | 3.36 to 3.89 uA over the three samples (whole run of c366127) | head_p's standing current rose with its feeds |
+| 7 | As 6 with the keeper of 9a52ddd (one lvt K unit, narrow diode units), and head_n's replica feeds at L = 2.2 um instead of 2.5 um (about 15 percent more rest current), as committed in 00ed53f, for detection and delay at the slow corners | 3.60 to 4.01 uA over the three samples (`signoff sim signoff/jords.toml idd --corner tt` on the tree of ae99ab8, with the variant in a copy of jords.toml) | The extra sense and replica current is the price of 20 fC at ss_hot with the summing comparator (detect_pw_20fc, attempt 13); the row moves further away |
 
 With matched replicas the supply current is about twice the sense current plus the bias, and the first cut's comparator needs about 0.7 uA of sense current for 20 fC, so the row stays open until the head detects with less current.
 
