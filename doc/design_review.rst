@@ -47,7 +47,8 @@ with ``signoff run signoff/jords.toml`` and ``signoff sim`` at the corner named.
        The first cut needed a longer shunt than the plan's 100 to 200 ps to
        reach 20 fC at the power the heads are allowed.
      - make sweep (doc/cosizing.csv), detect_pw_20fc at ss_hot
-     - open: up to 25.7 fC at ss_hot (whole run of 4330467)
+     - detection met on the head schematics, up to 19.2 fC at ss_hot (whole
+       run of 0c0fffa); the noise rows at ss_hot stay open
    * - F4
      - A bias gated by PD is still settling when READY rises.
      - serious
@@ -55,7 +56,8 @@ with ``signoff run signoff/jords.toml`` and ``signoff sim`` at the corner named.
        0.6 pF. The main bench wakes with PD 100 ps before an edge and strikes
        at READY + 1 ns, and the wake bench adds white noise.
      - main_tt, main_corners, ready_20ns, wake_no_flag
-     - main_tt met; the other rows are pending on F2
+     - main_tt, main_corners and ready_20ns met on the head schematics (whole
+       run of 0c0fffa); wake_no_flag pending with the noise rows
    * - F5
      - The bias resistor ends on the replica's 1/gm, so the high-pass at the
        sense gate falls to a few MHz.
@@ -275,13 +277,19 @@ extracted, and each names its run.
      - The comparator's weak overdrive sets the delay: 2.87 to 2.99 ns at
        ss_cold.
      - serious
-     - Not fixed; the same comparator.
+     - The same comparator, with the PTAT keeper, head_n's feeds at
+       L = 2.2 um and the tail's wider set path: on the head schematics the
+       p-well delay is 0.76 to 1.81 ns at every corner and sample, and the
+       n-well delay reaches 2.25 ns in one ss_hot sample and none in another
+       (whole run of 0c0fffa). The drawn heads are slower again (design
+       notes, "Summing comparator against its own wiring").
      - flag_delay_pw, flag_delay_nw
-     - open, pending
+     - p-well met on the schematics; n-well open, pending
    * - R14
      - The armed current has no room: 2.01 to 2.18 uA at tt.
      - serious
-     - Not fixed, and worse with matched replicas (R4).
+     - Not fixed, and worse with matched replicas (R4) and head_n's stronger
+       feeds: 3.60 to 4.01 uA at tt (whole run of 0c0fffa).
      - idd_armed
      - open, pending
    * - A1
