@@ -46,17 +46,18 @@ Vstep step 0 pulse(0 1 {tready - 0.5n} 2.5p 2.5p 2.5p 10p)
 Rstep step 0 1k
 
 * the bench's times, read back by the control block
+Vt_ramp t_ramp 0 {tramp}
 Vt_pd t_pd 0 {tpd}
 Vt_strike t_strike 0 {tstrike}
 
 .control
 set num_threads=1
-let stop = 0
 op
 let stop = v(t_strike) + 7n
 set stop = "$&stop"
 tran 1n $stop 0 1n
 meas tran vsup find v(vdd) at=2u
+let tramp = v(t_ramp)[0]
 let tpd = v(t_pd)[0]
 let tstrike = v(t_strike)[0]
 let half = vsup/2
@@ -81,7 +82,7 @@ else
     let failures = failures + 1
   end
 end
-if time[length(time) - 1] < $&stop - 1e-12
+if time[length(time) - 1] < $stop - 1e-12
   echo "power-up run void: the transient stopped early"
 else
   print failures
@@ -107,8 +108,8 @@ let tp = -1
 meas tran tn when off_n=2m cross=LAST from=0 to=$&tpd
 meas tran tp when off_p=2m cross=LAST from=0 to=$&tpd
 if rn_pd > 0 and rp_pd > 0 and drift < 1m and tn > 0 and tp > 0
-  let replica_n_us = (tn - 1u)*1e6
-  let replica_p_us = (tp - 1u)*1e6
+  let replica_n_us = (tn - tramp)*1e6
+  let replica_p_us = (tp - tramp)*1e6
   let replica_settle_us = max(replica_n_us, replica_p_us)
   print replica_n_us replica_p_us replica_settle_us
 else
