@@ -320,10 +320,12 @@ extracted, and each names its run.
      - serious
      - The new PTAT reference has a start-up that draws only leakage once the
        loop runs. From a 1 us supply ramp both bias currents reach 90 percent
-       within 1.3 to 3.9 us (extracted keeper) at the five corners. The minimum PD
-       time of 15 us stands, from powerup_strike.
-     - bias_startup, bias_settled, powerup_strike
-     - start-up shown; powerup_strike open with the detect rows
+       within 1.3 to 3.9 us (extracted keeper) at the five corners. The
+       heads' replica nodes settle within 6.13 us at ss_cold, so the minimum
+       PD time is 9 us and the powerup bench releases PD exactly then (whole
+       run of 0c0fffa).
+     - bias_startup, bias_settled, powerup_replica_settled, powerup_strike
+     - fixed; powerup_strike met on the head schematics
    * - A5
      - The sequencer's clock draws about 22 uA on DVDD.
      - serious
