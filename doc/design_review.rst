@@ -214,11 +214,13 @@ extracted, and each names its run.
      - head_charge takes the trip from a fast transient, so its ratios read
        wrong.
      - serious
-     - Superseded: the trip is now measured at G from a slow ramp and from a
-       300 ps pulse in noise_white. The head_charge rows stay printed and
-       pending until the bench is retired.
-     - noise_white's head window figures
-     - open, pending
+     - head_charge reads the comparator's trip on X while G ramps 0.3 V in
+       200 ns, and the stand-in's comparator can lag X, so a trip read from a
+       fast transient fails its test. At tt the trip on X moved from 0.38 V
+       to 1.04 V, and the strike ratio from 0.66 to 1.31 (noise ratio 0.58).
+     - tests/test_benches.py (head_charge with and without a comparator lag),
+       head_charge_strike, head_charge_noise
+     - fixed; head_charge_strike still open with R1
    * - R6
      - powerup and main could pass a flag that came just before the strike.
      - serious

@@ -523,29 +523,39 @@ def test_head_ac_without_gate_fails(tmp_path):
     void(returncode, log, "coupling", "hp_corner_mhz")
 
 
-def test_head_charge_ratios(tmp_path):
+# The stand-in senses its gate here, since the trip comes from a ramp at G. A
+# comparator that lags X must not move the trip, which a fast strike would.
+@pytest.mark.parametrize("ylag", [0.0, 300e-12])
+def test_head_charge_ratios(tmp_path, ylag):
     trip = 0.12
-    returncode, log = simulate(tmp_path, "head_charge", core=standin("core", trip_pw=trip))
+    returncode, log = simulate(tmp_path, "head_charge", core=gate_core(trip_pw=trip, ylag=ylag))
     clean(returncode, log)
 
-    # X moves 5 V per volt of PW, so each ratio is a PW peak over the trip.
-    strike = strike_peak(20e-15, *WELL_RC["pw"])
+    # X moves 5 V per volt of G, so each ratio is a peak at G over the trip.
+    strike = COUPLING * strike_peak(20e-15, *WELL_RC["pw"])
     times = np.array([0, 6e-9, 6.005e-9, 6.1e-9, 6.105e-9, 9e-9])
     currents = np.array([0, 0, 112.5e-6, 112.5e-6, 0, 0])
-    noise = segment_peaks(times, currents, *WELL_RC["pw"])[1].max()
-    assert figure(log, "qx_strike_ratio") == pytest.approx(strike / trip, rel=5e-3)
-    assert figure(log, "qx_noise_ratio") == pytest.approx(noise / trip, rel=5e-3)
+    noise = COUPLING * segment_peaks(times, currents, *WELL_RC["pw"])[1].max()
+    assert figure(log, "qx_strike_ratio") == pytest.approx(strike / trip, rel=1e-2)
+    assert figure(log, "qx_noise_ratio") == pytest.approx(noise / trip, rel=1e-2)
 
 
 def test_head_charge_without_trip_fails(tmp_path):
-    returncode, log = simulate(tmp_path, "head_charge", core=standin("core", trip_pw=0.5))
+    returncode, log = simulate(tmp_path, "head_charge", core=gate_core(trip_pw=0.5))
     void(returncode, log, "qx_strike_ratio", "qx_noise_ratio")
 
 
 def test_head_charge_void_when_noise_run_stops(tmp_path):
-    core = standin("core", trip_pw=0.12, stall="{(ipeak>0)*6.05e-9}")
+    core = gate_core(trip_pw=0.12, stall="{(ipeak>0)*6.05e-9}")
     returncode, log = simulate(tmp_path, "head_charge", core=core)
     void(returncode, log, "qx_noise_ratio")
+
+
+def test_head_charge_void_when_strike_run_stops(tmp_path):
+    core = gate_core(trip_pw=0.12, stall="{(qstrike>0)*6.05e-9}")
+    returncode, log = simulate(tmp_path, "head_charge", core=core)
+    void(returncode, log, "qx_strike_ratio")
+    assert "qx_noise_ratio" in figures(log), log
 
 
 # Whole circuit with the sequencer

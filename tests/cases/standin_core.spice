@@ -7,7 +7,7 @@
 .param standin_delay=200p standin_rise=500p standin_hold=1
 .param standin_stall=0
 .param standin_start=0 standin_first=0 standin_second=0 standin_step=60n
-.param standin_lag=0
+.param standin_lag=0 standin_ylag=0
 .param standin_settle_pw=0 standin_settle_nw=0
 
 * One head serves either well. It senses V(HIGH) - V(LOW), so head_n sees PW
@@ -15,7 +15,8 @@
 * from the replica, upward at head_n and downward at head_p.
 * The sensed excursion passes a first-order lag of standin_lag, X falls 5 V per
 * volt from 1.5 V, and Y crosses mid-supply exactly where the lagged excursion
-* equals trip.
+* equals trip. A positive standin_ylag also lags Y behind X, as a comparator's
+* own delay would.
 .subckt standin_head VDD VSS PD HIGH LOW OUT trip=0.1 replica=0.5 sign=1 settle=0
 Eexcursion e VSS HIGH LOW {sign}
 
@@ -36,7 +37,9 @@ Rlag input lagged 1k
 Clag lagged VSS {standin_lag/1k}
 Vrest rest VSS 1.5
 Ex x rest lagged VSS -5
-By y VSS v = v(VDD)*0.5*(1 + tanh((1.5 - 5*trip - v(x))/20m))
+Rylag x xlate 1k
+Cylag xlate VSS {standin_ylag/1k}
+By y VSS v = v(VDD)*0.5*(1 + tanh((1.5 - 5*trip - v(xlate))/20m))
 Eout OUT VSS y VSS 1
 .ends standin_head
 
