@@ -161,6 +161,12 @@ A comparator whose trip for a 300 ps pulse is within 10 percent of its static tr
 
 Both heads were drawn (layout/core.tcl) and pass DRC and LVS, but their extracted netlists are much slower than the schematics. From strike onset to the line at mid-supply, head_n takes 819 to 1,425 ps extracted against 290 to 518 ps on the schematic for 40 fC, and head_p 545 to 1,138 ps against 317 to 583 ps for 60 fC (`signoff run signoff/head_n.toml` and `signoff/head_p.toml`, the schematic with `signoff sim --schematic`). The comparator integrates a few hundred nanoamperes on X, so every femtofarad of wire on X, XC (the sense drains) and Y costs tens of picoseconds. At tt in head_n, removing the extracted wiring from X (2.8 fF) alone saved 285 ps, from Y (4.8 fF) 271 ps and from XC (7.9 fF) 253 ps. With both extracted heads in the macro, the least p-well charge at tt rose from 17.8 to 31.8 fC and the main bench failed two steps at tt (`signoff sim` of strike_pw and main at tt on a copy of signoff/jords.toml with the two layouts, commit c924670). The macro's benches therefore still simulate the heads' schematics, and the schematics carry no estimate of this wiring. A head whose comparator does not integrate on its internal nodes would not pay this, which is one more reason for the peak threshold of design review R1.
 
+## Cascode ceiling on head_p's X
+
+head_p's cascode Mc has its gate at VSS, so the sense drains XC sit one cascode gate-source voltage above VSS, and X can never rise above XC. With the pfet_01v8_lvt cascode XC rests at 0.55 V at ss_hot and reaches about 0.72 to 0.85 V during a 30 fC strike, while the comparator nfet Mq needs 0.58 to 0.62 V on X to pull Y below its source Mk. A sample with a weak sense or a strong load therefore brings X only just past the trip. In mismatch sample 4 at ss_hot X peaks at 628 mV against a static trip of 592 mV, Y falls too slowly, and FLAG is not set by 30 fC. The strike first pulls XC down by 0.1 V through the sense devices' gate-drain capacitance, which cuts the sense current to a fifth of its rest value for about 150 ps, so the budget is tighter than the rest currents suggest.
+
+With an svt pfet_01v8 cascode of the same size XC rests at 0.97 V and X peaks at 0.78 V in that sample, and n-well detection met 30 fC in all 25 samples (doc/attempts/detect_nw_30fc.md, attempt 2). The delay did not follow, because one sample's comparator needs 672 mV and Y still crosses mid-supply only 1.55 ns after the strike at ss_hot. Figures come from `signoff sim` of strike_nw and of a probing deck outside the project, on a copy of signoff/jords.toml with the variant as head_p's schematic (tree of 305f83d, schematic heads). A larger gap between the ceiling and Mq's trip, or a comparator that does not wait for X to integrate, is what head_p still needs.
+
 ## Keeper bias over the corners
 
 IBN and IBP must stay within 78 to 146 nA at all five corners, and head_n needs about 112 nA at ss_hot to detect 20 fC there. The sign-off pairs ss devices with high resistors and ff devices with low ones, and at 125 C the resistors alone put ff_hot about 1.34 times above ss_hot, while the two limits allow 146 / 112 = 1.30. The reference's temperature slope does not move that ratio, so the reference also has to lean against the process.
