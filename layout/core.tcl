@@ -877,7 +877,7 @@ proc head_p {} {
         if {$name eq "stub"} {
             lappend stubs [list $x $y $w $l]
         } else {
-            head_p_device $name [expr {$name eq "Mc" ? "pfet_01v8_lvt" : "pfet_01v8"}] \
+            head_p_device $name pfet_01v8 \
                 $x $y $w $l [expr {$name in {Mk Mc} ? "GT" : "GB"}]
         }
         set wp_max [expr {max($wp_max, $w)}]

@@ -66,12 +66,12 @@ C {devices/lab_pin.sym} 380 600 0 0 {name=l33 lab=G}
 C {devices/lab_pin.sym} 420 570 0 0 {name=l34 lab=VDD}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l35 lab=VDD}
 T {sense unit 4 of 4, 4 um2 in all} 460 540 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=Mc L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=Mc L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 630 0 0 {name=l36 lab=X}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l37 lab=VSS}
 C {devices/lab_pin.sym} 820 570 0 0 {name=l38 lab=XC}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l39 lab=VDD}
-T {low-threshold cascode, gate at VSS} 860 540 0 0 0.25 0.25 {}
+T {cascode, gate at VSS; standard threshold, so XC rests higher and X can rise past the trip} 860 540 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=Mb L=6 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l40 lab=IBP}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l41 lab=IBP}
