@@ -165,7 +165,7 @@ Both heads were drawn (layout/core.tcl) and pass DRC and LVS, but their extracte
 
 head_p's cascode Mc has its gate at VSS, so the sense drains XC sit one cascode gate-source voltage above VSS, and X can never rise above XC. With the pfet_01v8_lvt cascode XC rests at 0.55 V at ss_hot and reaches about 0.72 to 0.85 V during a 30 fC strike, while the comparator nfet Mq needs 0.58 to 0.62 V on X to pull Y below its source Mk. A sample with a weak sense or a strong load therefore brings X only just past the trip. In mismatch sample 4 at ss_hot X peaks at 628 mV against a static trip of 592 mV, Y falls too slowly, and FLAG is not set by 30 fC. The strike first pulls XC down by 0.1 V through the sense devices' gate-drain capacitance, which cuts the sense current to a fifth of its rest value for about 150 ps, so the budget is tighter than the rest currents suggest.
 
-With an svt pfet_01v8 cascode of the same size XC rests at 0.97 V and X peaks at 0.78 V in that sample, and n-well detection met 30 fC in all 25 samples (doc/attempts/detect_nw_30fc.md, attempt 2). The delay did not follow, because one sample's comparator needs 672 mV and Y still crosses mid-supply only 1.55 ns after the strike at ss_hot. Figures come from `signoff sim` of strike_nw and of a probing deck outside the project, on a copy of signoff/jords.toml with the variant as head_p's schematic (tree of 305f83d, schematic heads). A larger gap between the ceiling and Mq's trip, or a comparator that does not wait for X to integrate, is what head_p still needs.
+With an svt pfet_01v8 cascode of the same size XC rests at 0.97 V and X peaks at 0.78 V in that sample, and n-well detection met 30 fC in all 25 samples (doc/attempts/detect_nw_30fc.md, attempt 2). The delay did not follow, because one sample's comparator needs 672 mV and Y still crosses mid-supply only 1.55 ns after the strike at ss_hot. Figures come from `signoff sim` of strike_nw and of a probing deck outside the project, on a copy of signoff/jords.toml with the variant as head_p's schematic (tree of 305f83d, schematic heads). head_p now has the svt cascode. A larger gap between the ceiling and Mq's trip, or a comparator that does not wait for X to integrate, is what head_p still needs.
 
 ## Keeper bias over the corners
 
