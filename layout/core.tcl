@@ -511,19 +511,20 @@ proc keeper {} {
 
 # head_n
 #
-# The nfet row holds the shunt Mh1 and the clamp Mpd on the left, with their
-# drains on PW joined directly, then the sense and replica units interdigitated
-# as Mr1 Ms1 Ms2 Mr2 Mr3 Ms3 Ms4 Mr4, whose two centroids coincide, and the
-# comparator sink Mk as a ninth unit beside Mr4. A poly stub at each end of
-# that row stands in for the dummies, so no dummy device is extracted. The
-# feeds and the bias diode sit above as Mf1 Mf2 Mb Mf3 Mf4, centred on Mb. The
-# comparator pfet stands over Mk, then come the X load, the cascode, the two
-# inverter columns and the line driver, packed so that X and Y stay short:
-# the comparator sums charge on X, and every femtofarad there costs tens of
-# picoseconds. Mh1 and Mc have no pfet above them, so their gates rise straight
-# to the VDD rail. Rb lies under the VSS rail between two plain poly strips,
-# and reaches R and G on metal2 from Mr1's drain and Ms4's lower gate pad. Cc
-# stands over the shunt and Cr over the rest, with R brought up between them.
+# The nfet row holds the shunt Mh1 and the clamp Mpd on the left, then the
+# sense and replica units interdigitated as Mr1 Ms1 Ms2 Mr2 Mr3 Ms3 Ms4 Mr4,
+# whose two centroids coincide, and the comparator sink Mk as a ninth unit,
+# with a poly stub at each end at the unit pitch. The feeds and the bias
+# diode sit above as Mf1 Mf2 Mb Mf3 Mf4, centred on Mb.
+#
+# The comparator sums a few hundred nanoamperes on X, XC and Y, so every
+# femtofarad there costs tens of picoseconds. Its devices stand together
+# right of Mk: Mq over the stub, Ml beside it over Mc, then the two inverter
+# columns and the line driver. X and Y are short metal1, the sense drains
+# meet in pairs on one metal2 strap, G runs under the row and IBN over the
+# VDD rail, so the channel holds only XC and R. Rb lies under the VSS rail
+# and Cr under Rb, clear of every comparator node, and Cc stands over the
+# shunt.
 proc head_n_via2 {x y} { via2 $x $y 0.185 0.16 0.25 }
 
 proc head_n_via3 {x y} {
@@ -541,176 +542,225 @@ proc head_n_mim {name cx cy side} {
     select clear
 }
 
+# A device with its gate contact on one end only (GT or GB), so that no
+# spare gate pad sits in the way of X. The generator then centres the
+# device's box rather than its diffusion: the box reaches 0.44 um (nfet) or
+# 0.5 um (pfet) past the diffusion on the contact end and 0.13 or 0.31 um on
+# the other.
+proc head_n_device {name type cx cy w l gate} {
+    global dev
+    set bottom [expr {$gate eq "GB"}]
+    set shift [expr {($type eq "nfet" ? 0.31 : 0.19) / 2.0 * ($bottom ? 1 : -1)}]
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf 1 m 1 \
+        guard 0 topc [expr {!$bottom}] botc $bottom full_metal 1
+    select cell $name
+    centre_selection $cx [expr {$cy - $shift}]
+    select clear
+    set dev($name) [list $type $cx $cy $w $l]
+    if {$l < 0.5} {
+        set sign [expr {$bottom ? -1 : 1}]
+        lassign [pin $name $gate] x y
+        rect metal1 [expr {$x - 0.145}] [expr {$y - $sign * 0.115}] \
+            [expr {$x + 0.145}] [expr {$y + $sign * 0.2}]
+    }
+}
+
 proc head_n {} {
     global dev
     array unset dev
     load head_n -force
     snap internal
 
-    # matched row in order, the feeds above it, and their places
     set units {Mr1 Ms1 Ms2 Mr2 Mr3 Ms3 Ms4 Mr4 Mk}
+    array set side {
+        Mr1 {VSS R}  Ms1 {VSS XC}  Ms2 {XC VSS}  Mr2 {R VSS}  Mr3 {VSS R}
+        Ms3 {VSS XC}  Ms4 {XC VSS}  Mr4 {R VSS}  Mk {VSS Y}
+    }
     set feeds {Mf1 2.2 Mf2 2.2 Mb 4 Mf3 2.2 Mf4 2.2}
     set feed_slot 2.5
     lassign {2 0.5} w_unit l_unit
+    set x_centroid 15.0
     set x_diode 14.0
-    set x_sink 26.0
-    set y_n_edge 0.0
-    set y_p_edge 6.0
+    set y_p 2.6
     set y_vss -3.09
-    set y_vdd 7.94
+    set y_vdd [expr {$y_p + 1.94}]
+    set y_g -2.275
+    set y_xc 0.95
+    set y_r 1.6
+    set x_left -2.8
 
     # shunt and clamp, drains joined on PW
-    device Mpd nfet 0.0 [expr {$y_n_edge - 0.5}] 1 0.15
-    device Mh1 nfet 2.225 [expr {$y_n_edge - 0.5}] 1 1.0
+    device Mpd nfet 0.0 -0.5 1 0.15
+    device Mh1 nfet 2.225 -0.5 1 1.0
     link {Mpd R} {Mh1 L}
+    set x_pw [expr {([lindex [pin Mpd R] 0] + [lindex [pin Mh1 L] 0]) / 2.0}]
 
-    # sense and replica units, ending on Mk, with a poly stub at each end at
-    # the unit pitch
+    # matched row at the unit pitch, a stub at each end
     set pitch [expr {2 * [half_width $l_unit] + 0.3}]
-    set count [llength $units]
-    set k [expr {1 - $count}]
+    set k 1
     foreach name $units {
-        device $name nfet [expr {$x_sink + $k * $pitch}] [expr {$y_n_edge - $w_unit / 2.0}] $w_unit $l_unit
+        device $name nfet [expr {$x_centroid + ($k - 4.5) * $pitch}] [expr {-$w_unit / 2.0}] $w_unit $l_unit
         incr k
     }
-    foreach x [list [expr {$x_sink - $count * $pitch}] [expr {$x_sink + $pitch}]] {
-        rect poly [expr {$x - $l_unit / 2.0}] [expr {$y_n_edge - $w_unit - 0.13}] \
-            [expr {$x + $l_unit / 2.0}] [expr {$y_n_edge + 0.13}]
+    foreach k {0 10} {
+        set x [expr {$x_centroid + ($k - 4.5) * $pitch}]
+        rect poly [expr {$x - $l_unit / 2.0}] [expr {-$w_unit - 0.13}] [expr {$x + $l_unit / 2.0}] 0.13
     }
-    set x_centroid [expr {$x_sink - $count / 2.0 * $pitch}]
+    set x_k [lindex $dev(Mk) 1]
 
-    # Feeds and bias diode, centred on Mb. The row stops short of Mk, so that
-    # the comparator pfet can stand over it and Y stays short. Each feed keeps
-    # a 2.5 um slot, so that its pads' drops clear the matched row's.
+    # feeds and bias diode, centred on Mb
     set width 0
     foreach {name l} $feeds { set width [expr {$width + 2 * [half_width [expr {max($l, $feed_slot)}]] + 0.3}] }
     set x [expr {$x_diode - ($width - 0.3) / 2.0}]
     foreach {name l} $feeds {
         set half [half_width [expr {max($l, $feed_slot)}]]
         set x [expr {$x + $half}]
-        device $name pfet $x [expr {$y_p_edge + 0.21}] 0.42 $l
+        device $name pfet $x [expr {$y_p + 0.21}] 0.42 $l
         set x [expr {$x + $half + 0.3}]
     }
 
-    # Comparator pfet over Mk, then the X load, with the cascode's drain under
-    # the load's so that one line joins them to X. The two inverter columns
-    # and the line driver follow.
-    device Mq pfet $x_sink [expr {$y_p_edge + 0.42}] 0.84 0.15
-    device Ml pfet [expr {$x_sink + 2.0}] [expr {$y_p_edge + 0.275}] 0.55 0.5
-    set x [expr {[escape_x Ml R] + 0.59}]
-    device Mc nfet $x [expr {$y_n_edge - 0.21}] 0.42 0.15
-    set x [expr {$x + 2.4}]
+    # Comparator: Mq's drain stands over Mk's, Ml's drain over Mc's source,
+    # and Mc's drain rises beside Ml. The inverter columns follow.
+    set x_q [expr {$x_k + 1.355}]
+    set x_l [expr {$x_q + 1.2}]
+    set x_c [expr {$x_l + 0.395}]
+    head_n_device Mq pfet $x_q [expr {$y_p + 0.42}] 0.84 0.15 GB
+    head_n_device Ml pfet $x_l [expr {$y_p + 0.275}] 0.55 0.5 GT
+    device Mc nfet $x_c -0.21 0.42 0.15
+    set x [expr {$x_c + 1.8}]
     foreach {mp wp mn wn} {Mi2p 0.42 Mi2n 0.84 Mi3p 0.84 Mi3n 0.42} {
-        device $mp pfet $x [expr {$y_p_edge + $wp / 2.0}] $wp 0.15
-        device $mn nfet $x [expr {$y_n_edge - $wn / 2.0}] $wn 0.15
+        device $mp pfet $x [expr {$y_p + $wp / 2.0}] $wp 0.15
+        device $mn nfet $x [expr {-$wn / 2.0}] $wn 0.15
         lassign [pin $mp GB] xg yt
         lassign [pin $mn GT] xg yb
         vwire metal1 $xg $yt $yb
         set x [expr {$x + 1.8}]
     }
-    device Md nfet $x [expr {$y_n_edge - 0.42}] 0.84 0.15
-    set x_devices_end [escape_x Md R]
-
-    # Capacitors: Cc over the shunt, Cr to its right, R's via stack between
-    # them. Other metal3 must stay 1.2 um from a bottom plate and 1.34 um from
-    # the MIM layer, which sets the gap and Cc's height over the G track.
-    set x_left -1.2
-    set cc_side 9
-    set cr_side 29
-    set x_cc [expr {$x_left + 0.3 + $cc_side / 2.0 + 0.93}]
-    set y_cc [expr {2.6 + $cc_side / 2.0 + 0.2}]
-    set x_gap [expr {$x_cc + $cc_side / 2.0 + 0.93 + 1.5}]
-    set x_cr [expr {$x_gap + 1.5 + $cr_side / 2.0 + 0.93}]
-    set y_rb [expr {$y_vss - 1.8}]
-    set y_cr [expr {$y_rb - 1.6 + $cr_side / 2.0 + 0.2}]
-    set x_right [expr {$x_cr + $cr_side / 2.0 + 0.93}]
-    if {$x_right < $x_devices_end + 1.2} { error "head_n: the devices run past Cr" }
-    head_n_mim Cc $x_cc $y_cc $cc_side
-    head_n_mim Cr $x_cr $y_cr $cr_side
+    device Md nfet $x -0.42 0.84 0.15
+    set x_right [expr {$x + 1.2}]
 
     # wells, rails and taps
-    rect nwell [expr {$x_left - 0.4}] [expr {$y_p_edge - 0.6}] [expr {$x_right + 0.4}] [expr {$y_vdd + 0.7}]
+    rect nwell [expr {$x_left - 0.4}] [expr {$y_p - 0.6}] [expr {$x_right + 0.4}] [expr {$y_vdd + 0.7}]
     rail VDD $y_vdd $x_left $x_right
     rail VSS $y_vss $x_left $x_right
-    foreach name {Mf1 Mf2 Mb Mf3 Mf4 Mi2p Mi3p Ml Mq} {
-        drop $name L $y_vdd 0
+    foreach terminal {{Mf1 L} {Mf2 L} {Mb L} {Mf3 L} {Mf4 L} {Ml R} {Mi2p R} {Mi3p L}} {
+        drop {*}$terminal $y_vdd 0
     }
-    foreach name [concat {Mpd} $units {Mi2n Mi3n Md}] {
-        drop $name L $y_vss 0
+    lassign [pin Mq R] x y
+    vwire metal1 $x [expr {$y + 0.3}] $y_vdd
+    set vss_terminals {{Mpd L} {Mh1 R} {Mi2n R} {Mi3n L} {Md L}}
+    foreach name $units {
+        lappend vss_terminals [list $name [expr {[lindex $side($name) 0] eq "VSS" ? "L" : "R"}]]
     }
-    drop Mh1 R $y_vss 0
+    foreach terminal $vss_terminals {
+        drop {*}$terminal $y_vss 0
+    }
     lassign [pin Mh1 GT] xg yg
     vwire metal1 $xg $yg $y_vdd
 
-    # Mc's gate steps right on metal2 under the tracks before it rises, to
-    # keep VDD off the X line beside it.
-    lassign [pin Mc GT] xg yg
-    set y_step [expr {$y_n_edge + 0.55}]
-    set x_rise [expr {$xg + 1.1}]
-    vwire metal1 $xg $yg $y_step
-    via1 $xg $y_step
-    hwire metal2 $y_step $xg $x_rise
-    via1 $x_rise $y_step
-    vwire metal1 $x_rise $y_step $y_vdd
-
-    # Channel tracks, bottom up. X lies between R and IBN, which are quiet,
-    # and G and XC, which swing apart on a strike, are kept a track apart.
-    set sense_gates {}
-    set sense_drains {}
-    set replica {}
-    foreach name $units {
-        switch [string index $name 1] {
-            s { lappend sense_gates [list $name GT]; lappend sense_drains [list $name R] }
-            r { lappend replica [list $name GT] [list $name R] }
-        }
+    # Each replica's drain joins its gate pad, which rises to R.
+    set r_terminals {{Mk GT} {Mf1 R} {Mf2 R} {Mf3 R} {Mf4 R}}
+    foreach name {Mr1 Mr2 Mr3 Mr4} {
+        lassign [pin $name GT] xg yg
+        set x_pad [expr {[lindex $side($name) 0] eq "R" ? $xg - 0.51 : $xg + 0.51}]
+        rect metal1 $xg -0.1 $x_pad [expr {$yg + 0.115}]
+        lappend r_terminals [list $name GT]
     }
-    set tracks [list \
-        G   $sense_gates \
-        YD  {{Mi3p R} {Mi3n R} {Md GT}} \
-        XC  [concat $sense_drains {{Mc R}}] \
-        YB  {{Mi2p R} {Mi2n R} {Mi3p GB}} \
-        PW  {{Mpd R}} \
-        Y   {{Mk R} {Mq R} {Mi2p GB}} \
-        R   [concat $replica {{Mk GT} {Mf1 R} {Mf2 R} {Mf3 R} {Mf4 R}}] \
-        X   {{Mc L} {Ml R} {Mq GB}} \
-        IBN {{Mf1 GB} {Mf2 GB} {Mb GB} {Mb R} {Mf3 GB} {Mf4 GB} {Ml GB}}]
-    set y 1.0
-    foreach {name terminals} $tracks {
-        set track($name) [list $y [net $y $terminals]]
-        set y [expr {$y + 0.5}]
-    }
+    lassign $dev(Mb) type xb
+    rect metal1 [expr {$xb + 1.8}] [expr {$y_p + 0.3}] [expr {$xb + 2.26}] [expr {$y_p + 0.42 + 0.435}]
+    set x_r [net $y_r $r_terminals]
 
-    # Cc: PW on its bottom plate's edge strip, G from its top plate down to
-    # the G track below it
-    lassign $track(PW) y_pw x_pw
-    set x_strip [expr {$x_cc + $cc_side / 2.0 + 0.67}]
-    hwire metal2 $y_pw $x_pw $x_strip
-    head_n_via2 $x_strip $y_pw
-    lassign $track(G) y_g x_g
-    set x_tab [expr {$x_cc + 2.5}]
+    # sense drains in facing pairs, one strap on to Mc
+    set xs {}
+    foreach {first second} {Ms1 Ms2 Ms3 Ms4} {
+        set x1 [lindex [pin $first R] 0]
+        set x2 [lindex [pin $second L] 0]
+        hwire metal1 -0.115 $x1 $x2
+        set x_mid [expr {($x1 + $x2) / 2.0}]
+        vwire metal1 $x_mid -0.115 $y_xc
+        via1 $x_mid $y_xc
+        lappend xs $x_mid
+    }
+    set x_xc_end [drop Mc L $y_xc]
+    hwire metal2 $y_xc [lindex $xs 0] $x_xc_end
+
+    # G under the row, from the sense gates' lower pads
+    set x_g [net $y_g {{Ms1 GB} {Ms2 GB} {Ms3 GB} {Ms4 GB}}]
+
+    # Y: Mk's drain rises to Mq's and runs under the stub to Mi2's gate.
+    lassign [pin Mk R] x_pad
+    lassign [pin Mi2n GB] x_gate
+    set x_y [escape_x Mk R]
+    lassign [pin Mq L] x_q_pad y_q_pad
+    hwire metal1 -1.3 $x_pad $x_gate
+    vwire metal1 $x_y -1.3 $y_q_pad
+    hwire metal1 $y_q_pad $x_y $x_q_pad
+
+    # X: Mc's drain up to a line under Ml and Mq, which meets Mq's gate
+    # and Ml's drain
+    set y_x [expr {$y_p - 0.32}]
+    set x_x [drop Mc R $y_x 0]
+    hwire metal1 $y_x [lindex [pin Mq GB] 0] $x_x
+    lassign [pin Ml L] x y
+    vwire metal1 $x $y_x [expr {$y - 0.1}]
+
+    # Mc's gate reaches VDD on metal2, at Ml's source drop over the X line
+    lassign [pin Mc GT] x y
+    set y [expr {$y + 0.12}]
+    set x_drop [escape_x Ml R]
+    via1 $x $y
+    hwire metal2 $y $x $x_drop 0.32
+    set y_tie [expr {[lindex [pin Ml R] 1] + 0.8}]
+    vwire metal2 $x_drop $y $y_tie
+    via1 $x_drop $y_tie
+
+    # inverters and line driver
+    lassign [pin Mi2p L] x y
+    set x_yb [drop Mi2n L $y 0]
+    hwire metal1 $y $x_yb $x 0.32
+    via1 $x_yb $y
+    lassign [pin Mi3p GB] x_gate y_gate
+    hwire metal2 $y $x_yb $x_gate
+    vwire metal2 $x_gate $y $y_gate
+    via1 $x_gate $y_gate
+    lassign [pin Mi3p R] x y
+    set x_yd [drop Mi3n R $y 0]
+    hwire metal1 $y $x_yd $x
+    lassign [pin Md GT] x y
+    hwire metal1 $y $x_yd $x
+
+    # IBN over the VDD rail
+    set xs {}
+    foreach name {Mf1 Mf2 Mb Mf3 Mf4 Ml} {
+        lassign [pin $name GT] x y
+        via1 $x $y
+        vwire metal2 $x $y $y_vdd
+        lappend xs $x
+    }
+    hwire metal2 $y_vdd [lindex $xs 0] [lindex $xs end]
+
+    # Cc over the shunt: PW on its bottom plate's edge strip, G from its
+    # top plate down to the G line below it. Other metal3 must stay 1.2 um
+    # from a bottom plate and 1.34 um from the MIM layer.
+    set cc_side 9
+    set x_cc [expr {$x_pw - $cc_side / 2.0 - 0.67}]
+    set y_cc 4.0
+    head_n_mim Cc $x_cc $y_cc $cc_side
+    via1 $x_pw -0.5
+    vwire metal2 $x_pw -0.5 0.3
+    head_n_via2 $x_pw 0.3
+    set x_tab [expr {$x_cc + 2.0}]
     hwire metal2 $y_g $x_tab $x_g
-    rect metal4 [expr {$x_tab - 0.25}] $y_g [expr {$x_tab + 0.25}] [expr {$y_cc - $cc_side / 2.0 + 0.5}]
     head_n_via2 $x_tab $y_g
     head_n_via3 $x_tab $y_g
-
-    # Cr: R from its top plate across the gap, VSS from its edge strip down to the rail
-    lassign $track(R) y_r x_r
-    hwire metal2 $y_r $x_gap $x_r
-    rect metal4 $x_gap [expr {$y_r - 0.25}] [expr {$x_cr - $cr_side / 2.0 - 0.13}] [expr {$y_r + 0.25}]
-    head_n_via2 $x_gap $y_r
-    head_n_via3 $x_gap $y_r
-    set x_strip [expr {$x_cr + $cr_side / 2.0 + 0.67}]
-    vwire metal1 $x_strip $y_vss [expr {$y_vss - 2.0}]
-    foreach dy {0 -1.0 -2.0} {
-        set y [expr {$y_vss + $dy}]
-        via1 $x_strip $y
-        head_n_via2 $x_strip $y
-    }
+    rect metal4 [expr {$x_tab - 0.25}] $y_g [expr {$x_tab + 0.25}] [expr {$y_cc - $cc_side / 2.0 + 0.5}]
 
     # Rb under the VSS rail, turned along x, between two plain poly strips.
     # The kit's rules take the resistor's implant as at least 1.27 um wide and
     # keep other poly 0.2 um beyond it, hence the strips' 1.1 um pitch.
     set rb_length 20
+    set y_rb [expr {$y_vss - 1.8}]
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 Rb w 0.35 l $rb_length nx 1 m 1 \
         guard 0 full_metal 1
@@ -724,20 +774,31 @@ proc head_n {} {
         rect poly [expr {$x_centroid - $rb_half}] [expr {$y - 0.175}] [expr {$x_centroid + $rb_half}] [expr {$y + 0.175}]
     }
 
-    # Rb's ends: R from Mr1's drain, G from Ms4's lower gate pad
+    # Rb's ends: G down from the G line on the right, R on the left through
+    # a metal4 strap from the R track, which goes on down to Cr's top plate
     set x_end_r [expr {$x_centroid - $rb_length / 2.0 - 1.0}]
     set x_end_g [expr {$x_centroid + $rb_length / 2.0 + 1.0}]
-    foreach {terminal x_end} [list {Mr1 R} $x_end_r {Ms4 GB} $x_end_g] {
-        lassign $terminal name side
-        lassign [pin $name $side] x y
-        if {$side eq "R"} {
-            set x [escape_x $name R]
-            set y [expr {$y_n_edge + 0.45}]
-        }
-        via1 $x $y
-        vwire metal2 $x $y $y_rb
-        hwire metal2 $y_rb $x $x_end
-        via1 $x_end $y_rb
+    hwire metal2 $y_g $x_g $x_end_g
+    vwire metal2 $x_end_g $y_g $y_rb
+    via1 $x_end_g $y_rb
+    hwire metal2 $y_r $x_end_r $x_r
+    head_n_via2 $x_end_r $y_r
+    head_n_via3 $x_end_r $y_r
+    via1 $x_end_r $y_rb
+    head_n_via2 $x_end_r $y_rb
+    head_n_via3 $x_end_r $y_rb
+
+    # Cr under Rb, VSS from its edge strip up to the rail
+    set cr_side 29
+    set y_cr [expr {$y_rb - 1.45 - $cr_side / 2.0 - 0.2}]
+    head_n_mim Cr $x_centroid $y_cr $cr_side
+    rect metal4 [expr {$x_end_r - 0.3}] [expr {$y_cr + $cr_side / 2.0 - 1.0}] [expr {$x_end_r + 0.3}] $y_r
+    set x_strip [expr {$x_centroid + $cr_side / 2.0 + 0.67}]
+    set y_top [expr {$y_cr + $cr_side / 2.0 - 0.5}]
+    vwire metal1 $x_strip $y_vss [expr {$y_top - 1.0}]
+    foreach y [list $y_top [expr {$y_top - 1.0}]] {
+        via1 $x_strip $y
+        head_n_via2 $x_strip $y
     }
 
     # ports, in the schematic's order
@@ -746,12 +807,11 @@ proc head_n {} {
     port_label VSS 2 metal1 $x_port $y_vss
     lassign [pin Mpd GT] x y
     port_label PD 3 metal1 $x [expr {$y + 0.1}]
-    port_label PW 4 metal2 [expr {$x_pw + 0.5}] $y_pw
+    port_label PW 4 metal2 $x_pw 0.0
     lassign [pin Md R] x y
     hwire metal1 $y $x [escape_x Md R]
     port_label LN 5 metal1 [escape_x Md R] $y
-    lassign $track(IBN) y x_min
-    port_label IBN 6 metal2 [expr {$x_min + 0.5}] $y
+    port_label IBN 6 metal2 [expr {[lindex $xs 0] + 0.5}] $y_vdd
     finish head_n
 }
 
