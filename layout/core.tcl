@@ -586,8 +586,8 @@ proc head_n {} {
     set y_vss -3.09
     set y_vdd [expr {$y_p + 1.94}]
     set y_g -2.275
-    set y_xc 0.95
-    set y_r 1.6
+    set y_xc 0.9
+    set y_r 1.75
     set x_left -2.8
 
     # shunt and clamp, drains joined on PW
@@ -620,15 +620,15 @@ proc head_n {} {
         set x [expr {$x + $half + 0.3}]
     }
 
-    # Comparator: Mq's drain stands over Mk's, Ml's drain over Mc's source,
-    # and Mc's drain rises beside Ml. The inverter columns follow.
-    set x_q [expr {$x_k + 1.355}]
+    # Comparator: Mq's drain stands over Mk's and Mc's drain rises straight
+    # into Ml's. The inverter columns follow.
+    set x_q [expr {$x_k + 1.555}]
     set x_l [expr {$x_q + 1.2}]
-    set x_c [expr {$x_l + 0.395}]
+    set x_c [expr {$x_l + 0.195}]
     head_n_device Mq pfet $x_q [expr {$y_p + 0.42}] 0.84 0.15 GB
     head_n_device Ml pfet $x_l [expr {$y_p + 0.275}] 0.55 0.5 GT
     device Mc nfet $x_c -0.21 0.42 0.15
-    set x [expr {$x_c + 1.8}]
+    set x [expr {$x_c + 1.6}]
     foreach {mp wp mn wn} {Mi2p 0.42 Mi2n 0.84 Mi3p 0.84 Mi3n 0.42} {
         device $mp pfet $x [expr {$y_p + $wp / 2.0}] $wp 0.15
         device $mn nfet $x [expr {-$wn / 2.0}] $wn 0.15
@@ -682,7 +682,7 @@ proc head_n {} {
         via1 $x_mid $y_xc
         lappend xs $x_mid
     }
-    set x_xc_end [drop Mc L $y_xc]
+    set x_xc_end [drop Mc R $y_xc]
     hwire metal2 $y_xc [lindex $xs 0] $x_xc_end
 
     # G under the row, from the sense gates' lower pads
@@ -697,22 +697,20 @@ proc head_n {} {
     vwire metal1 $x_y -1.3 $y_q_pad
     hwire metal1 $y_q_pad $x_y $x_q_pad
 
-    # X: Mc's drain up to a line under Ml and Mq, which meets Mq's gate
-    # and Ml's drain
-    set y_x [expr {$y_p - 0.32}]
-    set x_x [drop Mc R $y_x 0]
-    hwire metal1 $y_x [lindex [pin Mq GB] 0] $x_x
-    lassign [pin Ml L] x y
-    vwire metal1 $x $y_x [expr {$y - 0.1}]
+    # X: Mc's drain into Ml's, and across to Mq's gate
+    set x_x [drop Mc L [lindex [pin Ml L] 1] 0]
+    hwire metal1 [expr {$y_p - 0.32}] [lindex [pin Mq GB] 0] $x_x
 
-    # Mc's gate reaches VDD on metal2, at Ml's source drop over the X line
+    # Mc's gate reaches Ml's source drop on metal3, clear of X
     lassign [pin Mc GT] x y
     set y [expr {$y + 0.12}]
     set x_drop [escape_x Ml R]
-    via1 $x $y
-    hwire metal2 $y $x $x_drop 0.32
     set y_tie [expr {[lindex [pin Ml R] 1] + 0.8}]
-    vwire metal2 $x_drop $y $y_tie
+    via1 $x $y
+    head_n_via2 $x $y
+    vwire metal3 $x $y $y_tie 0.5
+    hwire metal3 $y_tie $x $x_drop 0.5
+    head_n_via2 $x_drop $y_tie
     via1 $x_drop $y_tie
 
     # inverters and line driver
@@ -750,7 +748,7 @@ proc head_n {} {
     via1 $x_pw -0.5
     vwire metal2 $x_pw -0.5 0.3
     head_n_via2 $x_pw 0.3
-    set x_tab [expr {$x_cc + 2.0}]
+    set x_tab [expr {$x_cc + 3.0}]
     hwire metal2 $y_g $x_tab $x_g
     head_n_via2 $x_tab $y_g
     head_n_via3 $x_tab $y_g
@@ -776,9 +774,8 @@ proc head_n {} {
 
     # Rb's ends: G down from the G line on the right, R on the left through
     # a metal4 strap from the R track, which goes on down to Cr's top plate
-    set x_end_r [expr {$x_centroid - $rb_length / 2.0 - 1.0}]
-    set x_end_g [expr {$x_centroid + $rb_length / 2.0 + 1.0}]
-    hwire metal2 $y_g $x_g $x_end_g
+    set x_end_g [expr {$x_centroid - $rb_length / 2.0 - 1.0}]
+    set x_end_r [expr {$x_centroid + $rb_length / 2.0 + 1.0}]
     vwire metal2 $x_end_g $y_g $y_rb
     via1 $x_end_g $y_rb
     hwire metal2 $y_r $x_end_r $x_r
