@@ -543,14 +543,14 @@ proc head_n_mim {name cx cy side} {
 }
 
 # A device with its gate contact on one end only (GT or GB), so that no
-# spare gate pad sits in the way of X. The generator then centres the
-# device's box rather than its diffusion: the box reaches 0.44 um (nfet) or
+# spare gate pad sits beside X, XC or G. The generator then centres the
+# device's box rather than its diffusion: the box reaches 0.46 um (nfet) or
 # 0.5 um (pfet) past the diffusion on the contact end and 0.13 or 0.31 um on
 # the other.
 proc head_n_device {name type cx cy w l gate} {
     global dev
     set bottom [expr {$gate eq "GB"}]
-    set shift [expr {($type eq "nfet" ? 0.31 : 0.19) / 2.0 * ($bottom ? 1 : -1)}]
+    set shift [expr {($type eq "nfet" ? 0.33 : 0.19) / 2.0 * ($bottom ? 1 : -1)}]
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf 1 m 1 \
         guard 0 topc [expr {!$bottom}] botc $bottom full_metal 1
@@ -596,11 +596,13 @@ proc head_n {} {
     link {Mpd R} {Mh1 L}
     set x_pw [expr {([lindex [pin Mpd R] 0] + [lindex [pin Mh1 L] 0]) / 2.0}]
 
-    # matched row at the unit pitch, a stub at each end
+    # Matched row at the unit pitch, a stub at each end. The sense units
+    # take their gate from below, the replicas and Mk from above.
     set pitch [expr {2 * [half_width $l_unit] + 0.3}]
     set k 1
     foreach name $units {
-        device $name nfet [expr {$x_centroid + ($k - 4.5) * $pitch}] [expr {-$w_unit / 2.0}] $w_unit $l_unit
+        head_n_device $name nfet [expr {$x_centroid + ($k - 4.5) * $pitch}] [expr {-$w_unit / 2.0}] \
+            $w_unit $l_unit [expr {[string index $name 1] eq "s" ? "GB" : "GT"}]
         incr k
     }
     foreach k {0 10} {
@@ -616,7 +618,7 @@ proc head_n {} {
     foreach {name l} $feeds {
         set half [half_width [expr {max($l, $feed_slot)}]]
         set x [expr {$x + $half}]
-        device $name pfet $x [expr {$y_p + 0.21}] 0.42 $l
+        head_n_device $name pfet $x [expr {$y_p + 0.21}] 0.42 $l GT
         set x [expr {$x + $half + 0.3}]
     }
 
@@ -669,7 +671,13 @@ proc head_n {} {
     }
     lassign $dev(Mb) type xb
     rect metal1 [expr {$xb + 1.8}] [expr {$y_p + 0.3}] [expr {$xb + 2.26}] [expr {$y_p + 0.42 + 0.435}]
-    set x_r [net $y_r $r_terminals]
+    set x_r {}
+    foreach terminal $r_terminals {
+        set x [drop {*}$terminal $y_r]
+        head_n_via2 $x $y_r
+        lappend x_r $x
+    }
+    set x_r [tcl::mathfunc::min {*}$x_r]
 
     # sense drains in facing pairs, one strap on to Mc
     set xs {}
@@ -778,8 +786,7 @@ proc head_n {} {
     set x_end_r [expr {$x_centroid + $rb_length / 2.0 + 1.0}]
     vwire metal2 $x_end_g $y_g $y_rb
     via1 $x_end_g $y_rb
-    hwire metal2 $y_r $x_end_r $x_r
-    head_n_via2 $x_end_r $y_r
+    hwire metal3 $y_r $x_end_r $x_r 0.3
     head_n_via3 $x_end_r $y_r
     via1 $x_end_r $y_rb
     head_n_via2 $x_end_r $y_rb
