@@ -623,16 +623,19 @@ proc head_n {} {
     }
 
     # Comparator: Mq's drain stands over Mk's and Mc's drain rises straight
-    # into Ml's. The inverter columns follow.
+    # into Ml's. The inverter columns follow. These pfets stand lower than
+    # the feeds, in a well of their own, which shortens X, Y and the gate
+    # columns.
     set x_q [expr {$x_k + 1.555}]
     set x_l [expr {$x_q + 1.2}]
     set x_c [expr {$x_l + 0.195}]
-    head_n_device Mq pfet $x_q [expr {$y_p + 0.42}] 0.84 0.15 GB
-    head_n_device Ml pfet $x_l [expr {$y_p + 0.275}] 0.55 0.5 GT
+    set y_low 1.6
+    head_n_device Mq pfet $x_q [expr {$y_low + 0.42}] 0.84 0.15 GB
+    head_n_device Ml pfet $x_l [expr {$y_low + 0.275}] 0.55 0.5 GT
     device Mc nfet $x_c -0.21 0.42 0.15
     set x [expr {$x_c + 1.6}]
     foreach {mp wp mn wn} {Mi2p 0.42 Mi2n 0.84 Mi3p 0.84 Mi3n 0.42} {
-        device $mp pfet $x [expr {$y_p + $wp / 2.0}] $wp 0.15
+        device $mp pfet $x [expr {$y_low + $wp / 2.0}] $wp 0.15
         device $mn nfet $x [expr {-$wn / 2.0}] $wn 0.15
         lassign [pin $mp GB] xg yt
         lassign [pin $mn GT] xg yb
@@ -644,6 +647,7 @@ proc head_n {} {
 
     # wells, rails and taps
     rect nwell [expr {$x_left - 0.4}] [expr {$y_p - 0.6}] [expr {$x_right + 0.4}] [expr {$y_vdd + 0.7}]
+    rect nwell [expr {$x_k + 0.95}] [expr {$y_low - 0.6}] [expr {$x_right + 0.4}] $y_p
     rail VDD $y_vdd $x_left $x_right
     rail VSS $y_vss $x_left $x_right
     foreach terminal {{Mf1 L} {Mf2 L} {Mb L} {Mf3 L} {Mf4 L} {Ml R} {Mi2p R} {Mi3p L}} {
@@ -707,7 +711,7 @@ proc head_n {} {
 
     # X: Mc's drain into Ml's, and across to Mq's gate
     set x_x [drop Mc L [lindex [pin Ml L] 1] 0]
-    hwire metal1 [expr {$y_p - 0.32}] [lindex [pin Mq GB] 0] $x_x
+    hwire metal1 [expr {$y_low - 0.32}] [lindex [pin Mq GB] 0] $x_x
 
     # Mc's gate reaches Ml's source drop on metal3, clear of X
     lassign [pin Mc GT] x y
@@ -767,23 +771,25 @@ proc head_n {} {
     # keep other poly 0.2 um beyond it, hence the strips' 1.1 um pitch.
     set rb_length 20
     set y_rb [expr {$y_vss - 1.8}]
+    set x_rb [expr {$x_k - $rb_length / 2.0 - 1.0}]
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 Rb w 0.35 l $rb_length nx 1 m 1 \
         guard 0 full_metal 1
     select cell Rb
     rotate 90
-    centre_selection $x_centroid $y_rb
+    centre_selection $x_rb $y_rb
     select clear
     set rb_half [expr {$rb_length / 2.0 + 2.08}]
     foreach dy {1.1 -1.1} {
         set y [expr {$y_rb + $dy}]
-        rect poly [expr {$x_centroid - $rb_half}] [expr {$y - 0.175}] [expr {$x_centroid + $rb_half}] [expr {$y + 0.175}]
+        rect poly [expr {$x_rb - $rb_half}] [expr {$y - 0.175}] [expr {$x_rb + $rb_half}] [expr {$y + 0.175}]
     }
 
-    # Rb's ends: G down from the G line on the right, R on the left through
-    # a metal4 strap from the R track, which goes on down to Cr's top plate
-    set x_end_g [expr {$x_centroid - $rb_length / 2.0 - 1.0}]
-    set x_end_r [expr {$x_centroid + $rb_length / 2.0 + 1.0}]
+    # Rb's ends: G down from the G line on the left, R under Mk's gate
+    # through a metal4 strap from the R track, which goes on down to Cr's
+    # top plate
+    set x_end_g [expr {$x_rb - $rb_length / 2.0 - 1.0}]
+    set x_end_r [expr {$x_rb + $rb_length / 2.0 + 1.0}]
     vwire metal2 $x_end_g $y_g $y_rb
     via1 $x_end_g $y_rb
     hwire metal3 $y_r $x_end_r $x_r 0.3
