@@ -519,12 +519,12 @@ proc keeper {} {
 #
 # The comparator sums a few hundred nanoamperes on X, XC and Y, so every
 # femtofarad there costs tens of picoseconds. Its devices stand together
-# right of Mk: Mq over the stub, Ml beside it over Mc, then the two inverter
+# right of Mk: Mq above Mk and the stub, Ml over Mc, then the two inverter
 # columns and the line driver. X and Y are short metal1, the sense drains
-# meet in pairs on one metal2 strap, G runs under the row and IBN over the
-# VDD rail, so the channel holds only XC and R. Rb lies under the VSS rail
-# and Cr under Rb, clear of every comparator node, and Cc stands over the
-# shunt.
+# meet in pairs on one metal2 strap, G runs under the row, IBN over the VDD
+# rail and R on metal3, so the channel holds little beside XC. Rb lies under
+# the VSS rail and Cr under Rb, clear of every comparator node, and Cc
+# stands over the shunt.
 proc head_n_via2 {x y} { via2 $x $y 0.185 0.16 0.25 }
 
 proc head_n_via3 {x y} {

@@ -161,6 +161,42 @@ A comparator whose trip for a 300 ps pulse is within 10 percent of its static tr
 
 Both heads were drawn (layout/core.tcl) and pass DRC and LVS, but their extracted netlists are much slower than the schematics. From strike onset to the line at mid-supply, head_n takes 819 to 1,425 ps extracted against 290 to 518 ps on the schematic for 40 fC, and head_p 545 to 1,138 ps against 317 to 583 ps for 60 fC (`signoff run signoff/head_n.toml` and `signoff/head_p.toml`, the schematic with `signoff sim --schematic`). The comparator integrates a few hundred nanoamperes on X, so every femtofarad of wire on X, XC (the sense drains) and Y costs tens of picoseconds. At tt in head_n, removing the extracted wiring from X (2.8 fF) alone saved 285 ps, from Y (4.8 fF) 271 ps and from XC (7.9 fF) 253 ps. With both extracted heads in the macro, the least p-well charge at tt rose from 17.8 to 31.8 fC and the main bench failed two steps at tt (`signoff sim` of strike_pw and main at tt on a copy of signoff/jords.toml with the two layouts, commit c924670). The macro's benches therefore still simulate the heads' schematics, and the schematics carry no estimate of this wiring. A head whose comparator does not integrate on its internal nodes would not pay this, which is one more reason for the peak threshold of design review R1.
 
+## head_n redrawn around its comparator
+
+The first drawing of head_n put every net of the head on its own metal2 track in one channel and laid Cr over the whole channel, so X, XC and Y ran 15 to 20 um under a plate at VSS. We redrew it so that the comparator's nodes are short and local. The matched row keeps its order (Mr1 Ms1 Ms2 Mr2 Mr3 Ms3 Ms4 Mr4, then Mk, with a poly stub at each end) and the feeds keep their common-centroid row. The sense drains now face each other in pairs, each pair is joined at its pads, and a single metal2 strap runs from the two pairs to Mc. The comparator stands right of Mk as one group. Mq's drain sits above Mk's, Mc's drain rises straight into Ml's, and Y runs under the stub to Mi2's gate. The comparator and inverter pfets stand in a lower well of their own, 1 um below the feeds, which takes about 1 um off X, Y and the gate columns.
+
+The long nets moved away from the comparator. G runs under the matched row from the sense gates' lower pads, IBN runs on metal2 over the VDD rail, and R runs on metal3, so the channel holds only the XC strap and R's vias. The sense units take their gate from below and the replicas, Mk and the feeds from above, so no spare gate pad sits beside XC or G. Mc's gate reaches VDD on metal3, clear of X. Rb still lies under the VSS rail, with its R end under Mk's gate, and Cr now lies under Rb, clear of every comparator node, with its top plate reached by a metal4 strap from R. Cc stays over the shunt.
+
+Magic's extraction counts sidewall coupling out to 8 um between wires on the same metal, so spacing tracks further apart helps only slowly. Length and layer matter more. The node capacitances below are the extracted wiring from `signoff extract signoff/head_n.toml head_n`, summed over every coupling of the node.
+
+| Extracted wiring (fF) | X | XC | Y | YB | YD | G |
+|---|---|---|---|---|---|---|
+| before (commit 305f83d) | 2.79 | 7.86 | 4.76 | 3.08 | 2.37 | 16.70 |
+| after (commit 661d2cb) | 0.96 | 4.41 | 2.32 | 2.05 | 1.15 | 14.45 |
+
+G keeps about 8 fF of coupling to PW through Cc's plates, which adds to Cc.
+
+The row head_n_line_40fc (40 fC into PW to LN at mid-supply, at most 800 ps) is now met at every corner on the extracted netlist. The figures come from `signoff run signoff/head_n.toml` on commit 661d2cb, where DRC is clean, LVS matches and the layout fault tests/faults/head_n_cr_top_open.patch is caught. The row is judged on nominal devices only.
+
+| head_n_line_40fc (ps) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| before (whole run of 0c0fffa) | 890 | 1235 | 980 | 799 | 731 |
+| after (commit 661d2cb) | 559 | 787 | 612 | 465 | 486 |
+| schematic (commit 661d2cb, `signoff sim --schematic`, tt and ss_hot only) | 356 | 499 | | | |
+
+The margin at ss_hot is only 13 ps. The steps and what each was worth, from `signoff sim signoff/head_n.toml head_n_line --corner tt` and `--corner ss_hot` on the extracted layout:
+
+| Step | tt (ps) | ss_hot (ps) |
+|---|---|---|
+| first drawing (commit 305f83d) | 890 | 1235 |
+| Cr moved under Rb, nothing else changed (not kept) | 744 | 1041 |
+| comparator in one group beside Mk, G under the row, IBN over the rail (commit 7a03bef) | 598 | 840 |
+| Mc's drain straight into Ml's, Mc's gate on metal3 (commit e526e07) | 581 | 816 |
+| R on metal3, single gate contacts on the matched units and feeds (commit 8772876) | 578 | 811 |
+| comparator pfets in a lower well (commit 69a1120) | 559 | 787 |
+
+The wiring that is left still costs a lot. At ss_hot, setting the extracted capacitors of one node to zero saves 73 ps on X, 100 ps on XC, 90 ps on Y, 45 ps on YB and 46 ps on the G to VSS part (5.4 fF, from the G line under the row, the sense gates' poly and Rb's end). These come from the deck that `signoff sim` writes, run in plain ngspice on an edited copy of the extracted netlist of commit 661d2cb. The XC strap is about 18 um of metal2 from the first sense pair to Mc, and it cannot get much shorter while Mk and the comparator stay at the end of the matched row. The head grew from 1,347 to 1,961 um2, because Cr no longer overlaps the rows.
+
 ## Keeper bias over the corners
 
 IBN and IBP must stay within 78 to 146 nA at all five corners, and head_n needs about 112 nA at ss_hot to detect 20 fC there. The sign-off pairs ss devices with high resistors and ff devices with low ones, and at 125 C the resistors alone put ff_hot about 1.34 times above ss_hot, while the two limits allow 146 / 112 = 1.30. The reference's temperature slope does not move that ratio, so the reference also has to lean against the process.
