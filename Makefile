@@ -56,8 +56,31 @@ main: build
 test: build seq-test
 	$(PYTHON) -m pytest -q tests
 
+# Co-sizing sweep at tt, outside CI: one deck a shunt length, three ngspice runs
+# at a time. head_n's XMh1 gets its L from the parameter lshunt in a copy of the
+# netlist in build/sweep, since the schematic fixes it.
+SWEEP_DECKS := $(wildcard benches/sweep/nh1_l*.spice)
+SWEEP_CELLS := head_p keeper tail outdrv
+SWEEP_KIT := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+
 sweep: build
-	$(PYTHON) tools/cosizing.py
+	rm -rf build/sweep
+	mkdir -p build/sweep/noise
+	git describe --always --dirty > build/sweep/source
+	sed -E '/^XMh1 /s/ L=[^ ]+/ L={lshunt}/' build/xschem/head_n.spice > build/sweep/head_n.spice
+	test "$$(grep -c '^XMh1 .* L={lshunt}' build/sweep/head_n.spice)" = 1
+	test -s $(SWEEP_KIT)
+	{ echo '.lib $(SWEEP_KIT) tt'; echo '.include ../../build/sweep/head_n.spice'; \
+	  for cell in $(SWEEP_CELLS); do echo ".include ../../build/xschem/$$cell.spice"; done; } > build/sweep/kit.spice
+	printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > build/sweep/.spiceinit
+	for kind in white lp; do \
+	  $(PYTHON) tests/cases/noisegen.py write $$kind 1e-6 1 build/sweep/noise/$${kind}_pw.pwl --duration 200e-9 && \
+	  $(PYTHON) tests/cases/noisegen.py write $$kind 1e-6 101 build/sweep/noise/$${kind}_nw.pwl --duration 200e-9 || exit 1; \
+	done
+	start=$$(date +%s); \
+	printf '%s\n' $(SWEEP_DECKS) | xargs -P 3 -I DECK sh -c 'cd build/sweep && ngspice -b ../../DECK > $$(basename DECK .spice).log 2>&1'; \
+	echo "sweep: ngspice took $$(( $$(date +%s) - start )) s"
+	$(PYTHON) tools/sweep_plot.py --source "$$(cat build/sweep/source)" --csv doc/cosizing.csv --png doc/cosizing.png build/sweep/nh1_l*.log
 
 # Crossings: each block's shortest bench once at the corners between the signed
 # off ones, outside CI. The configuration sits outside signoff/ so that CI never
