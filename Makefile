@@ -56,7 +56,7 @@ main: build
 test: build seq-test
 	$(PYTHON) -m pytest -q tests
 
-# Co-sizing sweep at tt, outside CI: one deck a shunt length, three ngspice runs
+# Co-sizing sweep at tt, outside CI: two decks a shunt length, three ngspice runs
 # at a time. head_n's XMh1 gets its L from the parameter lshunt in a copy of the
 # netlist in build/sweep, since the schematic fixes it.
 SWEEP_DECKS := $(wildcard benches/sweep/nh1_l*.spice)
@@ -80,6 +80,7 @@ sweep: build
 	start=$$(date +%s); \
 	printf '%s\n' $(SWEEP_DECKS) | xargs -P 3 -I DECK sh -c 'cd build/sweep && ngspice -b ../../DECK > $$(basename DECK .spice).log 2>&1'; \
 	echo "sweep: ngspice took $$(( $$(date +%s) - start )) s"
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) tools/sweep_plot.py --source "$$(cat build/sweep/source)" --csv doc/cosizing.csv --png doc/cosizing.png build/sweep/nh1_l*.log
 
 # Crossings: each block's shortest bench once at the corners between the signed

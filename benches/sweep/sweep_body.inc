@@ -1,5 +1,6 @@
 * Shared body of the co-sizing decks. The including deck sets the parameter
-* lshunt and the shell variable shunt_length to the same Nh1 length in um.
+* lshunt and the shell variable shunt_length to the same Nh1 length in um, and
+* the shell variable loads to its list of well scales.
 
 * Paths are written from the repository root two levels up, so they resolve the
 * same from this folder and from the run folder build/sweep.
@@ -61,7 +62,7 @@ Rsamples samples 0 1k
 .control
 set num_threads=1
 
-foreach load 0.5 1 1.5 2
+foreach load $loads
   alterparam lshunt=$shunt_length
   alterparam wscale=$load
   alterparam qstrike=0
@@ -121,7 +122,7 @@ foreach load 0.5 1 1.5 2
       if fbefore > vsup/2
         set void = 1
       end
-      let hit = fmax > vsup/2
+      let hit = fmax gt vsup/2
       if $fixed <> 0
         if $charge = 40 and hit = 0
           set q_bound = 1

@@ -1,8 +1,9 @@
-* co-sizing sweep: Nh1 L = 0.5 um (W = 1 um), well load 0.5x to 2x, tt
+* co-sizing sweep: Nh1 L = 0.5 um (W = 1 um), well load 0.5x and 1x, tt
 .param lshunt=0.5
 
 .control
 set shunt_length = 0.5
+set loads = ( 0.5 1 )
 .endc
 
 .include ../../benches/sweep/sweep_body.inc

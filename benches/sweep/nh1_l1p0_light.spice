@@ -1,0 +1,10 @@
+* co-sizing sweep: Nh1 L = 1.0 um (W = 1 um), well load 0.5x and 1x, tt
+.param lshunt=1.0
+
+.control
+set shunt_length = 1.0
+set loads = ( 0.5 1 )
+.endc
+
+.include ../../benches/sweep/sweep_body.inc
+.end
