@@ -58,7 +58,8 @@ test: build seq-test
 
 # Co-sizing sweep at tt, outside CI: two decks a shunt length, three ngspice runs
 # at a time. head_n's XMh1 gets its L from the parameter lshunt in a copy of the
-# netlist in build/sweep, since the schematic fixes it.
+# netlist in build/sweep, since the schematic fixes it, and the copy adds Nh1
+# alone as nh1_probe for the decks' resistance probe.
 SWEEP_DECKS := $(wildcard benches/sweep/nh1_l*.spice)
 SWEEP_CELLS := head_p keeper tail outdrv
 SWEEP_KIT := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
@@ -69,6 +70,11 @@ sweep: build
 	git describe --always --dirty > build/sweep/source
 	sed -E '/^XMh1 /s/ L=[^ ]+/ L={lshunt}/' build/xschem/head_n.spice > build/sweep/head_n.spice
 	test "$$(grep -c '^XMh1 .* L={lshunt}' build/sweep/head_n.spice)" = 1
+	awk 'BEGIN { print ".subckt nh1_probe PW VDD VSS" } /^XMh1 / { card = 1; print; next } \
+	  card && /^\+/ { print; next } { card = 0 } END { print ".ends nh1_probe" }' \
+	  build/sweep/head_n.spice >> build/sweep/head_n.spice.probe
+	cat build/sweep/head_n.spice.probe >> build/sweep/head_n.spice
+	test "$$(grep -c "^XMh1 .* L={lshunt}" build/sweep/head_n.spice)" = 2
 	test -s $(SWEEP_KIT)
 	{ echo '.lib $(SWEEP_KIT) tt'; echo '.include ../../build/sweep/head_n.spice'; \
 	  for cell in $(SWEEP_CELLS); do echo ".include ../../build/xschem/$$cell.spice"; done; } > build/sweep/kit.spice

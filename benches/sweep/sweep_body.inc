@@ -36,6 +36,10 @@ Cflag FLAG 0 20f
 * small-signal probe of the p-well, 1 A so that v(pw) reads the impedance
 Iprobe 0 PW dc 0 ac 1
 
+* lone copy of Nh1 with its drain held at 0 V, PW's idle level
+Xshunt_probe shunt_drain VDD 0 nh1_probe
+Vshunt_probe shunt_drain 0 dc 0 ac 1
+
 * double-exponential strike into the p-well at 6 ns
 Istrike 0 PW exp(0 {qstrike/(tf_strike-tr_strike)} 6n {tr_strike} 6n {tf_strike})
 
@@ -57,7 +61,7 @@ a_lp_nw [%id(0 NW)] lp_nw
 Vsamples samples 0 pwl(0 0 {tsample} 1) r=0
 Rsamples samples 0 1k
 
-.save v(flag) v(vdd) v(pw)
+.save v(flag) v(vdd) v(pw) i(vshunt_probe)
 
 .control
 set num_threads=1
@@ -71,16 +75,17 @@ foreach load $loads
   alterparam tsample=1u
   set void = 0
 
-  * R at PW from the operating point's small-signal model at 10 kHz, where
-  * only Nh1 conducts, and C at 1 GHz, above the sense gate's high-pass, so
-  * that Cc counts in series with the gate as a strike sees it
+  * R of Nh1 from its copy at the operating point, 10 kHz, and C at PW at
+  * 1 GHz, above the sense gate's high-pass, so that Cc counts in series with
+  * the gate as a strike sees it. R at PW itself moves by up to 8 percent with
+  * the well load, because the kit's junction diodes conduct near 0 V.
   set r_ohm = -1
   set c_ff = -1
   reset
   ac lin 1 10k 10k
-  let r_pw = -1
-  let r_pw = 1/real(1/v(pw))
-  set r_ohm = "$&r_pw"
+  let r_nh1 = -1
+  let r_nh1 = -1/real(i(vshunt_probe))
+  set r_ohm = "$&r_nh1"
   ac lin 1 1g 1g
   let c_pw = -1
   let c_pw = imag(1/v(pw))/(2*pi*real(frequency))*1e15
