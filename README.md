@@ -56,20 +56,20 @@ What is not done yet: the comparator still sums the sense current on X, so its t
 
 ## Co-sizing
 
-The shunt Nh1 and the p-well capacitance set the well's time constant, tau = R(Nh1) x C(PW). `make sweep` (tools/cosizing.py) steps Nh1's length over 0.35, 0.5, 0.7 and 1.0 um (W = 1 um) and the well loads over 0.5x to 2x at tt, and for each point bisects the least p-well strike that sets FLAG and the least white and low-passed noise that trip head_n, head_p and FLAG (one 200 ns seed a well). The results are in doc/cosizing.csv and doc/cosizing.png, written by that script. The last run took 20 minutes on three processes.
+The shunt Nh1 and the p-well load set the well's time constant, tau = R(Nh1) x C(PW). `make sweep` runs the plain ngspice decks in benches/sweep, two for each of Nh1's lengths (0.35, 0.5, 0.7 and 1.0 um, W = 1 um), each over two of the well loads from 0.5x to 2x, at tt and three decks at a time. The schematic fixes Nh1's length, so make writes a copy of head_n's netlist into build/sweep with that length as a parameter. At each point a deck reads R from a lone copy of Nh1 in a small-signal run at its operating point, and C at PW at 1 GHz with the core attached. tau therefore counts Cc's share in series with the sense gate (design review R8), which with Nh1's own capacitance adds about 21 fF to the well at every point. The deck then bisects the least p-well strike that sets FLAG (4 to 40 fC, seven steps) and the least white and low-passed noise that sets FLAG with the same RMS on both wells (one 200 ns seed a well). tools/sweep_plot.py reads the line that each point prints and writes doc/cosizing.csv and doc/cosizing.png, and it fails on a missing or garbled line. The target is not part of CI, and it installs matplotlib with pip when it is missing.
 
 ![co-sizing sweep](doc/cosizing.png)
 
-At the nominal load (schematic, `make sweep` at tt):
+The figures below come from `make sweep` on the tree of commit 6ea1a8f, with the schematic netlists of every leaf, which took 1,687 s (28 minutes) on a shared machine. At the nominal load:
 
-| Nh1 L (um) | tau (ps) | least strike (fC) | white noise that trips head_n (uA) | low-passed noise that trips head_n (uA) |
-|---|---|---|---|---|
-| 0.35 | 117 | 27.4 | 57.8 | 17.2 |
-| 0.5 | 156 | 23.8 | 47.6 | 13.1 |
-| 0.7 | 209 | 20.6 | 39.1 | 10.0 |
-| 1.0 | 288 | 17.9 | 32.2 | 7.6 |
+| Nh1 L (um) | R (kohm) | C at PW (fF) | tau (ps) | least strike (fC) | white noise that sets FLAG (uA RMS) | low-passed noise that sets FLAG (uA RMS) |
+|---|---|---|---|---|---|---|
+| 0.35 | 1.765 | 87.3 | 154 | 25.4 | 32.2 | 5.66 |
+| 0.5 | 2.339 | 88.0 | 206 | 21.7 | 32.2 | 5.66 |
+| 0.7 | 3.134 | 88.6 | 278 | 18.6 | 30.2 | 5.66 |
+| 1.0 | 4.330 | 89.5 | 388 | 16.1 | 26.5 | 5.51 |
 
-A longer shunt or a smaller well lowers both the charge that sets FLAG and the noise that trips the head, and the ratio of the two depends on tau alone. It is best at short tau (2.1 uA of white noise per fC at 60 ps, 1.5 at 580 ps), as the design review expected. With the present head only L = 1.0 um detects 20 fC at the nominal load, so the first cut uses it (tau 288 ps, outside the 100 to 200 ps that the review asks for). A tau near 150 ps needs a head that trips on about a third less charge. head_p sets the macro's low-passed immunity at every point (6.3 to 6.5 uA on one seed). These figures are from the first cut's heads, and the sweep still leaves Cc's share out of tau (design review R8). It has not been run again on the present heads. doc/windows.md has the detection windows measured since for three candidate networks.
+With Cc counted, tau is about 1.3 times the first sweep's at every point, 388 ps rather than 288 ps at L = 1.0 um. A longer shunt or a smaller well lowers the charge that sets FLAG, and at the nominal load L = 0.7 um and L = 1.0 um now both detect 20 fC at tt. The margin decides between them. The 16.1 fC at L = 1.0 um is the nominal figure of detect_pw_12fc in the whole run above, which rises to 18.1 fC at the worst corner, and the same 2 fC would put L = 0.7 um at about 20.6 fC, so the macro keeps L = 1.0 um. A tau inside the 100 to 200 ps that the review asks for detects 20 fC only at the 0.5x load (L = 0.5 and 0.7 um), so at the nominal load it still needs a head that trips on less charge. The noise figures are from one seed and move in steps of the bisection (about 7 percent for white noise and 3 percent for low-passed noise). An earlier run of the same decks, before R was read from the lone copy of Nh1, swapped the white figures of L = 0.5 and 0.7 um at the nominal load, which is one step, and matched every other figure. At the nominal load the white noise that sets FLAG is 30 to 32 uA for the three shorter shunts and 26.5 uA at L = 1.0 um, and the low-passed noise stays at 5.4 to 5.8 uA at every point, within about 5 percent across Nh1's lengths, which points to head_p, whose shunt the sweep leaves alone.
 
 ## Layout
 
