@@ -43,9 +43,10 @@ with ``signoff run signoff/jords.toml`` and ``signoff sim`` at the corner named.
    * - F3
      - At ss_hot the window is narrower than the trip tolerance.
      - serious
-     - The co-sizing sweep over Nh1's length and the well load was run at tt.
-       The first cut needed a longer shunt than the plan's 100 to 200 ps to
-       reach 20 fC at the power the heads are allowed.
+     - The co-sizing sweep over Nh1's length and the well load was run at tt,
+       with Cc's share in tau. With the present heads a tau of 100 to 200 ps
+       detects 20 fC only at half the well load, so Nh1 stays at L = 1.0 um
+       (tau 388 ps, 16.1 fC at tt; make sweep on 6ea1a8f).
      - make sweep (doc/cosizing.csv), detect_pw_20fc at ss_hot
      - detection met on the head schematics, up to 19.2 fC at ss_hot (whole
        run of 0c0fffa); the noise rows at ss_hot stay open
@@ -240,10 +241,12 @@ extracted, and each names its run.
    * - R8
      - The sweep's tau leaves out Cc's share.
      - minor
-     - Not rerun. The windows of three candidate networks were measured with
-       the detection-window decks instead (doc/windows.md).
-     - make sweep
-     - open
+     - The sweep is now plain ngspice decks (benches/sweep/) that read C at PW
+       at 1 GHz with the core attached, so Cc's share (about 21 fF) is in
+       tau. At L = 1.0 um tau is 388 ps, not 288 ps (make sweep on 6ea1a8f,
+       schematic, tt).
+     - make sweep (doc/cosizing.csv)
+     - fixed
    * - R9
      - false_flags counted flagged records, not FLAG rises.
      - minor
