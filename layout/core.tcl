@@ -542,22 +542,25 @@ proc head_n_mim {name cx cy side} {
     select clear
 }
 
-# A device with its gate contact on one end only (GT or GB), so that no
-# spare gate pad sits beside X, XC or G. The generator then centres the
-# device's box rather than its diffusion: the box reaches 0.46 um (nfet) or
-# 0.5 um (pfet) past the diffusion on the contact end and 0.13 or 0.31 um on
-# the other.
-proc head_n_device {name type cx cy w l gate} {
+# A head device with its gate contact on one end only, the end its gate is
+# wired from (GB or GT), so no unused gate pad sits beside X, XC or G. The
+# generator then no longer centres the device: its bounding box reaches
+# 0.44 um (nfet) or 0.5 um (pfet) past the diffusion on the contact end and
+# 0.13 or 0.31 um on the other.
+proc gate_end_device {name model cx cy w l gate} {
     global dev
+    set type [string range $model 0 3]
     set bottom [expr {$gate eq "GB"}]
-    set shift [expr {($type eq "nfet" ? 0.33 : 0.19) / 2.0 * ($bottom ? 1 : -1)}]
+    set shift [expr {($type eq "nfet" ? (0.44 - 0.13) : (0.5 - 0.31)) / 2.0 * ($bottom ? 1 : -1)}]
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf 1 m 1 \
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 m 1 \
         guard 0 topc [expr {!$bottom}] botc $bottom full_metal 1
     select cell $name
     centre_selection $cx [expr {$cy - $shift}]
     select clear
     set dev($name) [list $type $cx $cy $w $l]
+
+    # a short device's gate pad is under the metal1 minimum area
     if {$l < 0.5} {
         set sign [expr {$bottom ? -1 : 1}]
         lassign [pin $name $gate] x y
@@ -601,7 +604,7 @@ proc head_n {} {
     set pitch [expr {2 * [half_width $l_unit] + 0.3}]
     set k 1
     foreach name $units {
-        head_n_device $name nfet [expr {$x_centroid + ($k - 4.5) * $pitch}] [expr {-$w_unit / 2.0}] \
+        gate_end_device $name nfet_01v8 [expr {$x_centroid + ($k - 4.5) * $pitch}] [expr {-$w_unit / 2.0}] \
             $w_unit $l_unit [expr {[string index $name 1] eq "s" ? "GB" : "GT"}]
         incr k
     }
@@ -618,7 +621,7 @@ proc head_n {} {
     foreach {name l} $feeds {
         set half [half_width [expr {max($l, $feed_slot)}]]
         set x [expr {$x + $half}]
-        head_n_device $name pfet $x [expr {$y_p + 0.21}] 0.42 $l GT
+        gate_end_device $name pfet_01v8 $x [expr {$y_p + 0.21}] 0.42 $l GT
         set x [expr {$x + $half + 0.3}]
     }
 
@@ -630,8 +633,8 @@ proc head_n {} {
     set x_l [expr {$x_q + 1.2}]
     set x_c [expr {$x_l + 0.195}]
     set y_low 1.6
-    head_n_device Mq pfet $x_q [expr {$y_low + 0.42}] 0.84 0.15 GB
-    head_n_device Ml pfet $x_l [expr {$y_low + 0.275}] 0.55 0.5 GT
+    gate_end_device Mq pfet_01v8 $x_q [expr {$y_low + 0.42}] 0.84 0.15 GB
+    gate_end_device Ml pfet_01v8 $x_l [expr {$y_low + 0.275}] 0.55 0.5 GT
     device Mc nfet $x_c -0.21 0.42 0.15
     set x [expr {$x_c + 1.6}]
     foreach {mp wp mn wn} {Mi2p 0.42 Mi2n 0.84 Mi3p 0.84 Mi3n 0.42} {
@@ -874,32 +877,6 @@ proc head_p_drain {name side y_track} {
     return $x
 }
 
-# Each head_p device has a gate contact on one end only, the end its gate is
-# wired from (GB or GT), so no unused gate pad sits beside X, XC or G. The
-# generator then no longer centres the device: its bounding box reaches
-# 0.44 um (nfet) or 0.5 um (pfet) past the diffusion on the contact end and
-# 0.13 or 0.31 um on the other.
-proc head_p_device {name model cx cy w l gate} {
-    global dev
-    set type [string range $model 0 3]
-    set bottom [expr {$gate eq "GB"}]
-    set shift [expr {($type eq "nfet" ? (0.44 - 0.13) : (0.5 - 0.31)) / 2.0 * ($bottom ? 1 : -1)}]
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 m 1 \
-        guard 0 topc [expr {!$bottom}] botc $bottom full_metal 1
-    select cell $name
-    centre_selection $cx [expr {$cy - $shift}]
-    select clear
-    set dev($name) [list $type $cx $cy $w $l]
-
-    # a short device's gate pad is under the metal1 minimum area
-    if {$l < 0.5} {
-        set sign [expr {$bottom ? -1 : 1}]
-        lassign [pin $name $gate] x y
-        rect metal1 [expr {$x - 0.145}] [expr {$y - $sign * 0.115}] \
-            [expr {$x + 0.145}] [expr {$y + $sign * 0.2}]
-    }
-}
 
 proc head_p {} {
     global dev
@@ -947,7 +924,7 @@ proc head_p {} {
         if {$name eq "stub"} {
             lappend stubs [list $x $y $w $l]
         } else {
-            head_p_device $name pfet_01v8 \
+            gate_end_device $name pfet_01v8 \
                 $x $y $w $l [expr {$name in {Mk Mc} ? "GT" : "GB"}]
         }
         set wp_max [expr {max($wp_max, $w)}]
@@ -965,7 +942,7 @@ proc head_p {} {
         } elseif {$half_last ne {}} {
             set x [expr {$x - $half_last - $half - 0.3}]
         }
-        head_p_device $name nfet_01v8 $x [expr {$y_n_edge - $w / 2.0}] $w $l \
+        gate_end_device $name nfet_01v8 $x [expr {$y_n_edge - $w / 2.0}] $w $l \
             [expr {$name in {Mq Mi2n Mi3n} ? "GT" : "GB"}]
         set wn_max [expr {max($wn_max, $w)}]
         set half_last $half
