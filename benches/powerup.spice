@@ -30,7 +30,9 @@ Ren en_src EN 1k
 * diode steps its charge at 0.1 V"), and second-order Gear stopped at ss_cold
 * with "timestep too small" on PW. The heap overflow of first-order Gear was
 * seen only in decks with XSPICE bridges, and this deck has none.
-.option method=gear maxord=1
+* gmin is lowered from 1e-12 to 1e-15: with the svt cascode in head_p the
+* ff_cold run stopped at 179 ns of the ramp with "timestep too small" on PW.
+.option method=gear maxord=1 gmin=1e-15
 
 Xcore VDD 0 PD PW NW RST EN FLAG jords_core
 Xpw PW VDDW 0 well_pw

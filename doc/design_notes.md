@@ -203,6 +203,10 @@ The margin at ss_hot is only 13 ps. The steps and what each was worth, from `sig
 
 The wiring that is left still costs a lot. At ss_hot, setting the extracted capacitors of one node to zero saves 73 ps on X, 100 ps on XC, 90 ps on Y, 45 ps on YB and 46 ps on the G to VSS part (5.4 fF, from the G line under the row, the sense gates' poly and Rb's end). These come from the deck that `signoff sim` writes, run in plain ngspice on an edited copy of the extracted netlist of commit 661d2cb. The XC strap is about 18 um of metal2 from the first sense pair to Mc, and it cannot get much shorter while Mk and the comparator stay at the end of the matched row. The head grew from 1,347 to 1,961 um2, because Cr no longer overlaps the rows.
 
+## Power-up run stopped at ff_cold
+
+With head_p's cascode changed to an svt pfet, the powerup bench stopped at ff_cold with "timestep too small" on PW, 179 ns into the supply ramp, when VDD was near 0.35 V and the wells still floated (whole run of 3c31d7a). The same deck with the lvt cascode ran through. The bench now sets gmin to 1e-15 instead of the default 1e-12, and the run completes at all five corners with the same figures within 0.1 percent as a 0.25 ns step limit gives (`signoff sim` of copies of the deck with each change on 0109ceb). Second-order Gear also passed at ff_cold, but it had stopped at ss_cold before (the section "Well diode steps its charge at 0.1 V"), so it was not chosen.
+
 ## Keeper bias over the corners
 
 IBN and IBP must stay within 78 to 146 nA at all five corners, and head_n needs about 112 nA at ss_hot to detect 20 fC there. The sign-off pairs ss devices with high resistors and ff devices with low ones, and at 125 C the resistors alone put ff_hot about 1.34 times above ss_hot, while the two limits allow 146 / 112 = 1.30. The reference's temperature slope does not move that ratio, so the reference also has to lean against the process.
