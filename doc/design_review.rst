@@ -284,9 +284,10 @@ extracted, and each names its run.
      - serious
      - The same comparator, with the PTAT keeper, head_n's feeds at
        L = 2.2 um and the tail's wider set path: on the head schematics the
-       p-well delay is 0.76 to 1.81 ns at every corner and sample, and the
-       n-well delay reaches 2.25 ns in one ss_hot sample and none in another
-       (whole run of 0c0fffa). The drawn heads are slower again (design
+       p-well delay is 0.76 to 1.92 ns at every corner and sample. head_p's
+       cascode is now an svt pfet, so every sample flags at 30 fC, but the
+       n-well delay still reaches 2.35 ns in one ss_hot sample (whole run of
+       3c31d7a). The drawn heads are slower again (design
        notes, "Summing comparator against its own wiring").
      - flag_delay_pw, flag_delay_nw
      - p-well met on the schematics; n-well open, pending
@@ -294,7 +295,7 @@ extracted, and each names its run.
      - The armed current has no room: 2.01 to 2.18 uA at tt.
      - serious
      - Not fixed, and worse with matched replicas (R4) and head_n's stronger
-       feeds: 3.60 to 4.01 uA at tt (whole run of 0c0fffa).
+       feeds: 3.33 to 3.87 uA at tt (whole run of 3c31d7a, with head_p's svt cascode).
      - idd_armed
      - open, pending
    * - A1
