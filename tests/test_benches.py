@@ -536,8 +536,8 @@ def test_head_charge_ratios(tmp_path, ylag):
     times = np.array([0, 6e-9, 6.005e-9, 6.1e-9, 6.105e-9, 9e-9])
     currents = np.array([0, 0, 112.5e-6, 112.5e-6, 0, 0])
     noise = COUPLING * segment_peaks(times, currents, *WELL_RC["pw"])[1].max()
-    assert figure(log, "qx_strike_ratio") == pytest.approx(strike / trip, rel=1e-2)
-    assert figure(log, "qx_noise_ratio") == pytest.approx(noise / trip, rel=1e-2)
+    assert figure(log, "qx_strike_ratio") == pytest.approx(strike / trip, rel=5e-3)
+    assert figure(log, "qx_noise_ratio") == pytest.approx(noise / trip, rel=5e-3)
 
 
 def test_head_charge_without_trip_fails(tmp_path):
