@@ -154,25 +154,25 @@ foreach head n p
       if $versus_p <> 0
         meas tran line_far min v(xcore.ln) from=2n to=12n
         meas tran gpeak max v(xcore.xhead_n.g) from=2n to=2.32n
-        meas tran tline when v(xcore.ln)=$&half fall=1 from=2n
         let peak = (gpeak - $rest)*1e3
         if line_before > $vsup/2
           set idle = 1
         end
         if line_far > -1 and line_far < $vsup/2
           set fired = 1
+          meas tran tline when v(xcore.ln)=$&half fall=1 from=2n
         end
       else
         meas tran line_far max v(xcore.lp) from=2n to=12n
         let gpeak = 1e3
         meas tran gpeak min v(xcore.xhead_p.g) from=2n to=2.32n
-        meas tran tline when v(xcore.lp)=$&half rise=1 from=2n
         let peak = ($rest - gpeak)*1e3
         if line_before > -1 and line_before < $vsup/2
           set idle = 1
         end
         if line_far > $vsup/2
           set fired = 1
+          meas tran tline when v(xcore.lp)=$&half rise=1 from=2n
         end
       end
       if $idle = 0 or abs(gpeak) = 1e3 or line_far = -1 or time[length(time) - 1] < 11.999e-9

@@ -440,6 +440,68 @@ def test_head_window_void(tmp_path, fault):
         assert not [name for name in ("trip_pulse_n", "trip_pulse_p", "pulse_ramp_pct_n", "pulse_ramp_pct_p") if name in found], log
 
 
+def lag_crossing(lag, level):
+    """Time after a 300 ps pulse's onset (10 ps edges, unit height) at which its first-order lag reaches level"""
+    step = 1e-14
+    times = np.arange(0, 1e-9, step)
+    pulse = np.interp(times, [0, 10e-12, 310e-12, 320e-12], [0, 1, 1, 0])
+    if lag == 0:
+        lagged = pulse
+    else:
+        lagged = np.zeros_like(pulse)
+        for k in range(1, len(times)):
+            lagged[k] = lagged[k - 1] + (pulse[k] - lagged[k - 1]) * step / lag
+    return float(times[np.argmax(lagged >= level)])
+
+
+# head_window on the same stand-in heads. The bench drives 1.1 times the least
+# tripping pulse for the delay, so the lagged gate reaches the trip at about
+# 1 / 1.1 of the pulse's lagged peak.
+@pytest.mark.parametrize("trip_n, trip_p, lag", [(0.050, 0.090, 150e-12), (0.080, 0.045, 0.0)])
+def test_head_window_bench_figures(tmp_path, trip_n, trip_p, lag):
+    core = gate_core(trip_pw=trip_n, trip_nw=trip_p, lag=lag)
+    returncode, log = simulate(tmp_path, "head_window", core=core, timeout=300)
+    clean(returncode, log)
+
+    for head, trip in (("n", trip_n), ("p", trip_p)):
+        ramp = figure(log, f"trip_ramp_{head}")
+        assert ramp == pytest.approx(trip * 1e3, abs=0.3)
+        least = trip * 1e3 / lag_gain(lag)
+        pulse = figure(log, f"trip_pulse_{head}")
+        assert 0.998 * least <= pulse <= 1.002 * least * PULSE_STEP
+
+        # The bisection's upper bound lies up to one step above the least pulse.
+        late = lag_crossing(lag, lag_gain(lag) / 1.1) * 1e9
+        early = lag_crossing(lag, lag_gain(lag) / (1.1 * PULSE_STEP)) * 1e9
+        delay = figure(log, f"line_delay_{head}")
+        assert early - 0.002 <= delay <= late + 0.002
+
+
+@pytest.mark.parametrize("fault", ["never", "idle_low", "no_bracket"])
+def test_head_window_bench_void(tmp_path, fault):
+    core = gate_core(trip_pw=0.050, trip_nw=0.090)
+    if fault == "never":
+        # head_p trips beyond the ramp's reach
+        core, gone, kept = gate_core(trip_pw=0.050, trip_nw=0.5), "p", "n"
+    elif fault == "idle_low":
+        # LN idles low and rises on a trip, the edge the bench must not take
+        core, gone, kept = core.replace("Eln LN VSS VDD yn 1", "Eln LN VSS yn VSS 1"), "n", "p"
+    else:
+        # a 5 ns lag needs 17 times the static trip for a 300 ps pulse
+        core, gone, kept = gate_core(trip_pw=0.050, trip_nw=0.090, lag=5e-9), None, None
+    returncode, log = simulate(tmp_path, "head_window", core=core, timeout=300)
+    assert returncode == 0, log
+    found = figures(log)
+
+    names = ("trip_ramp", "trip_pulse", "line_delay")
+    if gone:
+        assert not [name for name in names if f"{name}_{gone}" in found], log
+        assert all(f"{name}_{kept}" in found for name in names), log
+    else:
+        assert "trip_ramp_n" in found and "trip_ramp_p" in found, log
+        assert not [f"{name}_{head}" for name in names[1:] for head in "np" if f"{name}_{head}" in found], log
+
+
 def test_wake_missing_record_fails(tmp_path):
     returncode, log = simulate(tmp_path, "wake", noise="white25_nw_1.pwl")
     assert "cannot open file" in log, log
