@@ -265,22 +265,23 @@ foreach head n p
   end
   if $trip > 0 and $pulse > 0
     let trip_pulse_$head = $pulse
-    let pulse_ramp_pct_$head = 100*abs($pulse - $trip)/$trip
-    print trip_pulse_$head pulse_ramp_pct_$head
+    print trip_pulse_$head
   else
     echo "pulse search of head_$head void: no bracket, a measure failed or the ramp was void"
   end
-  if $window_broken = 0 and $trip > 0
+
+  * where the pulse trip sits in the window, 0 at the white-noise peak and 1 at the strike's
+  if $window_broken = 0 and $trip > 0 and $pulse > 0
     if $versus_p <> 0
-      let window_half = ($strike_peak_n - $noise_peak_n)/2
-      let window_centre = ($strike_peak_n + $noise_peak_n)/2
+      let window_low = $noise_peak_n
+      let window_high = $strike_peak_n
     else
-      let window_half = ($strike_peak_p - $noise_peak_p)/2
-      let window_centre = ($strike_peak_p + $noise_peak_p)/2
+      let window_low = $noise_peak_p
+      let window_high = $strike_peak_p
     end
-    if window_half > 0
-      let centre_offset_$head = abs($trip - window_centre)/window_half
-      print centre_offset_$head
+    if window_high > window_low
+      let pulse_window_$head = ($pulse - window_low)/(window_high - window_low)
+      print pulse_window_$head
     else
       echo "window of head_$head void: the strike peak does not clear the noise peak"
     end

@@ -323,11 +323,11 @@ def test_noise_counts_rises_on_records(tmp_path):
 
 def test_noise_void_when_a_record_stops(tmp_path):
     returncode, log = simulate(tmp_path, "noise_white", core=standin("core", stall="{scale2*100e-9}"), timeout=300)
-    void(returncode, log, "false_flags", "noise_peak_n", "noise_peak_p", "centre_offset_n", "centre_offset_p")
+    void(returncode, log, "false_flags", "noise_peak_n", "noise_peak_p", "pulse_window_n", "pulse_window_p")
 
 
 WINDOW = ("noise_peak_n", "noise_peak_p", "strike_peak_n", "strike_peak_p", "trip_ramp_n", "trip_ramp_p",
-          "trip_pulse_n", "trip_pulse_p", "pulse_ramp_pct_n", "pulse_ramp_pct_p", "centre_offset_n", "centre_offset_p")
+          "trip_pulse_n", "trip_pulse_p", "pulse_window_n", "pulse_window_p")
 
 
 @pytest.mark.parametrize("bench", ["noise_white", "noise_lp"])
@@ -397,12 +397,10 @@ def test_head_window_figures(tmp_path, trip_n, trip_p, lag):
         least = trip * 1e3 / lag_gain(lag)
         pulse = figure(log, f"trip_pulse_{head}")
         assert 0.998 * least <= pulse <= 1.002 * least * PULSE_STEP
-        assert figure(log, f"pulse_ramp_pct_{head}") == pytest.approx(100 * abs(pulse - ramp) / ramp, rel=1e-4)
 
-        half = (figure(log, f"strike_peak_{head}") - figure(log, f"noise_peak_{head}")) / 2
-        centre = (figure(log, f"strike_peak_{head}") + figure(log, f"noise_peak_{head}")) / 2
-        assert figure(log, f"centre_offset_{head}") == pytest.approx(abs(ramp - centre) / half, rel=1e-4)
-        assert figure(log, f"centre_offset_{head}") == pytest.approx(abs(trip * 1e3 - (strike + noise) / 2) / ((strike - noise) / 2), rel=0.03, abs=0.05)
+        low, high = figure(log, f"noise_peak_{head}"), figure(log, f"strike_peak_{head}")
+        assert figure(log, f"pulse_window_{head}") == pytest.approx((pulse - low) / (high - low), rel=1e-4)
+        assert figure(log, f"pulse_window_{head}") == pytest.approx((pulse - noise) / (strike - noise), rel=0.03, abs=0.05)
 
 
 # A 2 ns, 200 uA pulse in a p-well record takes G_n 0.36 V up, far above the 20 fC strike.
@@ -412,8 +410,8 @@ def test_head_window_void_when_noise_beats_strike(tmp_path):
     returncode, log = simulate(tmp_path, "noise_white", core=core, records=records, timeout=300)
     assert returncode == 0, log
     assert figure(log, "noise_peak_n") > figure(log, "strike_peak_n")
-    assert "centre_offset_n" not in figures(log), log
-    assert "centre_offset_p" in figures(log), log
+    assert "pulse_window_n" not in figures(log), log
+    assert "pulse_window_p" in figures(log), log
 
 
 @pytest.mark.parametrize("fault", ["never", "idle_low", "no_bracket"])
@@ -434,10 +432,10 @@ def test_head_window_void(tmp_path, fault):
 
     if gone:
         assert not [name for name in WINDOW if name.endswith(gone) and name in found and "peak" not in name], log
-        assert all(f"{name}_{kept}" in found for name in ("trip_ramp", "trip_pulse", "centre_offset")), log
+        assert all(f"{name}_{kept}" in found for name in ("trip_ramp", "trip_pulse", "pulse_window")), log
     else:
         assert "trip_ramp_n" in found and "trip_ramp_p" in found, log
-        assert not [name for name in ("trip_pulse_n", "trip_pulse_p", "pulse_ramp_pct_n", "pulse_ramp_pct_p") if name in found], log
+        assert not [name for name in ("trip_pulse_n", "trip_pulse_p", "pulse_window_n", "pulse_window_p") if name in found], log
 
 
 def lag_crossing(lag, level):
