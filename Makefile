@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/jords.toml
 
-.PHONY: all build netlists layout layout-png noise main test sweep crossings signoff clean
+.PHONY: all build netlists layout layout-png noise main test sweep crossings margins signoff clean
 
 all: main
 
@@ -105,6 +105,33 @@ crossings: build
 	done; done; \
 	if [ -n "$$failed" ]; then echo "crossings missed or not run:$$failed"; exit 1; fi; \
 	echo "crossings: every bench met at every crossing"
+
+# Margins, outside CI: at each corner on nominal devices, the least detected
+# charge on each well and the first of the record levels that sets FLAG, with
+# the drawn leaves that signoff/jords.toml names. A run that prints no figure
+# stops the target.
+MARGIN_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+MARGIN_LEVELS := 1.0 1.1 1.2 1.3
+
+margins: build
+	@mkdir -p build/margins; git describe --always --dirty > build/margins/source; \
+	table=build/margins/table.txt; echo "corner qmin_pw_fc qmin_nw_fc white_level lp_level" > $$table; \
+	figure() { sed -n "s/^$$1 *= *//p" $$2 | tail -n 1; }; \
+	for corner in $(MARGIN_CORNERS); do \
+	  out=build/margins/strike.$$corner; \
+	  signoff sim $(CONFIG) strike_pw strike_nw --corner $$corner --samples 0 --out $$out > $$out.log 2>&1; \
+	  pw=$$(figure qmin_fc $$out/spec/strike_pw/$$corner/run.log); nw=$$(figure qmin_fc $$out/spec/strike_nw/$$corner/run.log); \
+	  [ -n "$$pw" ] && [ -n "$$nw" ] || { echo "margins: no least charge at $$corner, see $$out.log"; exit 1; }; \
+	  levels=""; for bench in noise_white noise_lp; do first="over_1.3"; \
+	    for level in $(MARGIN_LEVELS); do \
+	      out=build/margins/$$bench.$$corner.$$level; \
+	      signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --at level=$$level --out $$out > $$out.log 2>&1; \
+	      flags=$$(figure false_flags $$(ls $$out/spec/$$bench/*/run.log | head -n 1)); \
+	      [ -n "$$flags" ] || { echo "margins: $$bench void at $$corner, level $$level, see $$out.log"; exit 1; }; \
+	      if awk -v flags="$$flags" 'BEGIN { exit !(flags + 0 > 0) }'; then first=$$level; break; fi; \
+	    done; levels="$$levels $$first"; done; \
+	  echo "$$corner $$pw $$nw$$levels" | tee -a $$table; \
+	done; echo "margins of $$(cat build/margins/source):"; column -t $$table
 
 signoff: build
 	signoff run $(CONFIG)

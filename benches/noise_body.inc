@@ -3,6 +3,8 @@
 
 .param vdd=1.8
 .param scale1=1 scale2=0 scale3=0 clear=1 tsample=50p
+* level scales every record, for the margin runs of make margins
+.param level=1
 
 Vdd VDD 0 {vdd}
 Vwell VDDW 0 {vdd}

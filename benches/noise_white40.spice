@@ -3,16 +3,16 @@
 .include wells.spice
 .include noise_body.inc
 
-.model noise_pw1 filesource (file="$ROOT/build/noise/white40_pw_1.pwl" amploffset=[0] amplscale=[{scale1}]
+.model noise_pw1 filesource (file="$ROOT/build/noise/white40_pw_1.pwl" amploffset=[0] amplscale=[{scale1*level}]
 + timeoffset=0 timescale=1 timerelative=false amplstep=false)
-.model noise_pw2 filesource (file="$ROOT/build/noise/white40_pw_2.pwl" amploffset=[0] amplscale=[{scale2}]
+.model noise_pw2 filesource (file="$ROOT/build/noise/white40_pw_2.pwl" amploffset=[0] amplscale=[{scale2*level}]
 + timeoffset=0 timescale=1 timerelative=false amplstep=false)
-.model noise_pw3 filesource (file="$ROOT/build/noise/white40_pw_3.pwl" amploffset=[0] amplscale=[{scale3}]
+.model noise_pw3 filesource (file="$ROOT/build/noise/white40_pw_3.pwl" amploffset=[0] amplscale=[{scale3*level}]
 + timeoffset=0 timescale=1 timerelative=false amplstep=false)
-.model noise_nw1 filesource (file="$ROOT/build/noise/white40_nw_1.pwl" amploffset=[0] amplscale=[{scale1}]
+.model noise_nw1 filesource (file="$ROOT/build/noise/white40_nw_1.pwl" amploffset=[0] amplscale=[{scale1*level}]
 + timeoffset=0 timescale=1 timerelative=false amplstep=false)
-.model noise_nw2 filesource (file="$ROOT/build/noise/white40_nw_2.pwl" amploffset=[0] amplscale=[{scale2}]
+.model noise_nw2 filesource (file="$ROOT/build/noise/white40_nw_2.pwl" amploffset=[0] amplscale=[{scale2*level}]
 + timeoffset=0 timescale=1 timerelative=false amplstep=false)
-.model noise_nw3 filesource (file="$ROOT/build/noise/white40_nw_3.pwl" amploffset=[0] amplscale=[{scale3}]
+.model noise_nw3 filesource (file="$ROOT/build/noise/white40_nw_3.pwl" amploffset=[0] amplscale=[{scale3*level}]
 + timeoffset=0 timescale=1 timerelative=false amplstep=false)
 .end
