@@ -116,7 +116,7 @@ MARGIN_LEVELS := 1.0 1.1 1.2 1.3
 margins: build
 	@mkdir -p build/margins; git describe --always --dirty > build/margins/source; \
 	table=build/margins/table.txt; echo "corner qmin_pw_fc qmin_nw_fc white_level lp_level" > $$table; \
-	figure() { sed -n "s/^$$1 *= *//p" $$2 | tail -n 1; }; \
+	figure() { [ -f "$$2" ] && sed -n "s/^$$1 *= *//p" "$$2" | tail -n 1; }; \
 	for corner in $(MARGIN_CORNERS); do \
 	  out=build/margins/strike.$$corner; \
 	  signoff sim $(CONFIG) strike_pw strike_nw --corner $$corner --samples 0 --out $$out > $$out.log 2>&1; \
