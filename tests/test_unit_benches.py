@@ -119,3 +119,37 @@ def test_head_p_line_void_without_trip(tmp_path):
 def test_head_p_line_void_without_head(tmp_path):
     returncode, log = run_head_p_line(tmp_path, standin("kit"))
     assert returncode != 0 or "tline_ps" not in log, log
+
+
+# head_rest: each head's own supply current, its bias current taken off. The
+# stand-in head_n feeds IBN from VDD through 1 Mohm and head_p sinks IBP to VSS
+# through 5 Mohm, so each bias current is VDD over the sum of the two resistors.
+
+def run_head_rest(tmp_path, *includes):
+    unit = tmp_path / "unit"
+    unit.mkdir()
+    (tmp_path / "wells.spice").write_text(standin("wells", **WELLS))
+    return run_unit(unit, "head_rest", *includes)
+
+
+@pytest.mark.parametrize("draw_n, draw_p", [(1.8e6, 6e6), (9e6, 1.2e6)])
+def test_head_rest_currents(tmp_path, draw_n, draw_p):
+    heads = standin("head_n", supply_n=draw_n), standin("head_p", supply_p=draw_p)
+    keeper = standin("keeper", sink_n=8e6, source_p=13e6)
+    returncode, log = run_head_rest(tmp_path, *heads, keeper)
+    clean(returncode, log)
+    assert figure(log, "rest_n_ua") == pytest.approx(VDD / draw_n * 1e6, rel=1e-3)
+    assert figure(log, "rest_p_ua") == pytest.approx(VDD / draw_p * 1e6, rel=1e-3)
+    assert figure(log, "ibn_na") == pytest.approx(VDD / 9e6 * 1e9, rel=1e-3)
+    assert figure(log, "ibp_na") == pytest.approx(VDD / 18e6 * 1e9, rel=1e-3)
+
+
+def test_head_rest_void_without_bias(tmp_path):
+    heads = standin("head_n", supply_n=1.8e6), standin("head_p", supply_p=6e6)
+    returncode, log = run_head_rest(tmp_path, *heads, standin("keeper"))
+    void(returncode, log, "rest_n_ua", "rest_p_ua")
+
+
+def test_head_rest_void_without_heads(tmp_path):
+    returncode, log = run_head_rest(tmp_path, standin("keeper", sink_n=8e6, source_p=13e6))
+    assert returncode != 0 or "rest_n_ua" not in log, log

@@ -1,6 +1,6 @@
 * Stand-in for head_n: LN falls a fixed delay after PW rises through a trip
 
-.param standin_trip=0.1 standin_delay=200p standin_stuck=0
+.param standin_trip=0.1 standin_delay=200p standin_stuck=0 standin_supply_n=1e15
 
 * The trip drives a matched line, so the driver turns on exactly standin_delay
 * after PW crosses standin_trip. A positive standin_stuck holds LN at VSS.
@@ -13,4 +13,5 @@ Sdrive LN VSS far VSS standin_driver
 .model standin_driver sw vt=0.25 vh=0 ron=10 roff=1e12
 Rstuck LN VSS {standin_stuck ? 10 : 1e12}
 Rbias IBN VDD 1meg
+Rdraw VDD VSS {standin_supply_n}
 .ends head_n
