@@ -292,10 +292,13 @@ head_n detects 20 fC at every corner again. At ss_hot its FLAG follows a 20 fC s
 
 ## Regenerative comparator on a summing node at the rail
 
-We tried to turn head_n into the summing head of the architecture's "Head" section with a comparator that reads X's first fall off its rest. The candidate keeps the shunt, Cc, Cr and the matched sense and replica rows, and shortens Rb to 4 um of high_po. One pfet unit (W 1, L 1) at IBN is the unit of every feed and load: four feed units set the replica, and so the sense, at four times IBN (0.4 uA at tt), and fourteen load units give X a load of 3.5 times that. At 100 nA such a unit carries 85 percent of its saturated current 70 mV from its source and 92 percent at 100 mV, so the load returns about k I0 within a short swing of the rail. At rest X sits 17 mV below VDD at tt, because the load is in triode at 0.45 uA of its 1.4 uA.
+We tried to turn head_n into the summing head of the architecture's "Head" section with a comparator that reads X's first fall off its rest. The first candidate keeps the shunt, Cc, Cr and the matched sense and replica rows, and shortens Rb to 4 um of high_po. One pfet unit (W 1, L 1) at IBN is the unit of every feed and load: four feed units set the replica, and so the sense, at four times IBN (0.4 uA at tt), and fourteen load units give X a load of 3.5 times that. At 100 nA such a unit carries 85 percent of its saturated current 70 mV from its source and 92 percent at 100 mV, so the load returns about k I0 within a short swing of the rail. At rest X sits 17 mV below VDD at tt, with the load in triode at 0.45 uA of its 1.4 uA.
 
 No pfet with its gate on X and its source at VDD can read a fall of 0.1 V, so the comparator pfet Mq takes its gate A from X through a 2 x 2 um MIM capacitor. A is held at the gate voltage of a diode Mqd of Mq's size, fed by an nfet on R, through a long low-threshold pfet that only leaks, and an nfet switch returns it there while RST is high. Mq then rests at the diode's current (about 48 nA at tt) against a sink Mk of one replica unit (100 nA), whatever the pfet threshold does at the corner. Once X falls, Mq's current rises, Y rises, and an nfet Mfb with its gate on Y pulls X down. RST pulls Y low and lifts X through an nfet, and Y drives the two inverters and the line driver as before. The head drew 1.02 uA at tt with IBN included.
 
-It does not regenerate soon enough. In a 200 mV, 300 ps pulse at G at tt, X fell 0.35 V and A 0.30 V, but Y rose at only 0.3 V/ns and reached 0.43 V after X had started to recover. Y carries about 4 fF, most of it Mk's gate charge while Mk is in triode, and must rise about 0.45 V before Mfb conducts and about 0.6 V before the first inverter switches. Mfb at that gate voltage passes far less than the 0.9 uA by which the load exceeds the sense once G returns, so the loop never takes over, and the charge the loop must move on Y is several times X's own. The pulse trips therefore landed 2.6 to 3.1 times above their rows (doc/attempts/quiet_white_25ua.md, attempts 5 to 7). A wider cascode and a smaller sink on Y changed them by under 5 percent, so the sense drains and Mk's size were not what held the loop back. The figures come from `signoff sim` of scratch decks with the keeper's IBN replaced by a stand-in that follows the target table (T squared over the corner's resistors), on the schematic only. None of the variants is committed.
+Its pulse trips landed 2.6 to 3.1 times above their rows, and two kinds of charge that the plan's 0.33 fC leaves no room for are the cause (doc/attempts/quiet_white_25ua.md, attempts 5 to 14).
 
-The lesson is that every node of the loop other than X has to rest where its next device already has gain, or the loop's own charge swamps Q_X. With 0.1 uA for the comparator, a node that has to swing 0.45 V on a few femtofarads takes nanoseconds. The next candidates are a loop whose second node is a diode at Mfb's own gate (Mfb then mirrors Mq and regenerates on X alone, at the cost of Mfb's standing current) and a feedback device that cuts the X load instead of fighting it.
+- The load's own channel. A load unit in triode keeps about half of its gate charge on its drain, and it must leave triode before the load returns k I0. In a probing transient at tt without the cascode, the sense took about 3 fC from X during a 150 mV, 300 ps pulse and X fell only 110 mV, which is about 27 fF, most of it the fourteen units' channels. With the load as two small pfets (W 0.42, L 0.3, 0.25 um2 in all) the pulse trip fell from 206 to 133 mV. A load that small cannot be built from the units of the feeds, and its mismatch would use up the 8 mV at G by itself, so the load's gate area sets a floor under Q_X that the offset budget does not allow us to lower.
+- The loop's second node. Y carries about 3 fF (Mk's gate charge while Mk is in triode, Mfb's gate and the first inverter), and it has to rise about 0.5 V before Mfb can pull X down against the 0.9 uA by which the load exceeds the sense once G returns. With Mq resting at 40 to 50 nA and gaining a factor of e for each 61 mV at A, it reaches the microampere that this takes only after X has fallen about 0.3 V. Mirroring Mq onto X through a diode at Y (so that Mfb regenerates on X alone), coupling the cascode's gate from the well, and letting Mq cut the load's gate bias instead of pulling X each left the pulse trip between 119 and 151 mV, because each moves the same swing to another node of a few femtofarads at 100 nA.
+
+The best pair, 49.5 mV for the slow ramp and 119 mV for the 300 ps pulse at tt (attempt 13), gives 23 to 27 fC in the estimate against 14 to 18 fC at the targets, so no candidate was committed. A comparator that needs no node other than X to swing, or one whose second node rests where its next device has gain at the plan's 0.1 uA, is still missing. The figures come from `signoff sim` of probing decks with the keeper's IBN replaced by a stand-in that follows the target table (T squared over the corner's resistors), on the schematic only, so the extracted wiring would add to both charges.

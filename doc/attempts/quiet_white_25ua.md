@@ -17,12 +17,21 @@ wake_no_flag runs the same white noise through the wake-up and misses for the sa
 
 ## Regenerative summing head_n
 
-These candidates follow the architecture's "Head" section: a load of k times the sense's rest current from repeated units, a comparator coupled from X, regeneration on X and an RST input. Each was placed by its slow-ramp and 300 ps pulse trips at G_n on nominal devices and by the behavioural estimate of a summing head that the same section describes, before any noise record, and none reached the record runs. The head and its comparator are described in doc/design_notes.md, "Regenerative comparator on a summing node at the rail". The section's targets are tt 44 to 55 and 74 mV, ss_hot 58 to 76 and 86, ss_cold 37 to 45 and 72, ff_cold 30 to 50 and 65, ff_hot 58 to 70 and 81 (slow ramp, pulse).
+These candidates follow the architecture's "Head" section: a load of k times the sense's rest current, a comparator coupled from X, regeneration on X and an RST input. Each was placed by its slow-ramp and 300 ps pulse trips at G_n on nominal devices and by the behavioural estimate of a summing head that the same section describes, before any noise record, and none reached the record runs. The section's targets are tt 44 to 55 and 74 mV, ss_hot 58 to 76 and 86, ss_cold 37 to 45 and 72, ff_cold 30 to 50 and 65, ff_hot 58 to 70 and 81 (slow ramp, pulse). With the tt targets (50 and 74 mV) and the high-pass measured below, the estimate gives 14.2 to 17.5 fC and a white-record scale of 1.11 to 1.38, so the trips are what the candidates must reach. The circuit of attempt 5 and what limits it are in doc/design_notes.md, "Regenerative comparator on a summing node at the rail". Attempts 6 to 14 change attempt 5 as the table says.
 
-| Attempt | What was tried | Trips at G_n, slow ramp / pulse (mV) | Estimate: least p-well charge, white and low-passed scales that trip, 8 mV offset | Why it missed |
+| Attempt | What was tried | Trips at G_n at tt, slow ramp / pulse (mV) | Estimate at tt with 8 mV of offset: least p-well charge, white scale that trips | Why it missed |
 |---|---|---|---|---|
-| 5 | Four sense and four replica units (W 2, L 0.5), four feeds and fourteen load units of one pfet unit (W 1, L 1) at IBN, so k = 3.5 and I0 = 0.4 uA at tt; Rb 4 um; comparator pfet Mq (W 0.42, L 0.5) coupled from X by a 2 x 2 um MIM and held at a matching diode, sink Mk of one replica unit, Mfb (gate Y) pulling X down; RST on A, Y and X | tt 70.6 / 206.3, ss_hot 88.5 / 266.2, ss_cold 66.7 / 196.8, ff_cold 57.9 / 167.7, ff_hot 79.9 / 224.6; 1.02 uA at tt with IBN | 36.5 to 52.4 fC at the five corners; white records trip only at 2.78 times (ff_cold) and 2.98 times (ss_cold) their level with +8 mV, low-passed records only at 5.45 times (ss_hot) | The loop's second node Y has to rise about 0.45 V on about 4 fF with Mq's excess over 100 nA, so X recovers before Mfb takes over. The pulse trips sit 2.6 to 3.1 times above their rows and the head would miss 20 fC at every corner. Noise immunity was bought with detection, so it is not kept |
-| 6 | Attempt 5 with a smaller sink on Y (Mk W 0.42, L 0.5), Mqd fed by an nfet of W 0.42, L 1, and a 3 x 3 um coupling capacitor | tt 62.5 / 197.5 | not run | Y rested too close to its own trip, since Mk's current fell below Mq's rest current, and the pulse trip moved by under 5 percent |
-| 7 | Attempt 5 with a cascode of W 2 instead of 0.42 um | tt 70.1 / 207.0 | not run | The sense drains fell 0.3 V in the pulse with the narrow cascode, but widening it left the pulse trip where it was, so the loop and not the sense drains sets it |
+| 5 | Four sense and four replica units (W 2, L 0.5), four feeds and fourteen X load units of one pfet unit (W 1, L 1) at IBN, so k = 3.5 and I0 = 0.4 uA; Rb 4 um; comparator pfet Mq (W 0.42, L 0.5) coupled from X by a 2 x 2 um MIM and held at a matching diode, sink Mk of one replica unit on Y, Mfb (gate Y) pulling X down; RST on A, Y and X | 70.6 / 206.3 (five corners below); 1.02 uA at tt with IBN | 41.2 to 44.5 fC; no white trip up to the estimate's range | The load units sit in triode at rest and keep their channel charge on X, and Y must rise about 0.5 V before the loop acts |
+| 6 | Sink on Y of W 0.42, L 0.5, a weaker reference feed (W 0.42, L 1), 3 x 3 um coupling | 62.5 / 197.5 | not run | Mk then sank less than Mq's rest current, so Y crept up at rest |
+| 7 | Cascode of W 2 instead of 0.42 um | 70.1 / 207.0 | not run | The pulse trip did not move, so the sense drains do not set it |
+| 8 | No cascode, the sense drains on X | 66.8 / 208.9 | not run | As attempt 7. A probing transient showed about 27 fF of effective capacitance on X, most of it the load's channel charge |
+| 9 | The X load as two pfets of W 0.42, L 0.3 on IBN (a ratio by geometry, as a probe of the load's charge, not a design) | 52.8 / 133.4 | 26.2 to 29.6 fC; white 1.97 to 2.28 | The pulse trip fell by 35 percent with the load's gate area, and Y's swing was left as the limit |
+| 10 | Attempt 9 with Y's devices at minimum size (Mk W 0.42, L 0.5, reference feed W 0.42, L 2, first inverter at W 0.42), and in turn a wider Mfb, a 3 x 3 um coupling or a Mq of W 1 | 38.8 to 43.4 / 125.0 to 131.8 | 24.2 to 27.8 fC; white 1.79 to 2.10 (38.8 / 125.0) | Y still carries about 3 fF and must reach Mfb's threshold, which takes Mq about 1 uA, so X must fall about 0.3 V first |
+| 11 | Attempt 9 with Y as a diode and Mfb as four or eight mirror units of it, so the loop regenerates on X alone | 29.7 / 125.6 and 21.4 / 127.1; 1.17 and 1.32 uA | not run | Mfb's standing current lowers the ramp trip and adds 0.15 to 0.3 uA, and eight gates on Y slow the mirror |
+| 12 | Attempt 9 with the cascode's gate coupled from PW (2 x 2 um MIM, 100 um of high_po to VDD), so the sense drains need not fall | 53.3 / 137.3 | not run | No gain, which confirms attempt 7 |
+| 13 | Attempt 9 with Mq and its diode at L 0.15, and a 1.5 um coupling capacitor in a second run | 49.5 / 119.1 | 23.2 to 26.7 fC; white 1.74 to 2.04 | The best pair, still 45 mV over the pulse target |
+| 14 | Mq's current into the gate of the X load, which then takes its bias from its own diode on one replica unit, so the comparator cuts the load instead of fighting it | 51.1 / 151.0 at the one size of those tried whose ramp trip landed in its row | not run | The load's gate node is a diode at 100 nA and moves too slowly |
 
-The trips come from `signoff sim` at each corner with `--samples 0` of a probing deck (not kept) that copies the ramp and pulse searches of benches/noise_white.spice for head_n alone, on a copy of signoff/jords.toml (keeper and tail extracted, heads on their schematics). The copy of netlist/jords_core.spice in that run gave head_n its RST and replaced the keeper's IBN by a current of 100 nA x (T / 300.15 K)^2 over the corner's resistor factor (1, 1/1.138 at ss, 1/0.852 at ff), the target table of the keeper's new reference. The high-pass at G for attempt 5, from a copy of benches/head_ac.spice on the same netlist, was 198 MHz at tt, 152 at ss_hot, 161 at ss_cold, 262 at ff_cold and 240 at ff_hot, with a coupling of 0.84 to 0.90 at 1 GHz. The estimate was run with each corner's trips and high-pass from those runs and 8 mV of offset at G both ways. All ran on the tree of 3f218aa with xschem/head_n.sch replaced by the variant, which is not committed.
+Attempt 5 at the other corners: ss_hot 88.5 / 266.2, ss_cold 66.7 / 196.8, ff_cold 57.9 / 167.7, ff_hot 79.9 / 224.6 mV (slow ramp / pulse). With those trips and each corner's high-pass the estimate gives a least p-well charge of 36.5 to 52.4 fC, and the white records trip only at 2.78 times their level (ff_cold) and 2.98 times (ss_cold) with +8 mV of offset, the low-passed ones at 5.45 times (ss_hot). Noise immunity is bought with detection there, so none of these candidates is kept.
+
+The trips come from `signoff sim` at each corner with `--samples 0` of a probing deck (not kept) that copies the ramp and pulse searches of benches/noise_white.spice for head_n alone, on a copy of signoff/jords.toml (keeper and tail extracted, heads on their schematics). The copy of netlist/jords_core.spice in that run gave head_n its RST and replaced the keeper's IBN by a current of 100 nA x (T / 300.15 K)^2 over the corner's resistor factor (1, 1/1.138 at ss, 1/0.852 at ff), the target table of the keeper's new reference. The high-pass at G for attempt 5, from a copy of benches/head_ac.spice on the same netlist, was 198 MHz at tt, 152 at ss_hot, 161 at ss_cold, 262 at ff_cold and 240 at ff_hot, with a coupling of 0.84 to 0.90 at 1 GHz, so Rb must come down to about 3.8 um to reach 160 MHz at ss_hot. The estimate was run with each corner's trips and high-pass from those runs and 8 mV of offset at G both ways. Every run was made on the tree of 3f218aa (attempts 5 to 7) or of 71e943e (attempts 8 to 14) with xschem/head_n.sch replaced by the variant, which is not committed.
