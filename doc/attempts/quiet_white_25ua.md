@@ -17,7 +17,7 @@ wake_no_flag runs the same white noise through the wake-up and misses for the sa
 
 ## Regenerative summing head_n
 
-These candidates follow the architecture's "Head" section: a load of k times the sense's rest current, a comparator coupled from X, regeneration on X and an RST input. Each was placed by its slow-ramp and 300 ps pulse trips at G_n on nominal devices and by the behavioural estimate of a summing head that the same section describes, before any noise record, and none reached the record runs. The section's targets are tt 44 to 55 and 74 mV, ss_hot 58 to 76 and 86, ss_cold 37 to 45 and 72, ff_cold 30 to 50 and 65, ff_hot 58 to 70 and 81 (slow ramp, pulse). With the tt targets (50 and 74 mV) and the high-pass measured below, the estimate gives 14.2 to 17.5 fC and a white-record scale of 1.11 to 1.38, so the trips are what the candidates must reach. The circuit of attempt 5 and what limits it are in doc/design_notes.md, "Regenerative comparator on a summing node at the rail". Attempts 6 to 14 change attempt 5 as the table says.
+These candidates follow the architecture's "Head" section: a load of k times the sense's rest current, a comparator coupled from X, regeneration on X and an RST input. Each was placed by its slow-ramp and 300 ps pulse trips at G_n on nominal devices and by the behavioural estimate of a summing head that the same section describes, before any noise record, and none reached the record runs. The section's targets are tt 44 to 55 and 74 mV, ss_hot 58 to 76 and 86, ss_cold 37 to 45 and 72, ff_cold 30 to 50 and 65, ff_hot 58 to 70 and 81 (slow ramp, pulse). With the tt targets (50 and 74 mV) and the high-pass measured below, the estimate gives 14.2 to 17.5 fC and a white-record scale of 1.11 to 1.38, so the trips are what the candidates must reach. The circuit of attempt 5 and what limits it are in doc/design_notes.md, "Regenerative comparator on a summing node at the rail". Attempts 6 to 15 change attempt 5 as the table says.
 
 | Attempt | What was tried | Trips at G_n at tt, slow ramp / pulse (mV) | Estimate at tt with 8 mV of offset: least p-well charge, white scale that trips | Why it missed |
 |---|---|---|---|---|
@@ -31,9 +31,10 @@ These candidates follow the architecture's "Head" section: a load of k times the
 | 12 | Attempt 9 with the cascode's gate coupled from PW (2 x 2 um MIM, 100 um of high_po to VDD), so the sense drains need not fall | 53.3 / 137.3 | not run | No gain, which confirms attempt 7 |
 | 13 | Attempt 9 with Mq and its diode at L 0.15, and a 1.5 um coupling capacitor in a second run | 49.5 / 119.1 | 23.2 to 26.7 fC; white 1.74 to 2.04 | The best pair, still 45 mV over the pulse target |
 | 14 | Mq's current into the gate of the X load, which then takes its bias from its own diode on one replica unit, so the comparator cuts the load instead of fighting it | 51.1 / 151.0 at the one size of those tried whose ramp trip landed in its row | not run | The load's gate node is a diode at 100 nA and moves too slowly |
+| 15 | Attempt 13 scaled up as a whole: two and three times the feeds (I0 0.8 and 1.2 uA), load units, comparator reference, sink, Mq, its diode, Mfb and the cascode | 24.7 / 96.5 at 2.58 uA, 37.8 / 86.6 at 4.34 uA (both with Y resting 0.2 to 0.3 V up, which pulls the ramp trip down) | not run | Even at four times the head's current budget the pulse trip stays 12 mV over its row, so this comparator cannot reach it within 1.0 uA |
 
 Two candidates were also run through a copy of benches/strike_pw.spice at tt on nominal devices, on the same netlist. Attempt 5 set no FLAG up to 40 fC, against an estimate of 42.9 fC without offset. Attempt 13 needed 29.0 fC, against an estimate of 25.0 fC without offset, 16 percent apart. We have not traced that difference. The estimate's head trips on the charge that X has lost, while this head trips once X has fallen about 0.3 V and then waits for Y to rise, so its response to the strike's longer and lower excursion at G need not follow the two trips that place it.
 
 Attempt 5 at the other corners: ss_hot 88.5 / 266.2, ss_cold 66.7 / 196.8, ff_cold 57.9 / 167.7, ff_hot 79.9 / 224.6 mV (slow ramp / pulse). With those trips and each corner's high-pass the estimate gives a least p-well charge of 36.5 to 52.4 fC, and the white records trip only at 2.78 times their level (ff_cold) and 2.98 times (ss_cold) with +8 mV of offset, the low-passed ones at 5.45 times (ss_hot). Noise immunity is bought with detection there, so none of these candidates is kept.
 
-The trips come from `signoff sim` at each corner with `--samples 0` of a probing deck (not kept) that copies the ramp and pulse searches of benches/noise_white.spice for head_n alone, on a copy of signoff/jords.toml (keeper and tail extracted, heads on their schematics). The copy of netlist/jords_core.spice in that run gave head_n its RST and replaced the keeper's IBN by a current of 100 nA x (T / 300.15 K)^2 over the corner's resistor factor (1, 1/1.138 at ss, 1/0.852 at ff), the target table of the keeper's new reference. The high-pass at G for attempt 5, from a copy of benches/head_ac.spice on the same netlist, was 198 MHz at tt, 152 at ss_hot, 161 at ss_cold, 262 at ff_cold and 240 at ff_hot, with a coupling of 0.84 to 0.90 at 1 GHz, so Rb must come down to about 3.8 um to reach 160 MHz at ss_hot. The estimate was run with each corner's trips and high-pass from those runs and 8 mV of offset at G both ways. Every run was made on the tree of 3f218aa (attempts 5 to 7) or of 71e943e (attempts 8 to 14) with xschem/head_n.sch replaced by the variant, which is not committed.
+The trips come from `signoff sim` at each corner with `--samples 0` of a probing deck (not kept) that copies the ramp and pulse searches of benches/noise_white.spice for head_n alone, on a copy of signoff/jords.toml (keeper and tail extracted, heads on their schematics). The copy of netlist/jords_core.spice in that run gave head_n its RST and replaced the keeper's IBN by a current of 100 nA x (T / 300.15 K)^2 over the corner's resistor factor (1, 1/1.138 at ss, 1/0.852 at ff), the target table of the keeper's new reference. The high-pass at G for attempt 5, from a copy of benches/head_ac.spice on the same netlist, was 198 MHz at tt, 152 at ss_hot, 161 at ss_cold, 262 at ff_cold and 240 at ff_hot, with a coupling of 0.84 to 0.90 at 1 GHz, so Rb must come down to about 3.8 um to reach 160 MHz at ss_hot. The estimate was run with each corner's trips and high-pass from those runs and 8 mV of offset at G both ways. Every run was made on the tree of 3f218aa (attempts 5 to 7) or of 71e943e (attempts 8 to 15) with xschem/head_n.sch replaced by the variant, which is not committed.
