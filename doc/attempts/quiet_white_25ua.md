@@ -29,7 +29,7 @@ These candidates follow the architecture's "Head" section: a load of k times the
 | 10 | Attempt 9 with Y's devices at minimum size (Mk W 0.42, L 0.5, reference feed W 0.42, L 2, first inverter at W 0.42), and in turn a wider Mfb, a 3 x 3 um coupling or a Mq of W 1 | 38.8 to 43.4 / 125.0 to 131.8 | 24.2 to 27.8 fC; white 1.79 to 2.10 (38.8 / 125.0) | Y still carries about 3 fF and must reach Mfb's threshold, which takes Mq about 1 uA, so X must fall about 0.3 V first |
 | 11 | Attempt 9 with Y as a diode and Mfb as four or eight mirror units of it, so the loop regenerates on X alone | 29.7 / 125.6 and 21.4 / 127.1; 1.17 and 1.32 uA | not run | Mfb's standing current lowers the ramp trip and adds 0.15 to 0.3 uA, and eight gates on Y slow the mirror |
 | 12 | Attempt 9 with the cascode's gate coupled from PW (2 x 2 um MIM, 100 um of high_po to VDD), so the sense drains need not fall | 53.3 / 137.3 | not run | No gain, which confirms attempt 7 |
-| 13 | Attempt 9 with Mq and its diode at L 0.15, and a 1.5 um coupling capacitor in a second run | 49.5 / 119.1 | 23.2 to 26.7 fC; white 1.74 to 2.04 | The best pair, still 45 mV over the pulse target |
+| 13 | Attempt 9 with Mq and its diode at L 0.15, and a 1.5 x 1.5 um coupling capacitor in a second run | 49.5 / 119.1 | 23.2 to 26.7 fC; white 1.74 to 2.04 | The best pair, still 45 mV over the pulse target |
 | 14 | Mq's current into the gate of the X load, which then takes its bias from its own diode on one replica unit, so the comparator cuts the load instead of fighting it | 51.1 / 151.0 at the one size of those tried whose ramp trip landed in its row | not run | The load's gate node is a diode at 100 nA and moves too slowly |
 | 15 | Attempt 13 scaled up as a whole: two and three times the feeds (I0 0.8 and 1.2 uA), load units, comparator reference, sink, Mq, its diode, Mfb and the cascode | 24.7 / 96.5 at 2.58 uA, 37.8 / 86.6 at 4.34 uA (both with Y resting 0.2 to 0.3 V up, which pulls the ramp trip down) | not run | Even at four times the head's current budget the pulse trip stays 12 mV over its row, so this comparator cannot reach it within 1.0 uA |
 
