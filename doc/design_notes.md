@@ -296,9 +296,9 @@ We tried to turn head_n into the summing head of the architecture's "Head" secti
 
 No pfet with its gate on X and its source at VDD can read a fall of 0.1 V, so the comparator pfet Mq takes its gate A from X through a 2 x 2 um MIM capacitor. A is held at the gate voltage of a diode Mqd of Mq's size, fed by an nfet on R, through a long low-threshold pfet that only leaks, and an nfet switch returns it there while RST is high. Mq then rests at the diode's current (about 48 nA at tt) against a sink Mk of one replica unit (100 nA), whatever the pfet threshold does at the corner. Once X falls, Mq's current rises, Y rises, and an nfet Mfb with its gate on Y pulls X down. RST pulls Y low and lifts X through an nfet, and Y drives the two inverters and the line driver as before. The head drew 1.02 uA at tt with IBN included.
 
-Its pulse trips landed 2.6 to 3.1 times above their rows, and two kinds of charge that the plan's 0.33 fC leaves no room for are the cause (doc/attempts/quiet_white_25ua.md, attempts 5 to 14).
+Its pulse trips landed 2.6 to 3.1 times above their rows, and two kinds of charge that the plan's 0.33 fC leaves no room for are the cause (doc/attempts/quiet_white_25ua.md, attempts 5 to 15).
 
-- The load's own channel. A load unit in triode keeps about half of its gate charge on its drain, and it must leave triode before the load returns k I0. In a probing transient at tt without the cascode, the sense took about 3 fC from X during a 150 mV, 300 ps pulse and X fell only 110 mV, which is about 27 fF, most of it the fourteen units' channels. With the load as two small pfets (W 0.42, L 0.3, 0.25 um2 in all) the pulse trip fell from 206 to 133 mV. The charge a unit gives up on its way out of triode is about its current times its channel's transit time, which grows as L squared: for the fourteen units, 1.4 uA times about 2 ns is the 3 fC seen above. Keeping it under 0.1 fC would take a load shorter than about 0.2 um, whose matching then has to come from width, and the width adds junction capacitance on X instead. A load that small cannot be built from the units of the feeds, and its mismatch is far outside the budget. Over ten mismatch samples at tt, the ratio of fourteen W 1, L 1 units to four feed units had a sigma of 4.8 percent (2.0 mV at G), the two small pfets against the same feeds 15 percent (6.5 mV at G), and four sense units against four replica units (W 2, L 0.5) had a sigma of 2.56 mV at G (`signoff sim` of a probing deck of those devices alone with `--samples 10`, not kept). The sense pair alone therefore takes about 7.7 mV of the 8 mV at 3 sigma, and the fourteen-unit load brings the sum to about 9.7 mV before the reference is counted. So the load's gate area sets a floor under Q_X, and the offset budget sets a floor under that area, and the two floors do not meet.
-- The loop's second node. Y carries about 3 fF (Mk's gate charge while Mk is in triode, Mfb's gate and the first inverter), and it has to rise about 0.5 V before Mfb can pull X down against the 0.9 uA by which the load exceeds the sense once G returns. With Mq resting at 40 to 50 nA and gaining a factor of e for each 61 mV at A, it reaches the microampere that this takes only after X has fallen about 0.3 V. Mirroring Mq onto X through a diode at Y (so that Mfb regenerates on X alone), coupling the cascode's gate from the well, and letting Mq cut the load's gate bias instead of pulling X each left the pulse trip between 119 and 151 mV, because each moves the same swing to another node of a few femtofarads at 100 nA.
+- The load's own channel. A load unit in triode keeps about half of its gate charge on its drain, and it must leave triode before the load returns k I0. In a probing transient at tt without the cascode, the sense took about 3 fC from X during a 150 mV, 300 ps pulse and X fell only 110 mV, which is about 27 fF, most of it the fourteen units' channels. With the load as two small pfets (W 0.42, L 0.3, 0.25 um2 in all) the pulse trip fell from 206 to 133 mV. The charge a unit gives up on its way out of triode is about its current times its channel's transit time, which grows as L squared: for the fourteen units, 1.4 uA times about 2 ns is the 3 fC seen above. Keeping it under 0.1 fC would take a load shorter than about 0.2 um, whose matching then has to come from width, and the width adds junction capacitance on X instead. A load that small cannot be built from the units of the feeds, and its mismatch is far outside the budget. Over ten mismatch samples at tt, the ratio of fourteen W 1, L 1 units to four feed units had a sigma of 4.8 percent (2.0 mV at G), the two small pfets against the same feeds 15 percent (6.5 mV at G), and four sense units against four replica units (W 2, L 0.5) had a sigma of 2.56 mV at G (`signoff sim` of a probing deck of those devices alone with `--samples 10`, not kept). The sense pair alone therefore takes about 7.7 mV of the 8 mV at 3 sigma, and the fourteen-unit load brings the sum to about 9.7 mV before the reference is counted. The load's gate area therefore sets a floor under Q_X and the offset budget a floor under that area, and we found no size that clears both.
+- The loop's second node. Y carries about 3 fF (Mk's gate charge while Mk is in triode, Mfb's gate and the first inverter), and it has to rise about 0.5 V before Mfb can pull X down against the 0.9 uA by which the load exceeds the sense once G returns. With Mq resting at 40 to 50 nA and gaining a factor of e for each 61 mV at A, it reaches the microampere that this takes only after X has fallen about 0.3 V. Mirroring Mq onto X through a diode at Y (so that Mfb regenerates on X alone), coupling the cascode's gate from the well, and letting Mq cut the load's gate bias instead of pulling X each left the pulse trip between 125 and 151 mV, because each moves the same swing to another node of a few femtofarads at 100 nA.
 
 The best pair, 49.5 mV for the slow ramp and 119 mV for the 300 ps pulse at tt (attempt 13), gives 23 to 27 fC in the estimate against 14 to 18 fC at the targets, so no candidate was committed. Scaling that head as a whole to three times its current brought the pulse trip only to 87 mV (attempt 15), because the loop's second node and the load's charge grow with it. A comparator that needs no node other than X to swing, or one whose second node rests where its next device has gain at the plan's 0.1 uA, is still missing. The figures come from `signoff sim` of probing decks with the keeper's IBN replaced by a stand-in that follows the target table (T squared over the corner's resistors), on the schematic only, so the extracted wiring would add to both charges.
