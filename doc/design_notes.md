@@ -289,3 +289,18 @@ Nominal devices, extracted keeper and tail, schematic heads (`signoff sim signof
 | ff_hot | 14.97, 15.53, 15.25 | 0.843, 0.899, 0.867 | 25.66, 26.22, 25.94 | 1.213, 1.341, 1.272 |
 
 head_n detects 20 fC at every corner again. At ss_hot its FLAG follows a 20 fC strike after 2.18 ns, as with svt units only, which is still over the 2 ns of flag_delay_pw. head_p's n-well delay at ss_hot is back at 1.94 ns, and ss_cold keeps the gains of the flatter slope. At the crossings ss_low_rc and ff_high_rc (`signoff sim benches/unit/crossings.toml strike_pw strike_nw --corner C --samples 0`, schematic leaves) head_n detects 19.75 and 18.06 fC with FLAG after 1.87 and 1.08 ns, and head_p 27.63 and 22.00 fC with FLAG after 1.81 and 0.80 ns. doc/crossings.md has head_n missing at ss_low_rc (20.0 fC) with svt units only.
+
+## White-noise flags at tt come from head_n
+
+Design review B8 counted 30 LP rises against 7 LN falls over the six tt records with samples, and on its nominal trips head_p should set none. We ran `signoff sim signoff/jords.toml noise_white --corner tt --samples 2` on commit 3f218aa (schematic heads, extracted keeper and tail), which gave 37 and 61 FLAG rises, and then the same noise loop through `signoff sim` on a scratch copy of the configuration whose deck also prints each record's LP peak and LN minimum and saves head_p's G, R, XC, X and Y. Sample 1 repeated its 37 rises exactly (8, 25 and 4 by record). Sample 2 gave 52 (13, 34 and 5), because the extra saved nodes move the time steps and with them the number of times the bench-side clear sets FLAG again while a line is held.
+
+| Sample, record | FLAG rises | LN falls | time LN stayed low (ns) | LP peak (mV) | head_p's X: rest, median, largest (V) |
+|---|---|---|---|---|---|
+| 1, 1 | 8 | 1 | 8 | 27 | 0.084, 0.103, 0.265 |
+| 1, 2 | 25 | 2 | 10, 14 | 23 | 0.084, 0.103, 0.220 |
+| 1, 3 | 4 | 1 | 5 | 22 | 0.083, 0.104, 0.354 |
+| 2, 1 | 13 | 2 | 3, 10 | 22 | 0.085, 0.105, 0.271 |
+| 2, 2 | 34 | 3 | 13, 4, 17 | 21 | 0.084, 0.106, 0.224 |
+| 2, 3 | 5 | 1 | 5 | 24 | 0.083, 0.106, 0.370 |
+
+Every FLAG rise in these records comes from head_n. LP never rose above 27 mV, while each of the ten LN falls held LN low for 3 to 17 ns, and the bench-side clear set FLAG again every few nanoseconds until LN returned. head_p's X rectifies the noise, rising from 84 mV at rest to a median near 0.105 V with excursions to 0.37 V, because its load is only 1.25 times the sense current, but its comparator node Y never fell below 1.797 V, so Mq did not conduct. Its sense drains XC swung between 1.00 and 1.21 V without reaching X. On this tree the white-noise flags at tt are therefore set by head_n, and the count of LP rises in design review B8 is not reproduced. The noise figure says nothing about head_p's window yet, because LN masks every record.
