@@ -24,3 +24,18 @@ We measured the committed head in every sample at its armed operating point (sen
 The sense against replica draw is therefore the larger part of the miss, and the X load draw the smaller. doc/design_notes.md ("Cascode ceiling on head_p's X") explains why a weak sample loses so much.
 
 Other variants were run as diagnosis, at ss_hot and ff_hot with the five samples, and none was better than the committed head: sense, replica and Mk units at W 4 (17.8 to 34.9 fC, 5 of 10 over 30 fC), the same units at L 1 (33.0 to 39.4 fC, two without a figure), feed and load units at W 0.84, L 5.6 (35.8 to 38.3 fC, four without a figure, because the load rose to 1.48 times the replica current at the trip), Mq at W 1.26 (18.1 to 32.7 fC, no figure in the strongest sample at ff_hot), and the lvt cascode at L 1 (17.5 to 32.1 fC). With the svt cascode of attempt 2, Mq at W 1.26 and 1.68 gave 27.1 to 29.9 fC and 28.2 to 30.7 fC, with sample 4 at ss_hot flagging after 2.77 ns or not at all, and Mc at W 0.6 gave 25.9 to 29.6 fC and 2.33 ns.
+
+## Attempts at a summing head_p
+
+The plan asks for head_p as a summing head like head_n: a load of k = 3 to 5 times the sense's rest current I0, X regenerating once it has lost Q_X, reset by RST, a high-pass of 160 MHz or more, and a pulse trip near the middle of its window at G_p within 0.3 of the half-width, in 0.3 uA at tt. `python3 ../shared/windows/integrator.py --well nw` with each corner's high-pass (213, 160, 174, 289 and 266 MHz at tt, ss_hot, ss_cold, ff_cold and ff_hot, from the architecture's Head section) puts the window at G_p between the largest white excursion and the 30 fC peak at 93 to 186, 100 to 192, 99 to 193, 94 to 175 and 96 to 183 mV. Trips at the middles (ramp 64, 70, 52, 52 and 70 mV, pulse 140, 146, 146, 134 and 140 mV) give a least n-well charge of 23.1 to 28.6 fC with 8 mV of offset either way, the white records first trip at 1.52 to 2.17 times their level and the low-passed ones at 2.87 times or more. These are the estimate's figures, not a circuit's.
+
+The pfet sense sets how small Q_X must be. A pfet_01v8 unit of W 2, L 0.5 at 50 nA gives 58 mV for each factor of e at tt (n of about 2.25), 47 mV at ss_cold and 64 mV at ff_hot, and W 1, L 1 and an lvt unit are no steeper (operating points of single diode-connected devices on nominal models). With k = 3 a pulse trip of 140 mV at tt then asks for Q_X / I0 of only about 2.4 ns, so 0.24 fC at the 100 nA that the budget allows. Four summing variants were tried (C_X from a 0.1 fC step into X after the reset), all with Cr of 29 x 29 um on VDD, Rb of L 4 um and the keeper's IBP replaced by the stand-in of 100 nA x (T / 300.15 K)^2 at tt. The figures come from plain ngspice decks outside the project at tt on nominal devices (head_p's schematic netlist written by a script, on the tree of 3f218aa), not from `signoff sim`, and no variant was committed.
+
+| Variant | What was tried | Current from VDD at the operating point | Ramp trip | Pulse trip | 30 fC | Why it missed |
+|---|---|---|---|---|---|---|
+| 1 | Cascode kept, two sense and two replica units (W 2, L 0.5), eight load units (k = 4), comparator Mq (nfet W 0.42, L 0.15) with a pfet fed by RST and a pull-down on X for the reset, and a pfet from Y back onto X for regeneration | 0.22 uA | 110 mV | not measured | not detected, X rose 20 mV | The strike's charge first fills the sense drains (XC), which must rise about 0.18 V to pass the extra current through the cascode |
+| 2 | No cascode, four sense units and one replica unit, twelve load units (k = 3), lvt Mq, weaker Mk | 0.30 uA | 92 mV | 354 mV | not detected (over 40 fC) | X carries 42 fF, most of it the twelve loads' channels and four sense drains, and Mq needs about 0.4 V on X |
+| 3 | The unit nfets and the bias diode on a node VL held by a diode of twelve units, so that Mq's gate rests at its own diode's level, one sense and one replica unit, three loads (k = 3) | 0.24 uA | 68 mV | 308 mV | not detected | X rises 0.25 V for a 300 mV pulse, but Y falls only to 1.0 V, where the regeneration device is still off |
+| 4 | Variant 3 with lvt regeneration and comparator devices and short load units (W 1, L 0.5) | 0.25 uA | 48 mV | 228 mV | not detected | X still carries 8.0 fF (10.8 fF with the long load units), because a load unit in triode at rest adds 1.3 fF of channel and the comparator 0.9 fF, and the sense drain and the reset and feedback devices the rest |
+
+In every variant the charge that X must take before the comparator turns is 0.6 to 3 fC, against the 0.24 fC that the window's middle allows at 100 nA. A load in triode at rest holds a channel charge that the strike must move first, and shorter or narrower load units cut it only at the price of the load's matching, which sets k. The nfet_01v8 comparator needs 0.49 V at 5 nA and 0.57 V at 50 nA on its gate at tt (0.64 and 0.71 V at ss_cold), so a comparator that rests at VSS must see X swing by about half a volt. A head that meets the rules within 0.3 uA therefore needs X to rest where its comparator already has gain, without a standing current of its own, and with loads that are saturated at rest. We have not found one, and the committed head_p stays the one described above.
