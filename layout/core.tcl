@@ -895,8 +895,8 @@ proc head_p {} {
     # feeds, so both groups have their centroid on Ml3
     set nfets {
         Mi3n 0.42 0.15  Mi2n 0.42 0.15  Mq 0.84 0.15
-        Mf4 0.42 2.8  Mf3 0.42 2.8  Ml5 0.42 2.8  Ml4 0.42 2.8  Ml3 0.42 2.8
-        Ml2 0.42 2.8  Ml1 0.42 2.8  Mf2 0.42 2.8  Mf1 0.42 2.8  Mb 0.42 6
+        Ml5 0.42 2.8  Ml4 0.42 2.8  Ml3 0.42 2.8  Ml2 0.42 2.8  Ml1 0.42 2.8
+        Mf4 0.42 2.8  Mf3 0.42 2.8  Mf2 0.42 2.8  Mf1 0.42 2.8  Mb 0.42 6
     }
 
     # The comparator sums a few hundred nanoamperes on X, XC and Y, so every
@@ -986,8 +986,8 @@ proc head_p {} {
             {Ms4 R} {Mr4 R} {Mk L} {Mi2p L} {Mi3p L} {Md L}} {
         drop {*}$terminal $y_vdd 0
     }
-    foreach terminal {{Mb L} {Mf1 L} {Mf2 R} {Ml1 L} {Ml2 L} {Ml3 R} {Ml4 L} {Ml5 R}
-            {Mf3 L} {Mf4 R} {Mq R} {Mi2n L} {Mi3n L}} {
+    foreach terminal {{Mb L} {Mf1 R} {Mf2 L} {Mf3 R} {Mf4 L} {Ml1 L} {Ml2 L} {Ml3 R}
+            {Ml4 L} {Ml5 R} {Mq R} {Mi2n L} {Mi3n L}} {
         drop {*}$terminal $y_vss 0
     }
 
@@ -1001,7 +1001,8 @@ proc head_p {} {
     # Channel tracks. R is on top so that the feeds can rise to it past every
     # pfet drop. XC, X and Y also take the drains below.
     set tracks {
-        R   {{Mr1 L} {Mr1 GB} {Mr2 R} {Mr2 GB} {Mr3 L} {Mr3 GB} {Mr4 L} {Mr4 GB} {Mk GT}}
+        R   {{Mr1 L} {Mr1 GB} {Mr2 R} {Mr2 GB} {Mr3 L} {Mr3 GB} {Mr4 L} {Mr4 GB} {Mk GT}
+             {Mf1 L} {Mf4 R}}
         VSS {{Mc GT}}
         G   {{Ms1 GB} {Ms2 GB} {Ms3 GB} {Ms4 GB}}
         XC  {}
@@ -1030,7 +1031,7 @@ proc head_p {} {
     # is joined at its pads and reaches its track once.
     foreach {name first second} {
         XC {Ms1 R} {Ms2 L}  XC {Ms3 R} {Ms4 L}  X {Ml2 R} {Ml3 L}  X {Ml4 R} {Ml5 L}
-        R {Mf1 R} {Mf2 L}  R {Mf3 R} {Mf4 L}
+        R {Mf2 R} {Mf3 L}
     } {
         lassign [pin {*}$first] x1
         lassign [pin {*}$second] x2
@@ -1045,11 +1046,12 @@ proc head_p {} {
     }
 
     # Mh1's gate steps right under its pad and crosses the channel onto the
-    # source of Ml2, clear of Ml1's drain.
+    # source of Mf4, clear of the feeds' drains.
     lassign [pin Mh1 GB] x_gate y_gate
-    set x_tie_shunt [escape_x Ml2 L]
+    set x_tie_shunt [escape_x Mf4 L]
+    puts "POS tie $x_tie_shunt"
     hwire metal1 $y_gate $x_gate $x_tie_shunt
-    vwire metal1 $x_tie_shunt $y_gate [lindex [pin Ml2 L] 1]
+    vwire metal1 $x_tie_shunt $y_gate [lindex [pin Mf4 L] 1]
 
     # Mc's gate reaches the VSS rail right of the output pfets.
     lassign $track(VSS) y_track
