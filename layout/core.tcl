@@ -889,12 +889,12 @@ proc head_p {} {
         Mh1 2 0.5  Mpd 4 0.15
         stub 2 0.5  Mr1 2 0.5  Ms1 2 0.5  Ms2 2 0.5  Mr2 2 0.5
         Mr3 2 0.5  Ms3 2 0.5  Ms4 2 0.5  Mr4 2 0.5  stub 2 0.5
-        Mc 0.84 0.35  Mk 2 0.5  Mi2p 0.42 0.15  Mi3p 0.84 0.15  Md 1.68 0.15
+        Mc 0.84 0.35  Mk 2 0.5  Mi2p 1.26 0.15  Mi3p 0.42 0.15  Md 1.68 0.15
     }
     # nfet row, right to left from the Mi3 column; the loads sit between the
     # feeds, so both groups have their centroid on Ml3
     set nfets {
-        Mi3n 0.42 0.15  Mi2n 0.42 0.15  Mq 0.84 0.15
+        Mi3n 1.26 0.15  Mi2n 0.42 0.15  Mq 0.84 0.15
         Ml5 0.42 2.8  Ml4 0.42 2.8  Ml3 0.42 2.8  Ml2 0.42 2.8  Ml1 0.42 2.8
         Mf4 0.42 2.8  Mf3 0.42 2.8  Mf2 0.42 2.8  Mf1 0.42 2.8  Mb 0.42 6
     }

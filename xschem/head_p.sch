@@ -102,30 +102,30 @@ C {devices/lab_pin.sym} 1180 900 0 0 {name=l57 lab=R}
 C {devices/lab_pin.sym} 1220 870 0 0 {name=l58 lab=VDD}
 C {devices/lab_pin.sym} 1220 900 0 0 {name=l59 lab=VDD}
 T {comparator source, one replica unit} 1260 840 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=Mi2p L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=Mi2p L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l60 lab=YB}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l61 lab=Y}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l62 lab=VDD}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l63 lab=VDD}
-T {inverter} 60 1140 0 0 0.25 0.25 {}
+T {inverter, wide pfet: YB rises first on a strike} 60 1140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=Mi2n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1170 0 0 {name=l64 lab=YB}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l65 lab=Y}
 C {devices/lab_pin.sym} 420 1230 0 0 {name=l66 lab=VSS}
 C {devices/lab_pin.sym} 420 1200 0 0 {name=l67 lab=VSS}
 T {inverter} 460 1140 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=Mi3p L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=Mi3p L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1230 0 0 {name=l68 lab=YD}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l69 lab=YB}
 C {devices/lab_pin.sym} 820 1170 0 0 {name=l70 lab=VDD}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l71 lab=VDD}
-T {driver buffer} 860 1140 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=Mi3n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {driver buffer, narrow: it only restores YD} 860 1140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=Mi3n L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1170 0 0 {name=l72 lab=YD}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l73 lab=YB}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l75 lab=VSS}
-T {driver buffer} 1260 1140 0 0 0.25 0.25 {}
+T {driver buffer, wide: pulls Md on} 1260 1140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=Md L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l76 lab=LP}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l77 lab=YD}
