@@ -11,4 +11,4 @@ Best figure: 633, 906, 814, 492 and 742 ps at tt, ss_hot, ss_cold, ff_cold and f
 
 Attempt 1 took X's extracted wiring from 4.48 to 3.61 fF and changed nothing else, since the schematic is the same. Attempt 2 also changes the schematic, so strike_nw was run with the five samples at every corner (`signoff sim signoff/jords.toml strike_nw --corner C -j 2`, schematic heads, on a tree whose head_p was that of 07877f2): the least n-well charge is 23.4 to 29.6 fC over the 25 samples, as before, and FLAG comes after 0.84 to 2.25 ns, against 0.86 to 2.35 ns before. flag_delay_nw therefore still misses in sample 4 at ss_hot, by less. Attempt 3 meets the row at ss_cold but moves sample 4 at ss_hot to 2.48 ns and its least charge to 29.9 fC, because the wider cascode lowers XC and with it the ceiling on X (doc/design_notes.md, "Cascode ceiling on head_p's X"). It misses flag_delay_nw further and is not kept.
 
-Other changes were tried on the extracted netlist of attempt 2 at ss_hot, with plain ngspice on the deck that `signoff sim` wrote: removing every wiring capacitor on X saves 202 ps, on XC 123 ps and on Y 88 ps. Mq at W 1.26 or 1.68 saves 14 and 11 ps. A regenerating pfet from Y back onto X, with the reset devices it needs (a pull-down on X from RST and a pull-up on Y from its complement), made the line 180 ps slower, because the reset devices load X and Y before the loop has any gain. The row at ss_hot therefore needs X's wiring brought from 3.6 fF to about 2 fF or a comparator that does not sum charge on X, and it stays on the pending list.
+Other changes were tried at ss_hot with plain ngspice on the deck that `signoff sim` wrote, by editing the extracted netlist. On attempt 1's netlist with attempt 2's sizes, removing every wiring capacitor on X saves 202 ps, on XC 123 ps and on Y 88 ps, and Mq at W 1.26 instead of 0.84 saves 14 ps (11 ps at W 1.68 on attempt 2's own netlist). A regenerating pfet from Y back onto X, with the reset devices it needs (a pull-down on X from RST and a pull-up on Y from its complement), made the line 205 ps slower on attempt 2's netlist, 180 ps of it from the reset devices alone, which load X and Y before the loop has any gain. The row at ss_hot therefore needs X's wiring brought from 3.6 fF to about 2 fF or a comparator that does not sum charge on X, and it stays on the pending list.
