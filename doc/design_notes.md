@@ -304,3 +304,7 @@ Design review B8 counted 30 LP rises against 7 LN falls over the six tt records 
 | 2, 3 | 5 | 1 | 5 | 24 | 0.083, 0.106, 0.370 |
 
 Every FLAG rise in these records comes from head_n. LP never rose above 27 mV, while each of the ten LN falls held LN low for 3 to 17 ns, and the bench-side clear set FLAG again every few nanoseconds until LN returned. head_p's X rectifies the noise, rising from 84 mV at rest to a median near 0.105 V with excursions to 0.37 V, because its load is only 1.25 times the sense current, but its comparator node Y never fell below 1.797 V, so Mq did not conduct. Its sense drains XC swung between 1.00 and 1.21 V without reaching X. On this tree the white-noise flags at tt are therefore set by head_n, and the count of LP rises in design review B8 is not reproduced. The noise figure says nothing about head_p's window yet, because LN masks every record.
+
+## head_p's line after the redraw
+
+On the extracted head_p the line took 1083 ps at ss_hot and 997 ps at ss_cold for 60 fC, against 800 ps. Removing the extracted wiring node by node on the deck that `signoff sim` wrote showed X as the costliest node (258 ps at ss_hot for its 4.5 fF), then XC and Y. X's track ran over two feed units on its way from the loads to the comparator, so the loads now sit next to Mq and the feeds beyond them, and Mh1's gate ties to a feed's source instead of a load's. X's wiring fell to 3.6 fF. The first inverter's pfet and the driver nfet were then widened to W 1.26, because YB's rise and YD's fall follow directly on Y's fall, and the restoring pfet Mi3p was narrowed to W 0.42, since it only returns YD after the event. The line now takes 633 to 906 ps, and only ss_hot (906 ps) and ss_cold (814 ps) still miss (doc/attempts/head_p_line_delay.md). n-well detection is unchanged at 23.4 to 29.6 fC over the 25 samples, and the slow sample at ss_hot flags after 2.25 ns instead of 2.35 ns. A wider cascode would meet ss_cold but lowers the ceiling on X and delays that sample to 2.48 ns, so it was not kept.
