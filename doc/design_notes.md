@@ -308,3 +308,17 @@ Every FLAG rise in these records comes from head_n. LP never rose above 27 mV, w
 ## head_p's line after the redraw
 
 On the extracted head_p the line took 1083 ps at ss_hot and 997 ps at ss_cold for 60 fC, against 800 ps. Removing the extracted wiring node by node on the deck that `signoff sim` wrote showed X as the costliest node (258 ps at ss_hot for its 4.5 fF), then XC and Y. X's track ran over two feed units on its way from the loads to the comparator, so the loads now sit next to Mq and the feeds beyond them, and Mh1's gate ties to a feed's source instead of a load's. X's wiring fell to 3.6 fF. The first inverter's pfet and the driver nfet were then widened to W 1.26, because YB's rise and YD's fall follow directly on Y's fall, and the restoring pfet Mi3p was narrowed to W 0.42, since it only returns YD after the event. The line now takes 633 to 906 ps, and only ss_hot (906 ps) and ss_cold (814 ps) still miss (doc/attempts/head_p_line_delay.md). n-well detection is unchanged at 23.4 to 29.6 fC over the 25 samples, and the slow sample at ss_hot flags after 2.25 ns instead of 2.35 ns. A wider cascode would meet ss_cold but lowers the ceiling on X and delays that sample to 2.48 ns, so it was not kept.
+
+## head_p's trips against its window
+
+The head window bench gives the committed head_p's trips at G_p on nominal devices (`signoff sim signoff/jords.toml head_window --corner C --samples 0` and `head_rest --corner tt` on commit 78a9929, schematic heads). The window columns are the estimate's for the planned high-pass of 160 MHz or more (`integrator.py --well nw` with each corner's high-pass), from the largest white excursion to the 30 fC peak at G_p. The last three columns are the estimate run on these trips with a 50 MHz high-pass, close to head_p's present Rb and Cc.
+
+| Corner | Slow-ramp trip (mV) | 300 ps pulse trip (mV) | Pulse to LP (ns) | Window's middle, planned high-pass (mV) | Least n-well charge (fC) | White scale that trips | Low-passed scale that trips |
+|---|---|---|---|---|---|---|---|
+| tt | 29.9 | 176.4 | 0.74 | 139 | 26.8 | 1.67 | 1.93 |
+| ss_hot | 32.3 | 212.6 | 0.86 | 146 | 30.2 | 1.70 | 1.65 |
+| ss_cold | 33.1 | 175.6 | 0.75 | 146 | 25.8 | 1.49 | 1.85 |
+| ff_cold | 25.4 | 140.5 | 0.62 | 134 | 23.0 | 1.53 | 2.12 |
+| ff_hot | 24.3 | 167.2 | 0.79 | 140 | 24.9 | 1.52 | 1.58 |
+
+The slow-ramp trips sit at a third of the white peak, because the load is only 1.25 times the sense current, and the pulse trips sit 30 to 70 mV above the planned window's middle except at ff_cold. The estimate's least charge agrees with strike_nw's 23.4 to 29.6 fC over the samples. head_p draws 1.74 uA of its own at tt besides IBP (107 nA), against the 0.3 uA that the plan allows it, because its four sense and four replica units rest near 0.26 uA each. The summing head that the plan asks for is not built (doc/attempts/detect_nw_30fc.md, "Attempts at a summing head_p").
