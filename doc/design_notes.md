@@ -321,4 +321,4 @@ The head window bench gives the committed head_p's trips at G_p on nominal devic
 | ff_cold | 25.4 | 140.5 | 0.62 | 134 | 23.0 | 1.53 | 2.12 |
 | ff_hot | 24.3 | 167.2 | 0.79 | 140 | 24.9 | 1.52 | 1.58 |
 
-The slow-ramp trips sit at a third of the white peak, because the load is only 1.25 times the sense current, and the pulse trips sit 30 to 70 mV above the planned window's middle except at ff_cold. The estimate's least charge agrees with strike_nw's 23.4 to 29.6 fC over the samples. head_p draws 1.74 uA of its own at tt besides IBP (107 nA), against the 0.3 uA that the plan allows it, because its four sense and four replica units rest near 0.26 uA each. The summing head that the plan asks for is not built (doc/attempts/detect_nw_30fc.md, "Attempts at a summing head_p").
+The slow-ramp trips sit at a third of the white peak, because the load is only 1.25 times the sense current, and the pulse trips sit 30 to 70 mV above the planned window's middle except at ff_cold. The estimate's least charge agrees with strike_nw's 23.4 to 29.6 fC over the samples. head_p draws 1.74 uA of its own at tt besides IBP (107 nA), against the 0.3 uA that the plan allows it, because its four sense units and four replica units each carry about a feed's current, near 0.2 uA at tt. The summing head that the plan asks for is not built (doc/attempts/detect_nw_30fc.md, "Attempts at a summing head_p").
