@@ -292,7 +292,7 @@ head_n detects 20 fC at every corner again. At ss_hot its FLAG follows a 20 fC s
 
 ## White-noise flags at tt come from head_n
 
-Design review B8 counted 30 LP rises against 7 LN falls over the six tt records with samples, and on its nominal trips head_p should set none. We ran `signoff sim signoff/jords.toml noise_white --corner tt --samples 2` on commit 3f218aa (schematic heads, extracted keeper and tail), which gave 37 and 61 FLAG rises, and then the same noise loop through `signoff sim` on a scratch copy of the configuration whose deck also prints each record's LP peak and LN minimum and saves head_p's G, R, XC, X and Y. Sample 1 repeated its 37 rises exactly (8, 25 and 4 by record). Sample 2 gave 52 (13, 34 and 5), because the extra saved nodes move the time steps and with them the number of times the bench-side clear sets FLAG again while a line is held.
+Design review B8 counted 30 LP rises against 7 LN falls over the six tt records with samples, and on its nominal trips head_p should set none. We ran `signoff sim signoff/jords.toml noise_white --corner tt --samples 2` on commit 3f218aa (schematic heads, extracted keeper and tail), which gave 37 and 61 FLAG rises, and then the same noise loop through `signoff sim` on a scratch copy of the configuration whose deck also prints each record's LP peak and LN minimum and saves head_p's G, R, XC, X and Y. Sample 1 repeated its 37 rises exactly (8, 25 and 4 by record). Sample 2 gave 52 (13, 34 and 5) against 61 in the unmodified deck. We have not traced that difference, but every count in both samples is made of re-sets while a line is held, as the table shows.
 
 | Sample, record | FLAG rises | LN falls | time LN stayed low (ns) | LP peak (mV) | head_p's X: rest, median, largest (V) |
 |---|---|---|---|---|---|
