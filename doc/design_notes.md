@@ -302,3 +302,36 @@ Its pulse trips landed 2.6 to 3.1 times above their rows, and two kinds of charg
 - The loop's second node. Y carries about 3 fF (Mk's gate charge while Mk is in triode, Mfb's gate and the first inverter), and it has to rise about 0.5 V before Mfb can pull X down against the 0.9 uA by which the load exceeds the sense once G returns. With Mq resting at 40 to 50 nA and gaining a factor of e for each 61 mV at A, it reaches the microampere that this takes only after X has fallen about 0.3 V. Mirroring Mq onto X through a diode at Y (so that Mfb regenerates on X alone), coupling the cascode's gate from the well, and letting Mq cut the load's gate bias instead of pulling X each left the pulse trip between 125 and 151 mV, because each moves the same swing to another node of a few femtofarads at 100 nA.
 
 The best pair, 49.5 mV for the slow ramp and 119 mV for the 300 ps pulse at tt (attempt 13), gives 23 to 27 fC in the estimate against 14 to 18 fC at the targets, so no candidate was committed. Scaling that head as a whole to three times its current brought the pulse trip only to 87 mV (attempt 15), because the loop's second node and the load's charge grow with it. A comparator that needs no node other than X to swing, or one whose second node rests where its next device has gain at the plan's 0.1 uA, is still missing. The figures come from `signoff sim` of probing decks with the keeper's IBN replaced by a stand-in that follows the target table (T squared over the corner's resistors), on the schematic only, so the extracted wiring would add to both charges.
+
+## White-noise flags at tt come from head_n
+
+Design review B8 counted 30 LP rises against 7 LN falls over the six tt records with samples, and on its nominal trips head_p should set none. We ran `signoff sim signoff/jords.toml noise_white --corner tt --samples 2` on commit 3f218aa (schematic heads, extracted keeper and tail), which gave 37 and 61 FLAG rises, and then the same noise loop through `signoff sim` on a scratch copy of the configuration whose deck also prints each record's LP peak and LN minimum and saves head_p's G, R, XC, X and Y. Sample 1 repeated its 37 rises exactly (8, 25 and 4 by record). Sample 2 gave 52 (13, 34 and 5) against 61 in the unmodified deck. We have not traced that difference, but every count in both samples is made of re-sets while a line is held, as the table shows.
+
+| Sample, record | FLAG rises | LN falls | time LN stayed low (ns) | LP peak (mV) | head_p's X: rest, median, largest (V) |
+|---|---|---|---|---|---|
+| 1, 1 | 8 | 1 | 8 | 27 | 0.084, 0.103, 0.265 |
+| 1, 2 | 25 | 2 | 10, 14 | 23 | 0.084, 0.103, 0.220 |
+| 1, 3 | 4 | 1 | 5 | 22 | 0.083, 0.104, 0.354 |
+| 2, 1 | 13 | 2 | 3, 10 | 22 | 0.085, 0.105, 0.271 |
+| 2, 2 | 34 | 3 | 13, 4, 17 | 21 | 0.084, 0.106, 0.224 |
+| 2, 3 | 5 | 1 | 5 | 24 | 0.083, 0.106, 0.370 |
+
+Every FLAG rise in these records comes from head_n. LP never rose above 27 mV, while each of the ten LN falls held LN low for 3 to 17 ns, and the bench-side clear set FLAG again every few nanoseconds until LN returned. head_p's X rectifies the noise, rising from 84 mV at rest to a median near 0.105 V with excursions to 0.37 V, because its load is only 1.25 times the sense current, but its comparator node Y never fell below 1.797 V, so Mq did not conduct. Its sense drains XC swung between 1.00 and 1.21 V without reaching X. On this tree the white-noise flags at tt are therefore set by head_n, and the count of LP rises in design review B8 is not reproduced. The noise figure says nothing about head_p's window yet, because LN masks every record.
+
+## head_p's line after the redraw
+
+On the extracted head_p the line took 1083 ps at ss_hot and 997 ps at ss_cold for 60 fC, against 800 ps. Removing the extracted wiring node by node on the deck that `signoff sim` wrote showed X as the costliest node (258 ps at ss_hot for its 4.5 fF), then XC and Y. X's track ran over two feed units on its way from the loads to the comparator, so the loads now sit next to Mq and the feeds beyond them, and Mh1's gate ties to a feed's source instead of a load's. X's wiring fell to 3.6 fF. The first inverter's pfet and the driver nfet were then widened to W 1.26, because YB's rise and YD's fall follow directly on Y's fall, and the restoring pfet Mi3p was narrowed to W 0.42, since it only returns YD after the event. The line now takes 633 to 906 ps, and only ss_hot (906 ps) and ss_cold (814 ps) still miss (doc/attempts/head_p_line_delay.md). n-well detection is unchanged at 23.4 to 29.6 fC over the 25 samples, and the slow sample at ss_hot flags after 2.25 ns instead of 2.35 ns. A wider cascode would meet ss_cold but lowers the ceiling on X and delays that sample to 2.48 ns, so it was not kept.
+
+## head_p's trips against its window
+
+The head window bench gives the committed head_p's trips at G_p on nominal devices (`signoff sim signoff/jords.toml head_window --corner C --samples 0` and `head_rest --corner tt` on commit 78a9929, schematic heads). The window columns are the estimate's for the planned high-pass of 160 MHz or more (`integrator.py --well nw` with each corner's high-pass), from the largest white excursion to the 30 fC peak at G_p. The last three columns are the estimate run on these trips with a 50 MHz high-pass, close to head_p's present Rb and Cc.
+
+| Corner | Slow-ramp trip (mV) | 300 ps pulse trip (mV) | Pulse to LP (ns) | Window's middle, planned high-pass (mV) | Least n-well charge (fC) | White scale that trips | Low-passed scale that trips |
+|---|---|---|---|---|---|---|---|
+| tt | 29.9 | 176.4 | 0.74 | 139 | 26.8 | 1.67 | 1.93 |
+| ss_hot | 32.3 | 212.6 | 0.86 | 146 | 30.2 | 1.70 | 1.65 |
+| ss_cold | 33.1 | 175.6 | 0.75 | 146 | 25.8 | 1.49 | 1.85 |
+| ff_cold | 25.4 | 140.5 | 0.62 | 134 | 23.0 | 1.53 | 2.12 |
+| ff_hot | 24.3 | 167.2 | 0.79 | 140 | 24.9 | 1.52 | 1.58 |
+
+The slow-ramp trips sit at a third of the white peak, because the load is only 1.25 times the sense current, and the pulse trips sit 30 to 70 mV above the planned window's middle except at ff_cold. The estimate's least charge agrees with strike_nw's 23.4 to 29.6 fC over the samples. head_p draws 1.74 uA of its own at tt besides IBP (107 nA), against the 0.3 uA that the plan allows it, because its four sense units and four replica units each carry about a feed's current, near 0.2 uA at tt. The summing head that the plan asks for is not built (doc/attempts/detect_nw_30fc.md, "Attempts at a summing head_p").
