@@ -3,9 +3,11 @@ Design review findings
 
 The plan of the architecture was reviewed twice before and during the first
 cut. The first review's findings are F1 to F9 (design review of the
-architecture). The second review's cases are S1 to S3. Each row gives the
-failing case, how serious it is, what the first cut does about it, the row or
-run that covers it, and where it stands. Figures are from the schematic, run
+architecture). The second review's cases are S1 to S3, the review of the
+first cut gave R1 to R14, the review of the revised head A1 to A5, and the
+review of the second landing B1 to B13. Each row gives the failing case, how
+serious it is, what the design does about it, the row or run that covers it,
+and where it stands. Figures are from the schematic, run
 with ``signoff run signoff/jords.toml`` and ``signoff sim`` at the corner named.
 
 .. list-table::
@@ -338,3 +340,119 @@ extracted, and each names its run.
      - Not part of this work; the datasheet is not written yet.
      - datasheet
      - open
+   * - B1
+     - A comparator whose 300 ps pulse trip is within 10 percent of its
+       slow-ramp trip needs about 1 uA of rest current in each sense, so the
+       own peak-threshold rows cannot be met within 2 uA.
+     - blocking
+     - The rows trip_pulse_ramp_n/p, trip_centre_n/p with their mismatch
+       twins and head_charge_strike are gone. head_window measures each
+       head's slow-ramp and pulse trips at G, and the rows trip_pulse_n_* and
+       trip_ramp_n_* hold head_n's to the architecture's table a corner,
+       trip_window_n and trip_window_p each sample's pulse trip in its window,
+       and trip_line_delay_n the trip-to-line delay.
+     - head_window, noise_white (trip_window_n, trip_window_p)
+     - rows in place; the heads in the tree miss them (signoff/pending)
+   * - B2
+     - The keeper's lvt unit flattened the bias to about T^0.5, opposite to
+       what a summing head needs.
+     - serious
+     - A reference on the T-squared law was designed and drawn, and signs off
+       as a leaf, but the heads in the tree miss 20 fC at ss_cold on it, so
+       it is kept as a patch (doc/attempts/trip_tracking.md, attempt 1).
+     - trip rows at five corners, detect_pw_20fc
+     - open, pending (trip_tracking)
+   * - B3
+     - The 35 to 62 MHz high-pass lets low-passed noise add up on X.
+     - serious
+     - head_highpass now asks for 160 MHz. Candidates with Rb of 4 um reached
+       152 to 262 MHz, but their pulse trips sat 1.6 to 3 times above the
+       rows (doc/attempts/quiet_white_25ua.md, attempts 5 to 15).
+     - head_highpass, quiet_lp_5ua
+     - open, pending
+   * - B4
+     - The static ratio k is 1.4 to 1.8, and the load slips into triode near
+       the rail.
+     - serious
+     - Fifteen summing candidates with k of 3.5 were placed by their trips
+       and the estimate. The load units in triode store their channel charge
+       on X (about 27 fF effective with fourteen units), so none was kept.
+     - trip_ramp_n_*, quiet_white_25ua
+     - open, pending
+   * - B5
+     - Detection was bought with noise immunity.
+     - serious
+     - Every attempt record gives the detection and the noise figures side by
+       side, and no change that meets one binding row by missing another
+       further is kept (the T-squared reference above, head_p's wider
+       cascode in doc/attempts/head_p_line_delay.md).
+     - doc/attempts/
+     - followed
+   * - B6
+     - The armed current is 3.3 to 3.9 uA.
+     - serious
+     - Not fixed. head_rest now prints each head's own current: 1.64 uA for
+       head_n and 1.74 uA for head_p at tt, nominal (schematic heads,
+       ``signoff sim`` of head_rest on 20264a4).
+     - idd_armed, head_rest
+     - open, pending
+   * - B7
+     - The macro judges the heads on schematics that carry none of their
+       wiring.
+     - serious
+     - Not fixed. With both drawn heads extracted in the macro, tt needs
+       22.3 fC on the p-well and 38.9 fC on the n-well (doc/margins.md).
+     - detect_pw_20fc, flag_delay_pw with layout keys
+     - open, pending (layout_head_n, layout_head_p)
+   * - B8
+     - head_p's trips sit far from its window, and with samples it seemed to
+       set most white-noise flags.
+     - serious
+     - A probe of both samples' records at tt shows every FLAG rise set by
+       head_n and LP never above 27 mV (design notes, "White-noise flags at
+       tt come from head_n"). head_p's pulse trips are 140 to 213 mV at G_p.
+       Four summing variants of head_p were tried and none kept
+       (doc/attempts/detect_nw_30fc.md).
+     - noise_white with samples, trip_window_p
+     - probed; the summing head_p is open
+   * - B9
+     - The design point assumed a steeper sense than the kit has.
+     - blocking
+     - The trips are in volts and the estimate takes n = 1.65. The candidates
+       show two charges that the 0.33 fC budget leaves out: the load's stored
+       channel charge and the comparator's second node, each larger than the
+       budget (design notes, "Regenerative comparator on a summing node at
+       the rail").
+     - idd_armed, head_window, head_rest
+     - open, pending
+   * - B10
+     - One high-pass for every corner put ff_cold outside its window.
+     - serious
+     - head_highpass is judged at every corner, and head_n has a pulse-trip
+       and a ramp-trip row a corner.
+     - head_highpass, trip_pulse_n_*, trip_ramp_n_*
+     - rows in place; open, pending
+   * - B11
+     - The reference's process spread and mismatch were left out of the trip
+       budget.
+     - serious
+     - The T-squared candidate moves with the resistor corner, but its IBN
+       sigma is 10.1 percent at tt, about 6.8 mV at G_n at 3 sigma (attempt 1
+       on trip_tracking).
+     - trip rows with samples
+     - open, pending
+   * - B12
+     - A static comparator is too slow at the worst offset sample.
+     - serious
+     - trip_line_delay_n holds the delay from a pulse of 1.1 times the least
+       one to LN at every sample. No regenerative head was kept.
+     - trip_line_delay_n, flag_delay_pw
+     - open, pending
+   * - B13
+     - With a T-squared bias the minimum PD time grows at ss_cold.
+     - minor
+     - The keeper in the tree is unchanged, so the minimum PD time stays at
+       9 us. The T-squared candidate starts within 1.39 us at ss_cold, and the
+       minimum PD time must be taken again with it and the heads it serves.
+     - bias_startup, powerup_strike, powerup_replica_settled
+     - unchanged; to be taken with the new bias
