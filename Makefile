@@ -107,31 +107,18 @@ crossings: build
 	echo "crossings: every bench met at every crossing"
 
 # Margins, outside CI: at each corner on nominal devices, the least detected
-# charge on each well and the first of the record levels that sets FLAG, with
-# the drawn leaves that signoff/jords.toml names. A run that prints no figure
-# stops the target.
+# charge on each well and the first of the record levels 1.0 to 1.3 that sets
+# FLAG, with the drawn leaves that CONFIG names. The corners run side by side.
 MARGIN_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
-MARGIN_LEVELS := 1.0 1.1 1.2 1.3
 
 margins: build
-	@mkdir -p build/margins; git describe --always --dirty > build/margins/source; \
-	table=build/margins/table.txt; echo "corner qmin_pw_fc qmin_nw_fc white_level lp_level" > $$table; \
-	figure() { [ -f "$$2" ] && sed -n "s/^$$1 *= *//p" "$$2" | tail -n 1; }; \
-	for corner in $(MARGIN_CORNERS); do \
-	  out=build/margins/strike.$$corner; \
-	  signoff sim $(CONFIG) strike_pw strike_nw --corner $$corner --samples 0 --out $$out > $$out.log 2>&1; \
-	  pw=$$(figure qmin_fc $$out/spec/strike_pw/$$corner/run.log); nw=$$(figure qmin_fc $$out/spec/strike_nw/$$corner/run.log); \
-	  [ -n "$$pw" ] && [ -n "$$nw" ] || { echo "margins: no least charge at $$corner, see $$out.log"; exit 1; }; \
-	  levels=""; for bench in noise_white noise_lp; do first="over_1.3"; \
-	    for level in $(MARGIN_LEVELS); do \
-	      out=build/margins/$$bench.$$corner.$$level; \
-	      signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --at level=$$level --out $$out > $$out.log 2>&1; \
-	      flags=$$(figure false_flags $$(ls $$out/spec/$$bench/*/run.log | head -n 1)); \
-	      [ -n "$$flags" ] || { echo "margins: $$bench void at $$corner, level $$level, see $$out.log"; exit 1; }; \
-	      if awk -v flags="$$flags" 'BEGIN { exit !(flags + 0 > 0) }'; then first=$$level; break; fi; \
-	    done; levels="$$levels $$first"; done; \
-	  echo "$$corner $$pw $$nw$$levels" | tee -a $$table; \
-	done; echo "margins of $$(cat build/margins/source):"; column -t $$table
+	rm -rf build/margins
+	mkdir -p build/margins
+	git describe --always --dirty > build/margins/source
+	printf '%s\n' $(MARGIN_CORNERS) | xargs -P 5 -I CORNER sh -c 'tools/margins.sh $(CONFIG) CORNER build/margins > build/margins/CORNER.txt'
+	echo "corner qmin_pw_fc qmin_nw_fc white_level lp_level" > build/margins/table.txt
+	for corner in $(MARGIN_CORNERS); do test -s build/margins/$$corner.txt; cat build/margins/$$corner.txt >> build/margins/table.txt; done
+	@echo "margins of $$(cat build/margins/source):"; column -t build/margins/table.txt
 
 signoff: build
 	signoff run $(CONFIG)
