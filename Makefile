@@ -108,14 +108,16 @@ crossings: build
 
 # Margins, outside CI: at each corner on nominal devices, the least detected
 # charge on each well and the first of the record levels 1.0 to 1.3 that sets
-# FLAG, with the drawn leaves that CONFIG names. The corners run side by side.
+# FLAG, with both drawn heads extracted (benches/margins.toml, outside signoff/
+# so that CI never runs it). The corners run side by side.
+MARGINS_CONFIG := benches/margins.toml
 MARGIN_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
 margins: build
 	rm -rf build/margins
 	mkdir -p build/margins
 	git describe --always --dirty > build/margins/source
-	printf '%s\n' $(MARGIN_CORNERS) | xargs -P 5 -I CORNER sh -c 'tools/margins.sh $(CONFIG) CORNER build/margins > build/margins/CORNER.txt'
+	printf '%s\n' $(MARGIN_CORNERS) | xargs -P 5 -I CORNER sh -c 'tools/margins.sh $(MARGINS_CONFIG) CORNER build/margins > build/margins/CORNER.txt'
 	echo "corner qmin_pw_fc qmin_nw_fc white_level lp_level" > build/margins/table.txt
 	for corner in $(MARGIN_CORNERS); do test -s build/margins/$$corner.txt; cat build/margins/$$corner.txt >> build/margins/table.txt; done
 	@echo "margins of $$(cat build/margins/source):"; column -t build/margins/table.txt
