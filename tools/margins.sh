@@ -4,7 +4,11 @@ set -u
 config=$1 corner=$2 folder=$3
 mkdir -p "$folder"
 
-figure() { [ -f "$2" ] && sed -n "s/^$1 *= *//p" "$2" | tail -n 1; }
+# a figure the bench printed, or nothing when the log or the number is missing
+figure() {
+  [ -f "$2" ] || return 0
+  sed -n "s/^$1 *= *//p" "$2" | tail -n 1 | grep -E '^[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$'
+}
 
 # least detected charge; a bisection whose 40 fC run sets no FLAG prints none
 out=$folder/strike.$corner
