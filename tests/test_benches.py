@@ -378,6 +378,16 @@ def test_head_window_records_rank():
     assert int(np.argmax(tops_pw)) == 2 and int(np.argmax(tops_nw)) == 0
 
 
+def check_trips(log, head, trip, lag):
+    """The slow-ramp trip is the stand-in's own; the pulse trip lies within one bisection step above the
+    least pulse that reaches it through the lag. Gives the least pulse and the bench's pulse trip."""
+    assert figure(log, f"trip_ramp_{head}") == pytest.approx(trip * 1e3, abs=0.3)
+    least = trip * 1e3 / lag_gain(lag)
+    pulse = figure(log, f"trip_pulse_{head}")
+    assert 0.998 * least <= pulse <= 1.002 * least * PULSE_STEP
+    return least, pulse
+
+
 @pytest.mark.parametrize("trip_n, trip_p, lag", [(0.095, 0.160, 150e-12), (0.130, 0.105, 0.0)])
 def test_head_window_figures(tmp_path, trip_n, trip_p, lag):
     core = gate_core(trip_pw=trip_n, trip_nw=trip_p, lag=lag)
@@ -392,11 +402,7 @@ def test_head_window_figures(tmp_path, trip_n, trip_p, lag):
         assert figure(log, f"noise_peak_{head}") == pytest.approx(noise, rel=0.02)
         assert figure(log, f"strike_peak_{head}") == pytest.approx(strike, rel=5e-3)
 
-        ramp = figure(log, f"trip_ramp_{head}")
-        assert ramp == pytest.approx(trip * 1e3, abs=0.3)
-        least = trip * 1e3 / lag_gain(lag)
-        pulse = figure(log, f"trip_pulse_{head}")
-        assert 0.998 * least <= pulse <= 1.002 * least * PULSE_STEP
+        least, pulse = check_trips(log, head, trip, lag)
 
         low, high = figure(log, f"noise_peak_{head}"), figure(log, f"strike_peak_{head}")
         assert figure(log, f"pulse_window_{head}") == pytest.approx((pulse - low) / (high - low), rel=1e-4)
@@ -414,18 +420,22 @@ def test_head_window_void_when_noise_beats_strike(tmp_path):
     assert "pulse_window_p" in figures(log), log
 
 
-@pytest.mark.parametrize("fault", ["never", "idle_low", "no_bracket"])
-def test_head_window_void(tmp_path, fault):
-    core = gate_core(trip_pw=0.095, trip_nw=0.160)
+def window_fault(fault, trip_n, trip_p):
+    """Stand-in core with one fault, the head whose window figures must go and the one that must stay"""
     if fault == "never":
         # head_p trips beyond the ramp's reach
-        core, gone, kept = gate_core(trip_pw=0.095, trip_nw=0.5), "p", "n"
-    elif fault == "idle_low":
+        return gate_core(trip_pw=trip_n, trip_nw=0.5), "p", "n"
+    if fault == "idle_low":
         # LN idles low and rises on a trip, the edge the bench must not take
-        core, gone, kept = core.replace("Eln LN VSS VDD yn 1", "Eln LN VSS yn VSS 1"), "n", "p"
-    else:
-        # a 5 ns lag needs 17 times the static trip for a 300 ps pulse
-        core, gone, kept = gate_core(trip_pw=0.095, trip_nw=0.160, lag=5e-9), None, None
+        core = gate_core(trip_pw=trip_n, trip_nw=trip_p)
+        return core.replace("Eln LN VSS VDD yn 1", "Eln LN VSS yn VSS 1"), "n", "p"
+    # a 5 ns lag needs 17 times the static trip for a 300 ps pulse
+    return gate_core(trip_pw=trip_n, trip_nw=trip_p, lag=5e-9), None, None
+
+
+@pytest.mark.parametrize("fault", ["never", "idle_low", "no_bracket"])
+def test_head_window_void(tmp_path, fault):
+    core, gone, kept = window_fault(fault, 0.095, 0.160)
     returncode, log = simulate(tmp_path, "noise_white", core=core, timeout=300)
     assert returncode == 0, log
     found = figures(log)
@@ -462,11 +472,7 @@ def test_head_window_bench_figures(tmp_path, trip_n, trip_p, lag):
     clean(returncode, log)
 
     for head, trip in (("n", trip_n), ("p", trip_p)):
-        ramp = figure(log, f"trip_ramp_{head}")
-        assert ramp == pytest.approx(trip * 1e3, abs=0.3)
-        least = trip * 1e3 / lag_gain(lag)
-        pulse = figure(log, f"trip_pulse_{head}")
-        assert 0.998 * least <= pulse <= 1.002 * least * PULSE_STEP
+        least, pulse = check_trips(log, head, trip, lag)
 
         # The bisection's upper bound lies up to one step above the least pulse.
         late = lag_crossing(lag, lag_gain(lag) / 1.1) * 1e9
@@ -477,16 +483,7 @@ def test_head_window_bench_figures(tmp_path, trip_n, trip_p, lag):
 
 @pytest.mark.parametrize("fault", ["never", "idle_low", "no_bracket"])
 def test_head_window_bench_void(tmp_path, fault):
-    core = gate_core(trip_pw=0.050, trip_nw=0.090)
-    if fault == "never":
-        # head_p trips beyond the ramp's reach
-        core, gone, kept = gate_core(trip_pw=0.050, trip_nw=0.5), "p", "n"
-    elif fault == "idle_low":
-        # LN idles low and rises on a trip, the edge the bench must not take
-        core, gone, kept = core.replace("Eln LN VSS VDD yn 1", "Eln LN VSS yn VSS 1"), "n", "p"
-    else:
-        # a 5 ns lag needs 17 times the static trip for a 300 ps pulse
-        core, gone, kept = gate_core(trip_pw=0.050, trip_nw=0.090, lag=5e-9), None, None
+    core, gone, kept = window_fault(fault, 0.050, 0.090)
     returncode, log = simulate(tmp_path, "head_window", core=core, timeout=300)
     assert returncode == 0, log
     found = figures(log)
