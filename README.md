@@ -52,7 +52,7 @@ Each head couples its well onto the sense gate G through Cc (9 x 9 um MIM) and b
 
 The keeper makes IBN and IBP from a beta-multiplier in weak inversion, closed by a 1:1 pfet mirror. Its diode side is three nfet units of W 0.6, L 6, its other side eight units of L 6 (seven of W 3 and one lvt unit of W 1.2) over about 2 Mohm of res_high_po, and each output repeats the diode side's units twice, so IBN and IBP are about 108 nA at tt. The lvt unit carries most of that side's current, which flattens the law's slope with temperature to 25 to 30 percent over the range, and the narrow diode units lean against the resistors' process corner, so the currents stay within 90 to 141 nA (IBN) over the five corners while head_n still gets about 117 nA at ss_hot. They move 1.7 to 3.0 percent between 1.62 and 1.98 V. The start-up feeds the diode node until the loop runs and then draws only leakage, and a step of current into the diode node returns with under 1 percent of overshoot (bias_loop). doc/design_notes.md ("Bias that followed the supply", "Keeper bias over the corners") has the figures and every design tried.
 
-What is not done yet: the comparator still sums the sense current on X, so its trip depends on how long an excursion lasts (design review R1) and head_p's drawn layout is much slower than its schematic, a second reference to shape the trip's temperature slope is not built, and the armed current has grown with the matched replicas. doc/attempts/ records each attempt at the missed rows, and doc/windows.md the detection windows measured for three candidate networks.
+What is not done yet: the comparator still sums the sense current on X, so its trip depends on how long an excursion lasts, its load is only 1.4 to 1.8 times the sense's rest current, and the high-pass at G is slow. The architecture now plans a summing head designed as one (k of 3 to 5, X regenerating once it has lost at most 0.33 fC, a high-pass of 160 MHz or more, I0 rising about as T squared). benches/head_window.spice measures each head's slow-ramp and 300 ps pulse trips at G and the delay from a pulse just over the trip to the line, and benches/unit/head_rest.spice each head's own supply current. Fifteen head_n candidates and four head_p candidates on those rules were placed by their trips and the behavioural estimate, and none reached its pulse trip: the load units in triode store their channel charge on X, and the comparator's second node must swing about half a volt before the loop acts, each more charge than the budget allows (doc/design_notes.md, "Regenerative comparator on a summing node at the rail"; doc/attempts/quiet_white_25ua.md and detect_nw_30fc.md). A keeper reference on the T-squared law was drawn and signs off as a leaf, but the heads in the tree miss 20 fC at ss_cold on it, so it is kept as a patch (doc/attempts/trip_tracking.md). doc/attempts/ records each attempt at the missed rows, and doc/windows.md the detection windows measured for three candidate networks.
 
 ## Co-sizing
 
@@ -115,7 +115,7 @@ Two commands do all the set-up:
 | `make` | netlists the leaf schematics, writes the noise records, compiles the sequencer, then runs the main bench at the typical corner and prints what happened |
 | `make test` | the noise generator's, the bench measurements' and the sweep's tests (pytest) and the sequencer's self-checking Icarus testbench |
 
-`make sweep` runs the co-sizing sweep and rewrites doc/cosizing.csv and doc/cosizing.png. `make crossings` runs each block's shortest bench at the four crossings of the corners (doc/crossings.md), outside CI. `make layout-png` plots the leaf layouts into doc/ (it needs KLayout's Python module, found through `PYTHON_EXE` or `KLAYOUT_PYTHON`). `make signoff` runs the whole sign-off, as CI does.
+`make sweep` runs the co-sizing sweep and rewrites doc/cosizing.csv and doc/cosizing.png. `make margins` runs, at the five corners on nominal devices with both drawn heads extracted (benches/margins.toml), the least detected charge on each well and the first of 1.0, 1.1, 1.2 and 1.3 times the white and low-passed records that sets FLAG (doc/margins.md). `make crossings` runs each block's shortest bench at the four crossings of the corners (doc/crossings.md), outside CI. `make layout-png` plots the leaf layouts into doc/ (it needs KLayout's Python module, found through `PYTHON_EXE` or `KLAYOUT_PYTHON`). `make signoff` runs the whole sign-off, as CI does.
 
 The project needs ngspice 45 (with XSPICE and the Icarus co-simulation library), xschem, Magic, Icarus Verilog, Python 3 with numpy and pytest, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/jords.toml` judges every row of the specification at every corner, and only a last line of SIGNOFF PASS is signed off. Until then the run ends SIGNOFF OPEN, and every row or part that is not met or not built stands with its reason in signoff/pending.
 
@@ -130,5 +130,5 @@ The project needs ngspice 45 (with XSPICE and the Icarus co-simulation library),
 | layout/ | core.tcl, the Magic script that draws the leaf layouts |
 | signoff/ | the sign-off configurations (jords for the macro, head_n, head_p, keeper and tail for the drawn leaves), the locked limits and the pending list |
 | tests/ | the noise generator (tests/cases/noisegen.py), stand-ins for the bench tests, the planted faults (tests/faults) and the tests |
-| tools/ | the co-sizing sweep, the layout plots and the run-time sum that CI prints |
+| tools/ | the co-sizing sweep's plot, the layout plots, a corner of the margin runs and the run-time sum that CI prints |
 | doc/ | the design review table, design notes, attempt records, the crossings, the detection windows, the sweep's results and the layout plots |
