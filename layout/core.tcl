@@ -878,9 +878,29 @@ proc head_p_drain {name side y_track} {
 }
 
 
+# A feed or load unit turned upright: its channel runs vertically, its
+# drain pad on top at the row edge, its source pad below and its gate
+# contact along the left side. A long unit then takes 1.3 um of the row
+# instead of 4.45 um, which keeps X short.
+proc head_p_unit {name cx y_top w l} {
+    global unit
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $w l $l nf 1 m 1 \
+        guard 0 topc 0 botc 1 full_metal 1
+    select cell $name
+    rotate 90
+    lassign [select bbox] x1 y1 x2 y2
+    set height [expr {($y2 - $y1) / 200.0}]
+    centre_selection [expr {$cx - 0.155}] [expr {$y_top - $height / 2.0}]
+    select clear
+    set unit($name) [list $cx [expr {$y_top - 0.145}] [expr {$y_top - $height + 0.145}] \
+        [expr {$cx - $w / 2.0 - 0.275}] [expr {$y_top - $height}]]
+}
+
 proc head_p {} {
-    global dev
+    global dev unit
     array unset dev
+    array unset unit
     load head_p -force
     snap internal
 
@@ -891,19 +911,19 @@ proc head_p {} {
         Mr3 2 0.5  Ms3 2 0.5  Ms4 2 0.5  Mr4 2 0.5  stub 2 0.5
         Mc 0.84 0.35  Mk 2 0.5  Mi2p 1.26 0.15  Mi3p 0.42 0.15  Md 1.68 0.15
     }
-    # nfet row, right to left from the Mi3 column; the loads sit between the
-    # feeds, so both groups have their centroid on Ml3
-    set nfets {
-        Mi3n 1.26 0.15  Mi2n 0.42 0.15  Mq 0.84 0.15
-        Ml5 0.42 2.8  Ml4 0.42 2.8  Ml3 0.42 2.8  Ml2 0.42 2.8  Ml1 0.42 2.8
-        Mf4 0.42 2.8  Mf3 0.42 2.8  Mf2 0.42 2.8  Mf1 0.42 2.8  Mb 0.42 6
-    }
+    # nfet row, right to left from the Mi3 column: the comparator and output
+    # nfets, then the upright units with the loads between the feeds, so
+    # both groups have their centroid on Ml3, then the bias diode
+    set nfets {Mi3n 1.26 0.15  Mi2n 0.42 0.15  Mq 0.84 0.15}
+    set units {Mf4 Mf3 Ml5 Ml4 Ml3 Ml2 Ml1 Mf2 Mf1}
+    set unit_pitch 1.3
+    set x_unit_right 24.9
 
     # The comparator sums a few hundred nanoamperes on X, XC and Y, so every
     # femtofarad of wire there costs tens of picoseconds. X runs low, close to
     # its loads, IBP runs under the nfet row, away from X, the tracks are
     # spaced wider than the keeper's, and Cr stays clear of the channel.
-    array set level {R 6.6 VSS 5.5 G 5.2 XC 3.6 Y 3.1 YB 2.5 YD 1.9 X 1.5 IBP -1.0}
+    array set level {R 6.6 VSS 5.5 G 5.2 XC 3.6 Y 3.1 YB 2.5 YD 1.9 X 1.5 IBP -1.5}
     set y_p_edge [expr {$level(R) + 1.0}]
     set y_n_edge 0.21
 
@@ -947,7 +967,15 @@ proc head_p {} {
         set wn_max [expr {max($wn_max, $w)}]
         set half_last $half
     }
-    set x_n_first [expr {$x - $half_last}]
+    set x $x_unit_right
+    foreach name $units {
+        head_p_unit $name $x $y_n_edge 0.42 2.8
+        set x [expr {$x - $unit_pitch}]
+    }
+    set x_mb [expr {$x + $unit_pitch - 0.65 - 0.5 - [half_width 6]}]
+    gate_end_device Mb nfet_01v8 $x_mb [expr {$y_n_edge - 0.21}] 0.42 6 GB
+    set x_n_first [expr {$x_mb - [half_width 6]}]
+    set y_unit_bottom [lindex $unit(Mf1) 4]
 
     # Dummies are bare poly at the unit pitch, so the outer units see the
     # same poly on both sides and nothing extracts as a device.
@@ -973,9 +1001,9 @@ proc head_p {} {
 
     # rails
     set y_vdd [expr {$y_p_edge + $wp_max + 1.1}]
-    set y_vss [expr {$y_n_edge - $wn_max - 1.09}]
+    set y_vss [expr {$y_unit_bottom - 0.79}]
     set x_right [expr {$x_p_last + 2.4}]
-    set x_left [expr {$x_n_first - 0.5}]
+    set x_left [expr {min($x_n_first, [lindex [pin Mh1 GB] 0]) - 0.5}]
     set x_vdd_left [expr {$x_rb - $rb_half - 1.3}]
     rect nwell [expr {$x_vdd_left - 0.4}] [expr {$y_p_edge - 0.6}] [expr {$x_right + 0.4}] [expr {$y_vdd + 0.7}]
     set x_low_left [expr {[tcl::mathfunc::min {*}[lmap name $low_pfets {lindex $dev($name) 1}]] - 1.15}]
@@ -986,9 +1014,12 @@ proc head_p {} {
             {Ms4 R} {Mr4 R} {Mk L} {Mi2p L} {Mi3p L} {Md L}} {
         drop {*}$terminal $y_vdd 0
     }
-    foreach terminal {{Mb L} {Mf1 R} {Mf2 L} {Mf3 R} {Mf4 L} {Ml1 L} {Ml2 L} {Ml3 R}
-            {Ml4 L} {Ml5 R} {Mq R} {Mi2n L} {Mi3n L}} {
+    foreach terminal {{Mb L} {Mq R} {Mi2n L} {Mi3n L}} {
         drop {*}$terminal $y_vss 0
+    }
+    foreach name $units {
+        lassign $unit($name) x_unit y_drain y_source
+        vwire metal1 $x_unit $y_source $y_vss
     }
 
     # NW: the shunt and clamp drains face each other, joined level with the
@@ -1001,17 +1032,15 @@ proc head_p {} {
     # Channel tracks. R is on top so that the feeds can rise to it past every
     # pfet drop. XC, X and Y also take the drains below.
     set tracks {
-        R   {{Mr1 L} {Mr1 GB} {Mr2 R} {Mr2 GB} {Mr3 L} {Mr3 GB} {Mr4 L} {Mr4 GB} {Mk GT}
-             {Mf1 L} {Mf4 R}}
+        R   {{Mr1 L} {Mr1 GB} {Mr2 R} {Mr2 GB} {Mr3 L} {Mr3 GB} {Mr4 L} {Mr4 GB} {Mk GT}}
         VSS {{Mc GT}}
         G   {{Ms1 GB} {Ms2 GB} {Ms3 GB} {Ms4 GB}}
         XC  {}
-        X   {{Ml1 R} {Mq GT}}
+        X   {{Mq GT}}
         Y   {{Mq L} {Mi2p GB}}
         YB  {{Mi2p R} {Mi2n R} {Mi3p GB}}
         YD  {{Mi3p R} {Mi3n R} {Md GB}}
-        IBP {{Mb GB} {Mb R} {Mf1 GB} {Mf2 GB} {Ml1 GB} {Ml2 GB} {Ml3 GB} {Ml4 GB}
-             {Ml5 GB} {Mf3 GB} {Mf4 GB}}
+        IBP {{Mb GB} {Mb R}}
     }
     foreach {name terminals} $tracks {
         if {$terminals eq {}} {
@@ -1030,8 +1059,7 @@ proc head_p {} {
     # Sense, load and feed units in pairs have their drains facing: each pair
     # is joined at its pads and reaches its track once.
     foreach {name first second} {
-        XC {Ms1 R} {Ms2 L}  XC {Ms3 R} {Ms4 L}  X {Ml2 R} {Ml3 L}  X {Ml4 R} {Ml5 L}
-        R {Mf2 R} {Mf3 L}
+        XC {Ms1 R} {Ms2 L}  XC {Ms3 R} {Ms4 L}
     } {
         lassign [pin {*}$first] x1
         lassign [pin {*}$second] x2
@@ -1045,13 +1073,31 @@ proc head_p {} {
         if {$x_mid < $x_min} { set track($name) [list $y_track $x_mid] }
     }
 
-    # Mh1's gate steps right under its pad and crosses the channel onto the
-    # source of Mf4, clear of the feeds' drains.
+    # Units: the loads' drains join on one metal1 bar along the row edge,
+    # which reaches the X track once from Ml5. Each pair of feeds joins the
+    # same way and rises to R, the left pair on Mr3's gate line, whose via
+    # would otherwise sit too close. Every gate contact takes a via onto IBP.
+    set y_bar [expr {$y_n_edge - 0.01}]
+    set x_mf34 [expr {([lindex $unit(Mf3) 0] + [lindex $unit(Mf4) 0]) / 2.0}]
+    foreach {net first last x_rise} [list X Ml1 Ml5 [lindex $unit(Ml5) 0] \
+            R Mf1 Mf2 [lindex [pin Mr3 GB] 0]  R Mf3 Mf4 $x_mf34] {
+        set x1 [lindex $unit($first) 0]
+        set x2 [lindex $unit($last) 0]
+        hwire metal1 $y_bar $x1 $x2
+        lassign $track($net) y_track x_min
+        vwire metal1 $x_rise $y_bar $y_track
+        via1 $x_rise $y_track
+        hwire metal2 $y_track $x_rise $x_min
+    }
+    lassign $track(IBP) y_ibp x_ibp_min
+    foreach name $units {
+        via1 [lindex $unit($name) 3] $y_ibp
+    }
+    hwire metal2 $y_ibp $x_ibp_min [lindex $unit([lindex $units 0]) 3]
+
+    # Mh1's gate drops straight to the VSS rail, left of the nfet row.
     lassign [pin Mh1 GB] x_gate y_gate
-    set x_tie_shunt [escape_x Mf4 L]
-    puts "POS tie $x_tie_shunt"
-    hwire metal1 $y_gate $x_gate $x_tie_shunt
-    vwire metal1 $x_tie_shunt $y_gate [lindex [pin Mf4 L] 1]
+    vwire metal1 $x_gate $y_gate $y_vss
 
     # Mc's gate reaches the VSS rail right of the output pfets.
     lassign $track(VSS) y_track
