@@ -909,7 +909,7 @@ proc head_p {} {
         Mh1 2 0.5  Mpd 4 0.15
         stub 2 0.5  Mr1 2 0.5  Ms1 2 0.5  Ms2 2 0.5  Mr2 2 0.5
         Mr3 2 0.5  Ms3 2 0.5  Ms4 2 0.5  Mr4 2 0.5  stub 2 0.5
-        Mc 0.84 0.35  Mk 2 0.5  Mi2p 1.26 0.15  Mi3p 0.42 0.15  Md 1.68 0.15
+        Mk 2 0.5  Mi2p 1.26 0.15  Mi3p 0.42 0.15  Md 1.68 0.15
     }
     # nfet row, right to left from the Mi3 column: the comparator and output
     # nfets, then the upright units with the loads between the feeds, so
@@ -917,7 +917,6 @@ proc head_p {} {
     set nfets {Mi3n 1.26 0.15  Mi2n 0.42 0.15  Mq 0.84 0.15}
     set units {Mf4 Mf3 Ml5 Ml4 Ml3 Ml2 Ml1 Mf2 Mf1}
     set unit_pitch 1.3
-    set x_unit_right 24.9
 
     # The comparator sums a few hundred nanoamperes on X, XC and Y, so every
     # femtofarad of wire there costs tens of picoseconds. X runs low, close to
@@ -967,7 +966,7 @@ proc head_p {} {
         set wn_max [expr {max($wn_max, $w)}]
         set half_last $half
     }
-    set x $x_unit_right
+    set x [expr {[lindex $dev(Mq) 1] - 1.5}]
     foreach name $units {
         head_p_unit $name $x $y_n_edge 0.42 2.8
         set x [expr {$x - $unit_pitch}]
@@ -976,6 +975,12 @@ proc head_p {} {
     gate_end_device Mb nfet_01v8 $x_mb [expr {$y_n_edge - 0.21}] 0.42 6 GB
     set x_n_first [expr {$x_mb - [half_width 6]}]
     set y_unit_bottom [lindex $unit(Mf1) 4]
+
+    # The cascode stands low over the loads, right of the last sense gate
+    # line, so its drain drops straight onto the loads' bar and XC stops
+    # short of the comparator.
+    set x_mc [expr {[lindex $unit(Ml4) 0] - 0.15}]
+    gate_end_device Mc pfet_01v8 $x_mc [expr {$y_low_edge + 0.42}] 0.84 0.35 GT
 
     # Dummies are bare poly at the unit pitch, so the outer units see the
     # same poly on both sides and nothing extracts as a device.
@@ -1074,12 +1079,12 @@ proc head_p {} {
     }
 
     # Units: the loads' drains join on one metal1 bar along the row edge,
-    # which reaches the X track once from Ml5. Each pair of feeds joins the
+    # which reaches the X track once under Mc's drain. Each pair of feeds joins the
     # same way and rises to R, the left pair on Mr3's gate line, whose via
     # would otherwise sit too close. Every gate contact takes a via onto IBP.
     set y_bar [expr {$y_n_edge - 0.01}]
     set x_mf34 [expr {([lindex $unit(Mf3) 0] + [lindex $unit(Mf4) 0]) / 2.0}]
-    foreach {net first last x_rise} [list X Ml1 Ml5 [lindex $unit(Ml5) 0] \
+    foreach {net first last x_rise} [list X Ml1 Ml5 [escape_x Mc R] \
             R Mf1 Mf2 [lindex [pin Mr3 GB] 0]  R Mf3 Mf4 $x_mf34] {
         set x1 [lindex $unit($first) 0]
         set x2 [lindex $unit($last) 0]
