@@ -922,8 +922,8 @@ proc head_p {} {
     # femtofarad of wire there costs tens of picoseconds. X runs low, close to
     # its loads, IBP runs under the nfet row, away from X, the tracks are
     # spaced wider than the keeper's, and Cr stays clear of the channel.
-    array set level {R 6.6 VSS 5.5 G 5.2 XC 3.6 Y 3.1 YB 2.5 YD 1.9 X 1.5 IBP -1.5}
-    set y_p_edge [expr {$level(R) + 1.0}]
+    array set level {G 6.95 R 6.45 VSS 5.5 XC 3.6 Y 3.1 YB 2.5 YD 1.9 X 1.5 IBP -1.5}
+    set y_p_edge 7.6
     set y_n_edge 0.21
 
     # The comparator and output pfets stand lower, just over Y, which
@@ -1019,7 +1019,7 @@ proc head_p {} {
             {Ms4 R} {Mr4 R} {Mk L} {Mi2p L} {Mi3p L} {Md L}} {
         drop {*}$terminal $y_vdd 0
     }
-    foreach terminal {{Mb L} {Mq R} {Mi2n L} {Mi3n L}} {
+    foreach terminal {{Mb L} {Mq L} {Mi2n L} {Mi3n L}} {
         drop {*}$terminal $y_vss 0
     }
     foreach name $units {
@@ -1034,15 +1034,18 @@ proc head_p {} {
     hwire metal1 $y_nw $x_shunt $x_clamp
     set x_nw [expr {($x_shunt + $x_clamp) / 2.0}]
 
-    # Channel tracks. R is on top so that the feeds can rise to it past every
-    # pfet drop. XC, X and Y also take the drains below.
+    # Channel tracks. G runs on top, just under the sense gates, so that the
+    # sense drains pass it only once on their way down to XC: every
+    # femtofarad between G and XC costs about twice as much as one to a rail,
+    # because the two move apart during a strike. XC, X and Y also take the
+    # drains below.
     set tracks {
         R   {{Mr1 L} {Mr1 GB} {Mr2 R} {Mr2 GB} {Mr3 L} {Mr3 GB} {Mr4 L} {Mr4 GB} {Mk GT}}
         VSS {{Mc GT}}
         G   {{Ms1 GB} {Ms2 GB} {Ms3 GB} {Ms4 GB}}
         XC  {}
         X   {{Mq GT}}
-        Y   {{Mq L} {Mi2p GB}}
+        Y   {{Mq R} {Mi2p GB}}
         YB  {{Mi2p R} {Mi2n R} {Mi3p GB}}
         YD  {{Mi3p R} {Mi3n R} {Md GB}}
         IBP {{Mb GB} {Mb R}}
@@ -1054,6 +1057,13 @@ proc head_p {} {
             set track($name) [list $level($name) [net $level($name) $terminals]]
         }
     }
+    # The sense gate pads sit just over G, so each drop is filled out to its
+    # via's width to avoid a notch.
+    foreach name {Ms1 Ms2 Ms3 Ms4} {
+        lassign [pin $name GB] x_gate y_gate
+        rect metal1 [expr {$x_gate - 0.16}] $level(G) [expr {$x_gate + 0.16}] $y_gate
+    }
+
     foreach {name terminal} {XC {Mc L} X {Mc R} Y {Mk R}} {
         lassign $track($name) y_track x_min
         set x [head_p_drain {*}$terminal $y_track]
@@ -1078,16 +1088,21 @@ proc head_p {} {
         if {$x_mid < $x_min} { set track($name) [list $y_track $x_mid] }
     }
 
-    # Units: the loads' drains join on one metal1 bar along the row edge,
+    # Units: the loads' drains join on one metal1 bar just over the row,
+    # clear of the gate contacts' ends,
     # which reaches the X track once under Mc's drain. Each pair of feeds joins the
     # same way and rises to R, the left pair on Mr3's gate line, whose via
     # would otherwise sit too close. Every gate contact takes a via onto IBP.
-    set y_bar [expr {$y_n_edge - 0.01}]
+    set y_bar [expr {$y_n_edge + 0.3}]
     set x_mf34 [expr {([lindex $unit(Mf3) 0] + [lindex $unit(Mf4) 0]) / 2.0}]
     foreach {net first last x_rise} [list X Ml1 Ml5 [escape_x Mc R] \
             R Mf1 Mf2 [lindex [pin Mr3 GB] 0]  R Mf3 Mf4 $x_mf34] {
         set x1 [lindex $unit($first) 0]
         set x2 [lindex $unit($last) 0]
+        foreach name $units {
+            lassign $unit($name) x_unit y_drain
+            if {$x_unit >= $x1 && $x_unit <= $x2} { vwire metal1 $x_unit $y_drain $y_bar 0.42 }
+        }
         hwire metal1 $y_bar $x1 $x2
         lassign $track($net) y_track x_min
         vwire metal1 $x_rise $y_bar $y_track
@@ -1131,12 +1146,16 @@ proc head_p {} {
         vwire metal1 $x_end $y_dummy_low $y_vdd
     }
 
-    # R leaves the channel upwards to Rb. G reaches Rb only through Cc's top
+    # R leaves the channel upwards to Rb, on metal3 across the G track. G reaches Rb only through Cc's top
     # plate, which keeps its track short.
     set x_r_up [expr {$x_rb + $rb_half - 0.68}]
     lassign $track(G) y_g x_g_min
     lassign $track(R) y_r
-    vwire metal2 $x_r_up $y_r $y_rb
+    set y_r_over [expr {$y_p_edge}]
+    head_p_via2 $x_r_up $y_r
+    vwire metal3 $x_r_up $y_r $y_r_over 0.38
+    head_p_via2 $x_r_up $y_r_over
+    vwire metal2 $x_r_up $y_r_over $y_rb
     via1 $x_r_up $y_rb
     via1 $x_g_land $y_rb
     vwire metal2 $x_g_land [expr {$y_rb - 0.6}] $y_rb
@@ -1155,8 +1174,10 @@ proc head_p {} {
     head_p_via2 $x_nw [expr {$y_nw + 0.8}]
     head_p_top_plate $x_g_land [expr {$y_rb - 0.6}] -1 0 [expr {$x_cc_mim_right - 8.0}]
     set x_g_track_land [expr {$x_cc_mim_right - 0.5}]
+    set y_g_plate_land [expr {$y_g - 1.15}]
     hwire metal2 $y_g $x_g_track_land $x_g_min
-    head_p_top_plate $x_g_track_land $y_g 0 -1 [expr {$y_cc - 3.5}]
+    vwire metal2 $x_g_track_land $y_g_plate_land $y_g
+    head_p_top_plate $x_g_track_land $y_g_plate_land 0 -1 [expr {$y_cc - 3.5}]
 
     # Cr above the sense row and over Rb, turned so that its bottom plate's via
     # column faces Cc, its top plate down onto the R track
