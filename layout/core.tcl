@@ -976,11 +976,13 @@ proc head_p {} {
     set x_n_first [expr {$x_mb - [half_width 6]}]
     set y_unit_bottom [lindex $unit(Mf1) 4]
 
-    # The cascode stands low over the loads, right of the last sense gate
-    # line, so its drain drops straight onto the loads' bar and XC stops
-    # short of the comparator.
+    # The cascode stands just over the loads, right of the last sense gate
+    # line, in a well of its own that joins the lower one. Its drain then
+    # drops straight onto the loads' bar and XC stops short of the comparator.
     set x_mc [expr {[lindex $unit(Ml4) 0] - 0.15}]
-    gate_end_device Mc pfet_01v8 $x_mc [expr {$y_low_edge + 0.42}] 0.84 0.35 GT
+    set y_mc_bottom 1.0
+    gate_end_device Mc pfet_01v8 $x_mc [expr {$y_mc_bottom + 0.42}] 0.84 0.35 GT
+    rect nwell [expr {$x_mc - 1.15}] [expr {$y_mc_bottom - 0.2}] [expr {$x_mc + 1.2}] [expr {$y_low_edge - 0.6}]
 
     # Dummies are bare poly at the unit pitch, so the outer units see the
     # same poly on both sides and nothing extracts as a device.
@@ -1064,7 +1066,7 @@ proc head_p {} {
         rect metal1 [expr {$x_gate - 0.16}] $level(G) [expr {$x_gate + 0.16}] $y_gate
     }
 
-    foreach {name terminal} {XC {Mc L} X {Mc R} Y {Mk R}} {
+    foreach {name terminal} {XC {Mc L} Y {Mk R}} {
         lassign $track($name) y_track x_min
         set x [head_p_drain {*}$terminal $y_track]
         if {$x_min ne {}} { hwire metal2 $y_track $x $x_min }
@@ -1090,12 +1092,13 @@ proc head_p {} {
 
     # Units: the loads' drains join on one metal1 bar just over the row,
     # clear of the gate contacts' ends,
-    # which reaches the X track once under Mc's drain. Each pair of feeds joins the
+    # which reaches the X track once from Ml5 and takes Mc's drain straight
+    # from above. Each pair of feeds joins the
     # same way and rises to R, the left pair on Mr3's gate line, whose via
     # would otherwise sit too close. Every gate contact takes a via onto IBP.
     set y_bar [expr {$y_n_edge + 0.3}]
     set x_mf34 [expr {([lindex $unit(Mf3) 0] + [lindex $unit(Mf4) 0]) / 2.0}]
-    foreach {net first last x_rise} [list X Ml1 Ml5 [escape_x Mc R] \
+    foreach {net first last x_rise} [list X Ml1 Ml5 [lindex $unit(Ml5) 0] \
             R Mf1 Mf2 [lindex [pin Mr3 GB] 0]  R Mf3 Mf4 $x_mf34] {
         set x1 [lindex $unit($first) 0]
         set x2 [lindex $unit($last) 0]
@@ -1109,6 +1112,10 @@ proc head_p {} {
         via1 $x_rise $y_track
         hwire metal2 $y_track $x_rise $x_min
     }
+    lassign [pin Mc R] x_pad
+    set x_mc_drain [escape_x Mc R]
+    hwire metal1 [head_p_pad_end Mc] $x_pad $x_mc_drain
+    vwire metal1 $x_mc_drain [head_p_pad_end Mc] $y_bar
     lassign $track(IBP) y_ibp x_ibp_min
     foreach name $units {
         via1 [lindex $unit($name) 3] $y_ibp
