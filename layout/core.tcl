@@ -922,7 +922,7 @@ proc head_p {} {
     # femtofarad of wire there costs tens of picoseconds. X runs low, close to
     # its loads, IBP runs under the nfet row, away from X, the tracks are
     # spaced wider than the keeper's, and Cr stays clear of the channel.
-    array set level {G 6.95 R 6.45 VSS 5.5 XC 3.6 Y 3.1 YB 2.5 YD 1.9 X 1.5 IBP -1.5}
+    array set level {G 6.95 R 6.45 VSS 5.5 XC 3.6 Y 3.1 YB 2.5 YD 1.9 X 1.1 IBP -1.5}
     set y_p_edge 7.6
     set y_n_edge 0.21
 
@@ -966,7 +966,7 @@ proc head_p {} {
         set wn_max [expr {max($wn_max, $w)}]
         set half_last $half
     }
-    set x [expr {[lindex $dev(Mq) 1] - 1.5}]
+    set x [expr {[lindex $dev(Mq) 1] - 1.1}]
     foreach name $units {
         head_p_unit $name $x $y_n_edge 0.42 2.8
         set x [expr {$x - $unit_pitch}]
@@ -979,7 +979,7 @@ proc head_p {} {
     # The cascode stands just over the loads, right of the last sense gate
     # line, in a well of its own that joins the lower one. Its drain then
     # drops straight onto the loads' bar and XC stops short of the comparator.
-    set x_mc [expr {[lindex $unit(Ml4) 0] - 0.15}]
+    set x_mc [expr {[lindex $unit(Ml4) 0] - 0.55}]
     set y_mc_bottom 1.0
     gate_end_device Mc pfet_01v8 $x_mc [expr {$y_mc_bottom + 0.42}] 0.84 0.35 GT
     rect nwell [expr {$x_mc - 1.15}] [expr {$y_mc_bottom - 0.2}] [expr {$x_mc + 1.2}] [expr {$y_low_edge - 0.6}]
