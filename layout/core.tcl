@@ -859,8 +859,8 @@ proc head_p_top_plate {x y dx dy plate} {
     rect via3 [expr {$x_via3 - 0.16}] [expr {$y_via3 - 0.16}] [expr {$x_via3 + 0.16}] [expr {$y_via3 + 0.16}]
 }
 
-# A drain pad reaches its track from the pad's channel end rather than its
-# middle, which keeps the drop short on a wide device.
+# A drain pad reaches its track from the pad's end nearer the track rather
+# than its middle, which keeps the drop short on a wide device.
 proc head_p_pad_end {name} {
     global dev
     lassign $dev($name) type cx cy w
@@ -868,8 +868,10 @@ proc head_p_pad_end {name} {
 }
 
 proc head_p_drain {name side y_track} {
+    global dev
     lassign [pin $name $side] x_pad
-    set y_pad [head_p_pad_end $name]
+    lassign $dev($name) type cx cy w
+    set y_pad [expr {$y_track > $cy ? $cy + $w / 2.0 - 0.2 : $cy - $w / 2.0 + 0.2}]
     set x [escape_x $name $side]
     hwire metal1 $y_pad $x_pad $x
     vwire metal1 $x $y_pad $y_track
