@@ -924,7 +924,7 @@ proc head_p {} {
     # femtofarad of wire there costs tens of picoseconds. X runs low, close to
     # its loads, IBP runs under the nfet row, away from X, the tracks are
     # spaced wider than the keeper's, and Cr stays clear of the channel.
-    array set level {G 6.95 R 6.45 VSS 5.5 XC 3.6 Y 2.6 YB 2.0 YD 1.4 X 1.1 IBP -1.5}
+    array set level {G 6.95 R 6.45 VSS 5.5 XC 3.6 Y 2.1 YB 1.6 YD 1.1 X 1.1 IBP -1.5}
     set y_p_edge 7.6
     set y_n_edge 0.21
 
