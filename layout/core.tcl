@@ -1093,24 +1093,26 @@ proc head_p {} {
     }
 
     # Units: the loads' drains join on one metal1 bar just over the row,
-    # clear of the gate contacts' ends,
-    # which reaches the X track once from Ml5 and takes Mc's drain straight
-    # from above. Each pair of feeds joins the
-    # same way and rises to R, the left pair on Mr3's gate line, whose via
-    # would otherwise sit too close. Every gate contact takes a via onto IBP.
+    # clear of the gate contacts' ends. It reaches the X track once, from
+    # Ml5, and takes Mc's drain straight from above. Each pair of feeds joins
+    # at pad level, further from X, and rises to R, the left pair on Mr3's
+    # gate line, whose via would otherwise sit too close. Every gate contact
+    # takes a via onto IBP.
     set y_bar [expr {$y_n_edge + 0.3}]
     set x_mf34 [expr {([lindex $unit(Mf3) 0] + [lindex $unit(Mf4) 0]) / 2.0}]
-    foreach {net first last x_rise} [list X Ml1 Ml5 [lindex $unit(Ml5) 0] \
-            R Mf1 Mf2 [lindex [pin Mr3 GB] 0]  R Mf3 Mf4 $x_mf34] {
+    foreach {net first last x_rise y_join} [list \
+            X Ml1 Ml5 [lindex $unit(Ml5) 0] $y_bar \
+            R Mf1 Mf2 [lindex [pin Mr3 GB] 0] [expr {$y_n_edge - 0.01}] \
+            R Mf3 Mf4 $x_mf34 [expr {$y_n_edge - 0.01}]] {
         set x1 [lindex $unit($first) 0]
         set x2 [lindex $unit($last) 0]
         foreach name $units {
             lassign $unit($name) x_unit y_drain
-            if {$x_unit >= $x1 && $x_unit <= $x2} { vwire metal1 $x_unit $y_drain $y_bar 0.42 }
+            if {$x_unit >= $x1 && $x_unit <= $x2} { vwire metal1 $x_unit $y_drain $y_join 0.42 }
         }
-        hwire metal1 $y_bar $x1 $x2
+        hwire metal1 $y_join $x1 $x2
         lassign $track($net) y_track x_min
-        vwire metal1 $x_rise $y_bar $y_track
+        vwire metal1 $x_rise $y_join $y_track
         via1 $x_rise $y_track
         hwire metal2 $y_track $x_rise $x_min
     }
