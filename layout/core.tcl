@@ -832,10 +832,11 @@ proc head_n {} {
 #
 # The pfet row holds the shunt and clamp on NW, then the replica and sense
 # units interdigitated at one pitch (R S S R R S S R) with a poly stub at each
-# end, then the cascode, the comparator source and the output columns, which
-# stand lower. The nfet row under it holds the bias diode, then the feed and
-# load units in a common-centroid row, then the comparator nfet and the output
-# columns. Rb lies above the VDD rail between two dummy strips. Cc sits over
+# end, then the comparator source and the output columns, which stand lower.
+# The cascode stands lower still, just over the loads. The nfet row under it
+# holds the bias diode, then the feed and load units upright in a
+# common-centroid row (F F L L L L L F F), then the comparator nfet and the
+# output columns. Rb lies above the VDD rail between two dummy strips. Cc sits over
 # the NW end of the pfet row and Cr over the rest and over Rb, both clear of
 # the channel, and each top plate comes down beside its cap on metal4.
 
@@ -882,7 +883,7 @@ proc head_p_drain {name side y_track} {
 
 # A feed or load unit turned upright: its channel runs vertically, its
 # drain pad on top at the row edge, its source pad below and its gate
-# contact along the left side. A long unit then takes 1.3 um of the row
+# contact along the left side. A long unit then takes 1.2 um of the row
 # instead of 4.45 um, which keeps X short.
 proc head_p_unit {name cx y_top w l} {
     global unit
@@ -918,7 +919,7 @@ proc head_p {} {
     # both groups have their centroid on Ml3, then the bias diode
     set nfets {Mi3n 1.26 0.15  Mi2n 0.42 0.15  Mq 0.84 0.15}
     set units {Mf4 Mf3 Ml5 Ml4 Ml3 Ml2 Ml1 Mf2 Mf1}
-    set unit_pitch 1.3
+    set unit_pitch 1.2
 
     # The comparator sums a few hundred nanoamperes on X, XC and Y, so every
     # femtofarad of wire there costs tens of picoseconds. X runs low, close to
@@ -955,7 +956,6 @@ proc head_p {} {
 
     set x [lindex $dev(Mi3p) 1]
     set half_last {}
-    set wn_max 0
     foreach {name w l} $nfets {
         set half [half_width $l]
         if {$name eq "Mi2n"} {
@@ -963,9 +963,7 @@ proc head_p {} {
         } elseif {$half_last ne {}} {
             set x [expr {$x - $half_last - $half - 0.3}]
         }
-        gate_end_device $name nfet_01v8 $x [expr {$y_n_edge - $w / 2.0}] $w $l \
-            [expr {$name in {Mq Mi2n Mi3n} ? "GT" : "GB"}]
-        set wn_max [expr {max($wn_max, $w)}]
+        gate_end_device $name nfet_01v8 $x [expr {$y_n_edge - $w / 2.0}] $w $l GT
         set half_last $half
     }
     set x [expr {[lindex $dev(Mq) 1] - 1.1}]
@@ -1110,7 +1108,7 @@ proc head_p {} {
             lassign $unit($name) x_unit y_drain
             if {$x_unit >= $x1 && $x_unit <= $x2} { vwire metal1 $x_unit $y_drain $y_join 0.42 }
         }
-        hwire metal1 $y_join $x1 $x2
+        hwire metal1 $y_join [expr {min($x1, $x_rise)}] [expr {max($x2, $x_rise)}]
         lassign $track($net) y_track x_min
         vwire metal1 $x_rise $y_join $y_track
         via1 $x_rise $y_track
