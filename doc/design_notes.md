@@ -335,3 +335,18 @@ The head window bench gives the committed head_p's trips at G_p on nominal devic
 | ff_hot | 24.3 | 167.2 | 0.79 | 140 | 24.9 | 1.52 | 1.58 |
 
 The slow-ramp trips sit at a third of the white peak, because the load is only 1.25 times the sense current, and the pulse trips sit 30 to 70 mV above the planned window's middle except at ff_cold. The estimate's least charge agrees with strike_nw's 23.4 to 29.6 fC over the samples. head_p draws 1.74 uA of its own at tt besides IBP (107 nA), against the 0.3 uA that the plan allows it, because its four sense units and four replica units each carry about a feed's current, near 0.2 uA at tt. The summing head that the plan asks for is not built (doc/attempts/detect_nw_30fc.md, "Attempts at a summing head_p").
+
+## head_p redrawn around its units
+
+The feed and load units of head_p (W 0.42, L 2.8) took 4.45 um of the nfet row each when drawn flat, so X ran about 19 um from the farthest load to Mq. They now stand upright, with the channel vertical, the drain pad on top at the row edge and the gate contact along the left side, at a pitch of 1.2 um. The nine units form one common-centroid row, Mf1 Mf2 Ml1 to Ml5 Mf3 Mf4, with both groups centred on Ml3, and the bias diode Mb stays flat beyond Mf1. The loads' drains join on a metal1 bar just over the row, which takes Mc's drain from above and reaches the X track once. Each feed pair joins at pad level and rises to R.
+
+Mc left the comparator group and stands in a small well of its own just over the loads, right of the last sense gate line, which ends XC's track about 5 um sooner and shortens Mc's drain to 0.7 um. G's track now runs right under the sense gates and above R, so the sense drains cross G once on their way down to XC, and R crosses G on metal3 on its way up to Rb. Mq's drain moved to its right side, next to Mk's, so Y no longer crosses X, and the comparator and output tracks and pfets sit 1 um lower.
+
+The couplings that cost most were not the largest ones. G and XC, and X and Y, move apart during a strike, so a femtofarad between them costs two to five times one to a rail (doc/attempts/head_p_line_delay.md). X's wiring fell from 3.59 to 1.93 fF, XC's from 4.43 to 4.10 fF and Y's from 2.36 to 1.82 fF, and XC's coupling to G from 1.09 to 0.53 fF.
+
+| head_p_line_delay (ps) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| before (commit 07877f2) | 633 | 906 | 814 | 492 | 742 |
+| after (commit dff145c) | 562 | 786 | 715 | 439 | 629 |
+
+The figures come from `signoff sim signoff/head_p.toml head_p_line --corner C` on the extracted layout. The schematic gives 538 ps at ss_hot, so the wiring still costs about 250 ps there, and the margin at ss_hot is 14 ps. The schematic is unchanged, so the macro's rows, which simulate head_p's schematic, do not move.
