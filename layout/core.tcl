@@ -832,10 +832,11 @@ proc head_n {} {
 #
 # The pfet row holds the shunt and clamp on NW, then the replica and sense
 # units interdigitated at one pitch (R S S R R S S R) with a poly stub at each
-# end, then the cascode, the comparator source and the output columns, which
-# stand lower. The nfet row under it holds the bias diode, then the feed and
-# load units in a common-centroid row, then the comparator nfet and the output
-# columns. Rb lies above the VDD rail between two dummy strips. Cc sits over
+# end, then the comparator source and the output columns, which stand lower.
+# The cascode stands lower still, just over the loads. The nfet row under it
+# holds the bias diode, then the feed and load units upright in a
+# common-centroid row (F F L L L L L F F), then the comparator nfet and the
+# output columns. Rb lies above the VDD rail between two dummy strips. Cc sits over
 # the NW end of the pfet row and Cr over the rest and over Rb, both clear of
 # the channel, and each top plate comes down beside its cap on metal4.
 
@@ -859,8 +860,8 @@ proc head_p_top_plate {x y dx dy plate} {
     rect via3 [expr {$x_via3 - 0.16}] [expr {$y_via3 - 0.16}] [expr {$x_via3 + 0.16}] [expr {$y_via3 + 0.16}]
 }
 
-# A drain pad reaches its track from the pad's channel end rather than its
-# middle, which keeps the drop short on a wide device.
+# A drain pad reaches its track from the pad's end nearer the track rather
+# than its middle, which keeps the drop short on a wide device.
 proc head_p_pad_end {name} {
     global dev
     lassign $dev($name) type cx cy w
@@ -868,8 +869,10 @@ proc head_p_pad_end {name} {
 }
 
 proc head_p_drain {name side y_track} {
+    global dev
     lassign [pin $name $side] x_pad
-    set y_pad [head_p_pad_end $name]
+    lassign $dev($name) type cx cy w
+    set y_pad [expr {$y_track > $cy ? $cy + $w / 2.0 - 0.2 : $cy - $w / 2.0 + 0.2}]
     set x [escape_x $name $side]
     hwire metal1 $y_pad $x_pad $x
     vwire metal1 $x $y_pad $y_track
@@ -878,9 +881,29 @@ proc head_p_drain {name side y_track} {
 }
 
 
+# A feed or load unit turned upright: its channel runs vertically, its
+# drain pad on top at the row edge, its source pad below and its gate
+# contact along the left side. A long unit then takes 1.2 um of the row
+# instead of 4.45 um, which keeps X short.
+proc head_p_unit {name cx y_top w l} {
+    global unit
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $w l $l nf 1 m 1 \
+        guard 0 topc 0 botc 1 full_metal 1
+    select cell $name
+    rotate 90
+    lassign [select bbox] x1 y1 x2 y2
+    set height [expr {($y2 - $y1) / 200.0}]
+    centre_selection [expr {$cx - 0.155}] [expr {$y_top - $height / 2.0}]
+    select clear
+    set unit($name) [list $cx [expr {$y_top - 0.145}] [expr {$y_top - $height + 0.145}] \
+        [expr {$cx - $w / 2.0 - 0.275}] [expr {$y_top - $height}]]
+}
+
 proc head_p {} {
-    global dev
+    global dev unit
     array unset dev
+    array unset unit
     load head_p -force
     snap internal
 
@@ -889,22 +912,21 @@ proc head_p {} {
         Mh1 2 0.5  Mpd 4 0.15
         stub 2 0.5  Mr1 2 0.5  Ms1 2 0.5  Ms2 2 0.5  Mr2 2 0.5
         Mr3 2 0.5  Ms3 2 0.5  Ms4 2 0.5  Mr4 2 0.5  stub 2 0.5
-        Mc 0.84 0.35  Mk 2 0.5  Mi2p 1.26 0.15  Mi3p 0.42 0.15  Md 1.68 0.15
+        Mk 2 0.5  Mi2p 1.26 0.15  Mi3p 0.42 0.15  Md 1.68 0.15
     }
-    # nfet row, right to left from the Mi3 column; the loads sit between the
-    # feeds, so both groups have their centroid on Ml3
-    set nfets {
-        Mi3n 1.26 0.15  Mi2n 0.42 0.15  Mq 0.84 0.15
-        Ml5 0.42 2.8  Ml4 0.42 2.8  Ml3 0.42 2.8  Ml2 0.42 2.8  Ml1 0.42 2.8
-        Mf4 0.42 2.8  Mf3 0.42 2.8  Mf2 0.42 2.8  Mf1 0.42 2.8  Mb 0.42 6
-    }
+    # nfet row, right to left from the Mi3 column: the comparator and output
+    # nfets, then the upright units with the loads between the feeds, so
+    # both groups have their centroid on Ml3, then the bias diode
+    set nfets {Mi3n 1.26 0.15  Mi2n 0.42 0.15  Mq 0.84 0.15}
+    set units {Mf4 Mf3 Ml5 Ml4 Ml3 Ml2 Ml1 Mf2 Mf1}
+    set unit_pitch 1.2
 
     # The comparator sums a few hundred nanoamperes on X, XC and Y, so every
     # femtofarad of wire there costs tens of picoseconds. X runs low, close to
     # its loads, IBP runs under the nfet row, away from X, the tracks are
     # spaced wider than the keeper's, and Cr stays clear of the channel.
-    array set level {R 6.6 VSS 5.5 G 5.2 XC 3.6 Y 3.1 YB 2.5 YD 1.9 X 1.5 IBP -1.0}
-    set y_p_edge [expr {$level(R) + 1.0}]
+    array set level {G 6.95 R 6.45 VSS 5.5 XC 3.6 Y 2.1 YB 1.6 YD 1.1 X 1.1 IBP -1.5}
+    set y_p_edge 7.6
     set y_n_edge 0.21
 
     # The comparator and output pfets stand lower, just over Y, which
@@ -934,7 +956,6 @@ proc head_p {} {
 
     set x [lindex $dev(Mi3p) 1]
     set half_last {}
-    set wn_max 0
     foreach {name w l} $nfets {
         set half [half_width $l]
         if {$name eq "Mi2n"} {
@@ -942,12 +963,26 @@ proc head_p {} {
         } elseif {$half_last ne {}} {
             set x [expr {$x - $half_last - $half - 0.3}]
         }
-        gate_end_device $name nfet_01v8 $x [expr {$y_n_edge - $w / 2.0}] $w $l \
-            [expr {$name in {Mq Mi2n Mi3n} ? "GT" : "GB"}]
-        set wn_max [expr {max($wn_max, $w)}]
+        gate_end_device $name nfet_01v8 $x [expr {$y_n_edge - $w / 2.0}] $w $l GT
         set half_last $half
     }
-    set x_n_first [expr {$x - $half_last}]
+    set x [expr {[lindex $dev(Mq) 1] - 1.1}]
+    foreach name $units {
+        head_p_unit $name $x $y_n_edge 0.42 2.8
+        set x [expr {$x - $unit_pitch}]
+    }
+    set x_mb [expr {$x + $unit_pitch - 0.65 - 0.5 - [half_width 6]}]
+    gate_end_device Mb nfet_01v8 $x_mb [expr {$y_n_edge - 0.21}] 0.42 6 GB
+    set x_n_first [expr {$x_mb - [half_width 6]}]
+    set y_unit_bottom [lindex $unit(Mf1) 4]
+
+    # The cascode stands just over the loads, right of the last sense gate
+    # line, in a well of its own that joins the lower one. Its drain then
+    # drops straight onto the loads' bar and XC stops short of the comparator.
+    set x_mc [expr {[lindex $unit(Ml4) 0] - 0.55}]
+    set y_mc_bottom 1.0
+    gate_end_device Mc pfet_01v8 $x_mc [expr {$y_mc_bottom + 0.42}] 0.84 0.35 GT
+    rect nwell [expr {$x_mc - 1.15}] [expr {$y_mc_bottom - 0.2}] [expr {$x_mc + 1.2}] [expr {$y_low_edge - 0.6}]
 
     # Dummies are bare poly at the unit pitch, so the outer units see the
     # same poly on both sides and nothing extracts as a device.
@@ -973,9 +1008,9 @@ proc head_p {} {
 
     # rails
     set y_vdd [expr {$y_p_edge + $wp_max + 1.1}]
-    set y_vss [expr {$y_n_edge - $wn_max - 1.09}]
+    set y_vss [expr {$y_unit_bottom - 0.79}]
     set x_right [expr {$x_p_last + 2.4}]
-    set x_left [expr {$x_n_first - 0.5}]
+    set x_left [expr {min($x_n_first, [lindex [pin Mh1 GB] 0]) - 0.5}]
     set x_vdd_left [expr {$x_rb - $rb_half - 1.3}]
     rect nwell [expr {$x_vdd_left - 0.4}] [expr {$y_p_edge - 0.6}] [expr {$x_right + 0.4}] [expr {$y_vdd + 0.7}]
     set x_low_left [expr {[tcl::mathfunc::min {*}[lmap name $low_pfets {lindex $dev($name) 1}]] - 1.15}]
@@ -986,9 +1021,12 @@ proc head_p {} {
             {Ms4 R} {Mr4 R} {Mk L} {Mi2p L} {Mi3p L} {Md L}} {
         drop {*}$terminal $y_vdd 0
     }
-    foreach terminal {{Mb L} {Mf1 R} {Mf2 L} {Mf3 R} {Mf4 L} {Ml1 L} {Ml2 L} {Ml3 R}
-            {Ml4 L} {Ml5 R} {Mq R} {Mi2n L} {Mi3n L}} {
+    foreach terminal {{Mb L} {Mq L} {Mi2n L} {Mi3n L}} {
         drop {*}$terminal $y_vss 0
+    }
+    foreach name $units {
+        lassign $unit($name) x_unit y_drain y_source
+        vwire metal1 $x_unit $y_source $y_vss
     }
 
     # NW: the shunt and clamp drains face each other, joined level with the
@@ -998,20 +1036,21 @@ proc head_p {} {
     hwire metal1 $y_nw $x_shunt $x_clamp
     set x_nw [expr {($x_shunt + $x_clamp) / 2.0}]
 
-    # Channel tracks. R is on top so that the feeds can rise to it past every
-    # pfet drop. XC, X and Y also take the drains below.
+    # Channel tracks. G runs on top, just under the sense gates, so that the
+    # sense drains pass it only once on their way down to XC: every
+    # femtofarad between G and XC costs about twice as much as one to a rail,
+    # because the two move apart during a strike. XC, X and Y also take the
+    # drains below.
     set tracks {
-        R   {{Mr1 L} {Mr1 GB} {Mr2 R} {Mr2 GB} {Mr3 L} {Mr3 GB} {Mr4 L} {Mr4 GB} {Mk GT}
-             {Mf1 L} {Mf4 R}}
+        R   {{Mr1 L} {Mr1 GB} {Mr2 R} {Mr2 GB} {Mr3 L} {Mr3 GB} {Mr4 L} {Mr4 GB} {Mk GT}}
         VSS {{Mc GT}}
         G   {{Ms1 GB} {Ms2 GB} {Ms3 GB} {Ms4 GB}}
         XC  {}
-        X   {{Ml1 R} {Mq GT}}
-        Y   {{Mq L} {Mi2p GB}}
+        X   {{Mq GT}}
+        Y   {{Mq R} {Mi2p GB}}
         YB  {{Mi2p R} {Mi2n R} {Mi3p GB}}
         YD  {{Mi3p R} {Mi3n R} {Md GB}}
-        IBP {{Mb GB} {Mb R} {Mf1 GB} {Mf2 GB} {Ml1 GB} {Ml2 GB} {Ml3 GB} {Ml4 GB}
-             {Ml5 GB} {Mf3 GB} {Mf4 GB}}
+        IBP {{Mb GB} {Mb R}}
     }
     foreach {name terminals} $tracks {
         if {$terminals eq {}} {
@@ -1020,7 +1059,14 @@ proc head_p {} {
             set track($name) [list $level($name) [net $level($name) $terminals]]
         }
     }
-    foreach {name terminal} {XC {Mc L} X {Mc R} Y {Mk R}} {
+    # The sense gate pads sit just over G, so each drop is filled out to its
+    # via's width to avoid a notch.
+    foreach name {Ms1 Ms2 Ms3 Ms4} {
+        lassign [pin $name GB] x_gate y_gate
+        rect metal1 [expr {$x_gate - 0.16}] $level(G) [expr {$x_gate + 0.16}] $y_gate
+    }
+
+    foreach {name terminal} {XC {Mc L} Y {Mk R}} {
         lassign $track($name) y_track x_min
         set x [head_p_drain {*}$terminal $y_track]
         if {$x_min ne {}} { hwire metal2 $y_track $x $x_min }
@@ -1030,8 +1076,7 @@ proc head_p {} {
     # Sense, load and feed units in pairs have their drains facing: each pair
     # is joined at its pads and reaches its track once.
     foreach {name first second} {
-        XC {Ms1 R} {Ms2 L}  XC {Ms3 R} {Ms4 L}  X {Ml2 R} {Ml3 L}  X {Ml4 R} {Ml5 L}
-        R {Mf2 R} {Mf3 L}
+        XC {Ms1 R} {Ms2 L}  XC {Ms3 R} {Ms4 L}
     } {
         lassign [pin {*}$first] x1
         lassign [pin {*}$second] x2
@@ -1045,13 +1090,43 @@ proc head_p {} {
         if {$x_mid < $x_min} { set track($name) [list $y_track $x_mid] }
     }
 
-    # Mh1's gate steps right under its pad and crosses the channel onto the
-    # source of Mf4, clear of the feeds' drains.
+    # Units: the loads' drains join on one metal1 bar just over the row,
+    # clear of the gate contacts' ends. It reaches the X track once, from
+    # Ml5, and takes Mc's drain straight from above. Each pair of feeds joins
+    # at pad level, further from X, and rises to R, the left pair on Mr3's
+    # gate line, whose via would otherwise sit too close. Every gate contact
+    # takes a via onto IBP.
+    set y_bar [expr {$y_n_edge + 0.3}]
+    set x_mf34 [expr {([lindex $unit(Mf3) 0] + [lindex $unit(Mf4) 0]) / 2.0}]
+    foreach {net first last x_rise y_join} [list \
+            X Ml1 Ml5 [lindex $unit(Ml5) 0] $y_bar \
+            R Mf1 Mf2 [lindex [pin Mr3 GB] 0] [expr {$y_n_edge - 0.01}] \
+            R Mf3 Mf4 $x_mf34 [expr {$y_n_edge - 0.01}]] {
+        set x1 [lindex $unit($first) 0]
+        set x2 [lindex $unit($last) 0]
+        foreach name $units {
+            lassign $unit($name) x_unit y_drain
+            if {$x_unit >= $x1 && $x_unit <= $x2} { vwire metal1 $x_unit $y_drain $y_join 0.42 }
+        }
+        hwire metal1 $y_join [expr {min($x1, $x_rise)}] [expr {max($x2, $x_rise)}]
+        lassign $track($net) y_track x_min
+        vwire metal1 $x_rise $y_join $y_track
+        via1 $x_rise $y_track
+        hwire metal2 $y_track $x_rise $x_min
+    }
+    lassign [pin Mc R] x_pad
+    set x_mc_drain [escape_x Mc R]
+    hwire metal1 [head_p_pad_end Mc] $x_pad $x_mc_drain
+    vwire metal1 $x_mc_drain [head_p_pad_end Mc] $y_bar
+    lassign $track(IBP) y_ibp x_ibp_min
+    foreach name $units {
+        via1 [lindex $unit($name) 3] $y_ibp
+    }
+    hwire metal2 $y_ibp $x_ibp_min [lindex $unit([lindex $units 0]) 3]
+
+    # Mh1's gate drops straight to the VSS rail, left of the nfet row.
     lassign [pin Mh1 GB] x_gate y_gate
-    set x_tie_shunt [escape_x Mf4 L]
-    puts "POS tie $x_tie_shunt"
-    hwire metal1 $y_gate $x_gate $x_tie_shunt
-    vwire metal1 $x_tie_shunt $y_gate [lindex [pin Mf4 L] 1]
+    vwire metal1 $x_gate $y_gate $y_vss
 
     # Mc's gate reaches the VSS rail right of the output pfets.
     lassign $track(VSS) y_track
@@ -1080,12 +1155,16 @@ proc head_p {} {
         vwire metal1 $x_end $y_dummy_low $y_vdd
     }
 
-    # R leaves the channel upwards to Rb. G reaches Rb only through Cc's top
+    # R leaves the channel upwards to Rb, on metal3 across the G track. G reaches Rb only through Cc's top
     # plate, which keeps its track short.
     set x_r_up [expr {$x_rb + $rb_half - 0.68}]
     lassign $track(G) y_g x_g_min
     lassign $track(R) y_r
-    vwire metal2 $x_r_up $y_r $y_rb
+    set y_r_over [expr {$y_p_edge}]
+    head_p_via2 $x_r_up $y_r
+    vwire metal3 $x_r_up $y_r $y_r_over 0.38
+    head_p_via2 $x_r_up $y_r_over
+    vwire metal2 $x_r_up $y_r_over $y_rb
     via1 $x_r_up $y_rb
     via1 $x_g_land $y_rb
     vwire metal2 $x_g_land [expr {$y_rb - 0.6}] $y_rb
@@ -1104,8 +1183,10 @@ proc head_p {} {
     head_p_via2 $x_nw [expr {$y_nw + 0.8}]
     head_p_top_plate $x_g_land [expr {$y_rb - 0.6}] -1 0 [expr {$x_cc_mim_right - 8.0}]
     set x_g_track_land [expr {$x_cc_mim_right - 0.5}]
+    set y_g_plate_land [expr {$y_g - 1.15}]
     hwire metal2 $y_g $x_g_track_land $x_g_min
-    head_p_top_plate $x_g_track_land $y_g 0 -1 [expr {$y_cc - 3.5}]
+    vwire metal2 $x_g_track_land $y_g_plate_land $y_g
+    head_p_top_plate $x_g_track_land $y_g_plate_land 0 -1 [expr {$y_cc - 3.5}]
 
     # Cr above the sense row and over Rb, turned so that its bottom plate's via
     # column faces Cc, its top plate down onto the R track
