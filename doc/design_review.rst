@@ -400,8 +400,9 @@ extracted, and each names its run.
      - The macro judges the heads on schematics that carry none of their
        wiring.
      - serious
-     - Not fixed. With both drawn heads extracted in the macro, tt needs
-       22.3 fC on the p-well and 38.9 fC on the n-well (doc/margins.md).
+     - Not fixed. With both drawn heads extracted in the macro, the heads need
+       18.1 to 24.3 fC on the p-well and 29.9 to 34.7 fC on the n-well at
+       the five corners (doc/margins.md).
      - detect_pw_20fc, flag_delay_pw with layout keys
      - open, pending (layout_head_n, layout_head_p)
    * - B8
