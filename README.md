@@ -18,7 +18,7 @@ JORDS is a single-event-transient detector macro for SKY130 at 1.8 V. It watches
 
 ## Results
 
-Every figure in this section comes from the whole run of `signoff run signoff/jords.toml` that `.ci/run` made on a clean clone of commit 3c31d7a, with mismatch samples as the locked limits ask. The heads and outdrv are simulated on their schematics with estimated wire loads between blocks, the keeper and the tail on their extracted layouts. The heads are drawn too, but their extracted netlists are not yet in the macro's benches (see Layout). The main function works at every corner and sample, and the detection rows hold at every corner and sample on the head schematics. The n-well delay misses in one mismatch sample, and the noise rows miss at most corners, because the heads' comparators still sum charge on X, so those rows stand in signoff/pending. In that run the powerup bench stopped at ff_cold on a convergence failure; with gmin lowered (doc/design_notes.md, "Power-up run stopped at ff_cold") it gives 0 failures there and a replica settling time of 3.4 us (`signoff sim signoff/jords.toml powerup --corner ff_cold` on e962282).
+Every figure in this section comes from the whole run of `signoff run signoff/jords.toml` that `.ci/run` made on a clean clone of commit 689a20d, with mismatch samples as the locked limits ask, unless it names another run. The heads and outdrv are simulated on their schematics with estimated wire loads between blocks, the keeper and the tail on their extracted layouts. The heads are drawn too, but their extracted netlists are not yet in the macro's benches (see Layout and doc/margins.md). The main function works at every corner and sample, and the detection rows hold at every corner and sample on the head schematics. The n-well delay misses in one mismatch sample, and the noise rows miss at most corners, because the heads' comparators still sum charge on X, so those rows stand in signoff/pending.
 
 | Row | Limit | tt | Other corners | Status |
 |---|---|---|---|---|
@@ -27,24 +27,26 @@ Every figure in this section comes from the whole run of `signoff run signoff/jo
 | detect_pw_20fc: least p-well charge, 5 samples | 20 fC | 15.5 to 17.8 fC | 11.9 fC (ff_hot) to 19.2 fC (ss_hot) | met (schematic heads) |
 | detect_nw_30fc: least n-well charge, 5 samples | 30 fC | 26.2 to 28.5 fC | 23.4 fC (ss_cold) to 29.6 fC (ss_hot) | met (schematic heads) |
 | flag_delay_pw at 20 fC | 2 ns | 1.05 to 1.24 ns | 0.76 ns (ff_hot) to 1.92 ns (ss_cold) | met (schematic heads) |
-| flag_delay_nw at 30 fC | 2 ns | 1.22 to 1.48 ns | 0.86 ns (ff_cold) to 2.35 ns (ss_hot, one sample) | pending |
-| quiet_white_25ua: FLAG rises, 3 x 500 ns | 0 | 37 and 61 | 0 (ff_cold) to 222 (ff_hot) | pending |
+| flag_delay_nw at 30 fC | 2 ns | 1.18 to 1.43 ns | 0.84 ns (ff_cold) to 2.25 ns (ss_hot, one sample) | pending |
+| quiet_white_25ua: FLAG rises, 3 x 500 ns | 0 | 33 and 56 | 0 (ff_cold) to 219 (ff_hot) | pending |
 | quiet_lp_5ua: FLAG rises, 3 x 500 ns | 0 | 19 and 26 | 0 (ff_cold) to 144 (ss_cold) | pending |
 | ready_20ns: PD falling to READY | 20 ns | 12.06 ns | 12.04 to 12.11 ns | met (schematic heads) |
-| wake_no_flag | 0 | 2 and 2 | 0 to 4 | pending |
+| wake_no_flag | 0 | 1 and 3 | 0 to 4 | pending |
 | pd_clamp_pw, pd_clamp_nw at ss_hot | 50 mV | | 13.1 mV, 10.1 mV | met (schematic heads) |
 | idd_armed, 3 samples | 2 uA | 3.33 to 3.87 uA | | pending |
-| powerup_strike | 0 | 0 | 0 (ff_cold from the run named above) | met (schematic heads) |
+| powerup_strike | 0 | 0 | 0 | met (schematic heads) |
+| bias_startup (extracted keeper) | 5 us | | 1.30 to 3.80 us | met |
+| bias_loop_overshoot (extracted keeper) | 10 % | | 0.08 to 0.25 % | met |
 | detect_pw_12fc (stretch), nominal | 12 fC | 16.1 fC | 12.7 to 18.1 fC | stretch, missed |
 | quiet_white_40ua (stretch) | 0 | 189 | | stretch, missed |
 
 The noise counts are FLAG rises with a bench-side clear that gives up after about 80 pulses in a record, so a count near 80 a record means that a line stayed asserted.
 
-The project's own rows, from the same run: the well loads are 66.6 fF (PW) and 55.4 fF (NW) at 1.8 V. The sense gate follows the p-well with a coupling of 0.88 to 0.91 at 1 GHz, but its high-pass sits at 35 to 62 MHz against 100 MHz (head_highpass, pending; doc/attempts/quiet_lp_5ua.md). A 50 mV rise of the supply over 20 ns sets no FLAG at any corner (supply_step_quiet, met). The keeper's reference starts within 1.3 to 3.8 us of a 1 us supply ramp, settles to 0.02 percent, and returns from a current step into its diode node with at most 0.25 percent of overshoot (bias_startup, bias_settled, bias_loop_overshoot, met, extracted keeper). The powerup bench releases PD 9 us after VDD is valid, the minimum PD time, and by then both replica nodes have settled to 2 mV, at the latest 7.1 us after VDD at ss_cold (powerup_replica_settled, met). Each head's own device noise, estimated with .noise at the armed operating point and integrated from 10 MHz to 10 GHz, is 0.18 to 0.27 mV RMS at G_n and 0.20 to 0.28 mV at G_p (head_noise_n, head_noise_p, met). That is an estimate, because ngspice's devices make no noise in a transient, and the transient benches carry only the injected substrate current.
+The project's own rows, from the same run: the well loads are 66.6 fF (PW) and 55.4 fF (NW) at 1.8 V. The sense gate follows the p-well with a coupling of 0.88 to 0.91 at 1 GHz, but its high-pass sits at 35 to 62 MHz against 160 MHz (head_highpass, pending). A 50 mV rise of the supply over 20 ns sets no FLAG at any corner (supply_step_quiet, met). The keeper's reference settles to 0.02 percent (bias_settled, met, extracted keeper). The powerup bench releases PD 9 us after VDD is valid, the minimum PD time, and by then both replica nodes have settled to 2 mV, at the latest 6.1 us after VDD at ss_cold (powerup_replica_settled, met). Each head's own device noise, estimated with .noise at the armed operating point and integrated from 10 MHz to 10 GHz, is 0.18 to 0.27 mV RMS at G_n and 0.20 to 0.28 mV at G_p (head_noise_n, head_noise_p, met). That is an estimate, because ngspice's devices make no noise in a transient, and the transient benches carry only the injected substrate current.
 
-The head window figures (noise_white) show why the noise rows miss. The static trip at G_n from a slow ramp sits far below the largest white-noise excursion at G_n (77 to 94 mV), and the 20 fC strike peaks at 104 to 125 mV. The comparator only detects strikes because it sums charge: a 300 ps pulse must be 2.6 to 6.2 times the static trip to set it. head_charge now reads the comparator's trip on X from a slow ramp at G (design review R5), and 20 fC moves X 1.31 times that far at tt and 1.13 times at ss_cold (head_charge_strike, pending). The rows trip_centre_n, trip_centre_p, trip_pulse_ramp_n and trip_pulse_ramp_p hold the trip to the window and to a peak threshold, and all four are pending. doc/design_notes.md ("Peak threshold against the head's current") explains why raising the static trip or coupling the comparator to X did not give a peak threshold within the head's current (attempts 10 to 12 on detect_pw_20fc).
+The head window bench (head_window) shows why the noise rows miss. head_n's slow-ramp trip at G_n is 15.7 to 44.4 mV over the corners and its 300 ps pulse trip 79.2 to 122.7 mV, against the architecture's 30 to 76 mV and 65 to 86 mV a corner: the load on X is only 1.4 to 1.8 times the sense current, so the ramp trip sits low, and the comparator sums about 1 fC on X, so the pulse trip sits high. Only ff_hot's pulse trip (82.1 mV) meets its row. Measured against each sample's window at G in the noise_white runs, head_n's pulse trip lies above the 20 fC peak at ss_hot and below the white-noise peak at ff_cold and ff_hot, and head_p's lies outside the middle half of its window at four corners (trip_window_n, trip_window_p). From a pulse of 1.1 times the least one to LN takes 0.66 to 1.17 ns, over 0.8 ns in seven of the 25 runs (trip_line_delay_n). head_rest gives 1.64 uA for head_n and 1.74 uA for head_p alone at tt (`signoff sim signoff/jords.toml head_rest --corner tt` on 689a20d), against budgets of 1.0 and 0.3 uA. All of these stand in signoff/pending.
 
-The runs of that whole run took 5,569 s in all over the five configurations (jords 5,501 s, of which noise_white 1,968 s, noise_lp 1,441 s and wake 784 s), within the 8,000 s that a 2-core machine allows in CI's time, and the whole of .ci/run took 14.4 minutes of wall time on 8 cores. .ci/run prints the sum at its end. The strike bisections now run with a 10 ps step limit and the head window runs without the noise records' breakpoints (doc/design_notes.md, "Noise bench run time").
+The runs of that whole run took 3,704 s in all over the five configurations (jords 3,661 s, of which noise_white 1,236 s, noise_lp 840 s, head_window 507 s and wake 392 s), within the 8,000 s that a 2-core machine allows in CI's time, and the whole of .ci/run took 9.8 minutes of wall time on 8 cores. .ci/run prints the sum at its end.
 
 ## Head and bias
 
@@ -77,18 +79,18 @@ layout/core.tcl draws the four drawn leaves in Magic, one procedure per leaf, fr
 
 In the keeper the reference's seventeen nfet units form one row, where the eight K units, the three diode units and the six IBN units each have their centroid on the middle diode unit. Its pfet units sit above them as output, diode, mirror, output and MPsense, shifted along the row until no pfet drop shares a column with an nfet rise. The resistor is the generator's array of res_high_po_0p35 strips, turned on its side under the VSS rail, joined in series at alternate ends and flanked by a dummy strip tied to VSS.
 
-In each head the four sense and four replica units are interdigitated in one row (replica, sense, sense, replica, replica, sense, sense, replica), so both groups share their centroid, and a plain poly stub at each end of the row stands in for the dummies. The feed units and the bias diode form a common-centroid row, Rb lies beside a rail between two dummy strips, and Cc and Cr are MIM capacitors, Cr on the rail that the schematic gives it (VSS in head_n, VDD in head_p). In head_p both lie over the head. head_n was redrawn around its comparator: Cr lies under Rb, clear of the comparator's nodes, the comparator and its inverters stand as one group beside the matched row, and the sense drains join on one short strap, which cut the wiring on X from 2.8 to 1.0 fF, on XC from 7.9 to 4.4 fF and on Y from 4.8 to 2.3 fF (doc/design_notes.md, "head_n redrawn around its comparator").
+In each head the four sense and four replica units are interdigitated in one row (replica, sense, sense, replica, replica, sense, sense, replica), so both groups share their centroid, and a plain poly stub at each end of the row stands in for the dummies. The feed units and the bias diode form a common-centroid row, Rb lies beside a rail between two dummy strips, and Cc and Cr are MIM capacitors, Cr on the rail that the schematic gives it (VSS in head_n, VDD in head_p). In head_p both lie over the head. head_p was redrawn around its units: the feed and load units stand upright in one common-centroid row, the loads' drains join on one bar with the cascode's drain dropping straight onto it, and G runs under the sense gates, which cut the wiring on X from 3.6 to 1.9 fF and on Y from 2.4 to 1.8 fF (doc/design_notes.md, "head_p redrawn around its units"). head_n was redrawn around its comparator: Cr lies under Rb, clear of the comparator's nodes, the comparator and its inverters stand as one group beside the matched row, and the sense drains join on one short strap, which cut the wiring on X from 2.8 to 1.0 fF, on XC from 7.9 to 4.4 fF and on Y from 4.8 to 2.3 fF (doc/design_notes.md, "head_n redrawn around its comparator").
 
-Each drawn leaf has a configuration of kind analog with its own rows, judged on its extracted netlist. signoff/jords.toml gives the keeper and the tail their layout with parameter parasitics = "c", so every bench of the macro simulates their extracted netlists. It still simulates the heads' schematics. With both heads' first drawings in the macro (commit c924670), the least p-well charge at tt rose from 17.8 to 31.8 fC and the main bench failed at tt, because the summing comparator loses its charge to the wiring on X, the sense drains and Y (doc/design_notes.md, "Summing comparator against its own wiring"). With the redrawn head_n alone in the macro it still needs 20.3 to 25.7 fC over the 25 samples (signoff/pending, layout_head_n). The head schematics carry no estimate of that wiring, and signoff/pending says so. The estimated wire loads in netlist/jords_core.spice are between blocks and stay until the top level is drawn.
+Each drawn leaf has a configuration of kind analog with its own rows, judged on its extracted netlist. signoff/jords.toml gives the keeper and the tail their layout with parameter parasitics = "c", so every bench of the macro simulates their extracted netlists. It still simulates the heads' schematics. With both heads' first drawings in the macro (commit c924670), the least p-well charge at tt rose from 17.8 to 31.8 fC and the main bench failed at tt, because the summing comparator loses its charge to the wiring on X, the sense drains and Y (doc/design_notes.md, "Summing comparator against its own wiring"). With both redrawn heads in the macro, on nominal devices, the p-well needs 18.1 to 24.3 fC and the n-well 29.9 to 34.7 fC at the five corners, while the white records set no FLAG up to 1.3 times their level at tt and ff_cold (doc/margins.md, `make margins` on 79f1cb6). The head schematics carry no estimate of that wiring, and signoff/pending says so. The estimated wire loads in netlist/jords_core.spice are between blocks and stay until the top level is drawn.
 
 | Configuration | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Result |
 |---|---|---|---|---|---|---|---|---|
 | signoff/tail.toml | tail_set_after_clear: LN falling to Q rising on the set after a read-clear, Q into outdrv's input | 200 ps | 102 ps | | 159 ps | | 77 ps | SIGNOFF PASS: DRC clean, LVS match, layout fault caught |
 | signoff/keeper.toml | keeper_ibn_band, keeper_ibp_band: bias currents at every corner | 78 to 146 nA | 108.7, 107.0 nA | 116.8, 115.7 nA | 89.7, 90.7 nA | 113.4, 110.3 nA | 141.2, 136.6 nA | SIGNOFF PASS: DRC clean, 47 devices and 8 ports match, all 8 rows met |
 | signoff/head_n.toml | head_n_line_40fc: 40 fC into PW to LN at mid-supply | 800 ps | 559 ps | 788 ps | 612 ps | 465 ps | 486 ps | SIGNOFF PASS: DRC clean, LVS match, layout fault caught, row met |
-| signoff/head_p.toml | head_p_line_delay: 60 fC out of NW to LP at mid-supply | 800 ps | 738 ps | 1083 ps | 997 ps | 560 ps | 850 ps | SIGNOFF OPEN: DRC clean, LVS match, row pending at ss_hot, ss_cold and ff_hot |
+| signoff/head_p.toml | head_p_line_delay: 60 fC out of NW to LP at mid-supply | 800 ps | 562 ps | 786 ps | 715 ps | 439 ps | 629 ps | SIGNOFF PASS: DRC clean, LVS match, row met |
 
-These are extracted figures from the same whole run (.ci/run on a clean clone of commit 3c31d7a). The keeper's other rows hold its line-keeping margin (at least 48 times a line driver's off leakage, at ff_hot), its value at tt, its supply change (1.7 to 3.0 percent) and its own current (107 nA at tt). doc/design_notes.md ("Keeper bias over the corners") explains its lvt unit and narrow units. The tail plants one layout fault, tests/faults/tail_lnb_gate_open.patch, and head_n another, tests/faults/head_n_cr_top_open.patch, which leaves out the via that joins R to Cr's top plate; LVS must catch each. On their schematics the two head rows read 356 ps (tt) and 499 ps (ss_hot) for head_n and 317 to 583 ps for head_p (the latter with the earlier lvt cascode).
+These are extracted figures from the same whole run (.ci/run on a clean clone of commit 689a20d). The keeper's other rows hold its line-keeping margin (at least 48 times a line driver's off leakage, at ff_hot), its value at tt, its supply change (1.7 to 3.0 percent) and its own current (107 nA at tt). doc/design_notes.md ("Keeper bias over the corners") explains its lvt unit and narrow units. The tail plants one layout fault, tests/faults/tail_lnb_gate_open.patch, and head_n another, tests/faults/head_n_cr_top_open.patch, which leaves out the via that joins R to Cr's top plate; LVS must catch each. On their schematics the two head rows read 356 ps (tt) and 499 ps (ss_hot) for head_n and 538 ps at ss_hot for head_p (`signoff sim --schematic` on 2fcc0db).
 
 ![tail layout](doc/layout_tail.png)
 
