@@ -1,6 +1,6 @@
 # JORDS
 
-JORDS is a single-event-transient detector macro for SKY130 at 1.8 V. It watches the isolated p-well and an n-well of a logic block and latches FLAG when a particle strike dumps charge into either well, while substrate noise on the same wells is meant to drain through the shunts without setting it. Each well is held at its rail by a shunt transistor. A strike lifts the well for a few hundred picoseconds, the head couples that excursion onto a replica-biased sense stage, a comparator turns it into a logic pulse on a shared line, and the tail latches it until read-clear. The technique is co-sizing the shunt's length against the well capacitance, so that fast strike charge builds a voltage on the well while slower noise drains through the shunt.
+JORDS is a single-event-transient detector macro for SKY130 at 1.8 V. It watches the isolated p-well and an n-well of a logic block and latches FLAG when a particle strike dumps charge into either well, while substrate noise on the same wells is meant to drain through the shunts without setting it. Each well is held at its rail by a shunt transistor. A strike lifts the well for a few hundred picoseconds, the head couples that excursion onto a replica-biased sense stage, a comparator turns it into a logic pulse on a shared line, and the tail latches it until read-clear. A read-clear clears FLAG only once the head has released its line, about 20 ns after a strike at tt and longer at slow corners and after larger strikes; an earlier read-clear does not clear FLAG, which sets again as RST falls. The technique is co-sizing the shunt's length against the well capacitance, so that fast strike charge builds a voltage on the well while slower noise drains through the shunt.
 
 ```
             +---------+  LN (idle high)   +------+  Q  +--------+
@@ -18,12 +18,12 @@ JORDS is a single-event-transient detector macro for SKY130 at 1.8 V. It watches
 
 ## Results
 
-Every figure in this section comes from the whole run of `signoff run signoff/jords.toml` that `.ci/run` made on a clean clone of commit 689a20d, with mismatch samples as the locked limits ask, unless it names another run. The heads and outdrv are simulated on their schematics with estimated wire loads between blocks, the keeper and the tail on their extracted layouts. The heads are drawn too, but their extracted netlists are not yet in the macro's benches (see Layout and doc/margins.md). The main function works at every corner and sample, and the detection rows hold at every corner and sample on the head schematics. The n-well delay misses in one mismatch sample, and the noise rows miss at most corners, because the heads' comparators still sum charge on X, so those rows stand in signoff/pending.
+Every figure in this section comes from the whole run of `signoff run signoff/jords.toml` that `.ci/run` made on a clean clone of commit 689a20d, with mismatch samples as the locked limits ask, unless it names another run. The heads and outdrv are simulated on their schematics with estimated wire loads between blocks, the keeper and the tail on their extracted layouts. The heads are drawn too, but their extracted netlists are not yet in the macro's benches (see Layout and doc/margins.md). On the head schematics the main function works at every corner and sample, and the detection rows hold at every corner and sample. With the drawn heads the main function fails at every corner, because each corner in doc/margins.md needs more than the main bench's 20 fC on the p-well or 30 fC on the n-well. The n-well delay misses in one mismatch sample, and the noise rows miss at most corners, because the heads' comparators still sum charge on X, so those rows stand in signoff/pending. In some mismatch samples a head's line rests asserted with no noise, so FLAG sets with no strike and read-clear cannot clear it.
 
 | Row | Limit | tt | Other corners | Status |
 |---|---|---|---|---|
-| main_tt: wake-up, two strikes, two read-clears with the sequencer | 0 failed steps | 0 | | met (schematic heads) |
-| main_corners | 0 failed steps | 0 in both samples | 0 | met (schematic heads) |
+| main_tt: wake-up, two strikes, two read-clears with the sequencer | 0 failed steps | 0 | | met (schematic heads), fails with the drawn heads |
+| main_corners | 0 failed steps | 0 in both samples | 0 | met (schematic heads), fails with the drawn heads |
 | detect_pw_20fc: least p-well charge, 5 samples | 20 fC | 15.5 to 17.8 fC | 11.9 fC (ff_hot) to 19.2 fC (ss_hot) | met (schematic heads) |
 | detect_nw_30fc: least n-well charge, 5 samples | 30 fC | 26.2 to 28.5 fC | 23.4 fC (ss_cold) to 29.6 fC (ss_hot) | met (schematic heads) |
 | flag_delay_pw at 20 fC | 2 ns | 1.05 to 1.24 ns | 0.76 ns (ff_hot) to 1.92 ns (ss_cold) | met (schematic heads) |
