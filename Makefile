@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/jords.toml
 
-.PHONY: all build netlists layout layout-png noise main test sweep crossings margins signoff clean
+.PHONY: all build netlists layout layout-png noise main test sweep crossings margins rest-drawn signoff clean
 
 all: main
 
@@ -121,6 +121,19 @@ margins: build
 	echo "corner qmin_pw_fc qmin_nw_fc white_level lp_level" > build/margins/table.txt
 	for corner in $(MARGIN_CORNERS); do test -s build/margins/$$corner.txt; cat build/margins/$$corner.txt >> build/margins/table.txt; done
 	@echo "margins of $$(cat build/margins/source):"; column -t build/margins/table.txt
+
+# The rest rows on the drawn heads, outside CI: the rest bench at the five
+# corners with the rows' samples on benches/margins.toml. signoff sim exits 1
+# on a missed row, so a corner counts as run when its row line is printed
+# with a figure.
+rest-drawn: build
+	@mkdir -p build/rest-drawn; failed=""; \
+	for corner in $(MARGIN_CORNERS); do \
+	  log=build/rest-drawn/$$corner.log; \
+	  signoff sim $(MARGINS_CONFIG) rest --corner $$corner --out build/rest-drawn/$$corner > $$log 2>&1; \
+	  grep '^row rest_lines' $$log | grep -v 'not measured' || failed="$$failed $$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "rest-drawn did not run at:$$failed"; exit 1; fi
 
 signoff: build
 	signoff run $(CONFIG)

@@ -558,6 +558,30 @@ def test_supply_step_void_when_run_stops(tmp_path):
     void(returncode, log, "step_flags")
 
 
+# Rest. A negative trip puts the stand-in's head past its comparator with no
+# excursion at all, so its line rests asserted and FLAG sets once RST falls.
+ARMED = {"start": 3e-6, "first": 3e-6, "second": 3e-6}
+
+
+@pytest.mark.parametrize("trips, lines, flag", [
+    ({}, 0, 0),
+    ({"trip_pw": -0.05}, 1, 1),
+    ({"trip_nw": -0.05}, 1, 1),
+    ({"trip_pw": -0.05, "trip_nw": -0.05}, 2, 1),
+], ids=["quiet", "head_n", "head_p", "both"])
+def test_rest_lines(tmp_path, trips, lines, flag):
+    returncode, log = simulate(tmp_path, "rest", core=standin("core", **ARMED, **trips))
+    clean(returncode, log)
+    assert figure(log, "lines_asserted") == lines
+    assert figure(log, "rest_flag") == flag
+
+
+@pytest.mark.parametrize("fault", [{"first": 0, "second": 0}, {"stall": 20e-9}], ids=["bias_off", "stalled"])
+def test_rest_void(tmp_path, fault):
+    returncode, log = simulate(tmp_path, "rest", core=standin("core", **{**ARMED, **fault}))
+    void(returncode, log, "lines_asserted", "rest_flag")
+
+
 # Sense gate
 
 @pytest.mark.parametrize("corner", [100e6, 350e6], ids=["100mhz", "350mhz"])
