@@ -122,16 +122,21 @@ margins: build
 	for corner in $(MARGIN_CORNERS); do test -s build/margins/$$corner.txt; cat build/margins/$$corner.txt >> build/margins/table.txt; done
 	@echo "margins of $$(cat build/margins/source):"; column -t build/margins/table.txt
 
-# The rest rows on the drawn heads, outside CI: the rest bench at the five
-# corners with the rows' samples on benches/margins.toml. signoff sim exits 1
-# on a missed row, so a corner counts as run when its row line is printed
-# with a figure.
+# The rest rows on the drawn heads, outside CI: the rest bench at each corner
+# with its row's samples on benches/margins.toml. signoff sim exits 1 on a
+# missed row, so a corner counts as run when its row's line is printed with a
+# figure.
+REST_RUNS := tt:200:rest_lines ss_cold:200:rest_lines ff_hot:200:rest_lines \
+  ss_hot:60:rest_lines_60 ff_cold:60:rest_lines_60
+
 rest-drawn: build
 	@mkdir -p build/rest-drawn; failed=""; \
-	for corner in $(MARGIN_CORNERS); do \
+	for run in $(REST_RUNS); do \
+	  corner=$${run%%:*}; row=$${run##*:}; samples=$${run#*:}; samples=$${samples%%:*}; \
 	  log=build/rest-drawn/$$corner.log; \
-	  signoff sim $(MARGINS_CONFIG) rest --corner $$corner --out build/rest-drawn/$$corner > $$log 2>&1; \
-	  grep '^row rest_lines' $$log | grep -v 'not measured' || failed="$$failed $$corner"; \
+	  signoff sim $(MARGINS_CONFIG) rest --corner $$corner --samples $$samples \
+	    --out build/rest-drawn/$$corner > $$log 2>&1; \
+	  grep "^row $$row," $$log | grep -v 'not measured' || failed="$$failed $$corner"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "rest-drawn did not run at:$$failed"; exit 1; fi
 
