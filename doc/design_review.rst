@@ -457,3 +457,11 @@ extracted, and each names its run.
        minimum PD time must be taken again with it and the heads it serves.
      - bias_startup, powerup_strike, powerup_replica_settled
      - unchanged; to be taken with the new bias
+   * - C1
+     - In 2 to 12 percent of mismatch samples a head rests with its line
+       asserted, so FLAG sets with no strike.
+     - blocking
+     - Not mended: a larger load ratio or better-matched load costs
+       detection (doc/attempts/rest_lines.md).
+     - rest_lines, rest_lines_60
+     - open, pending

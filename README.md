@@ -32,6 +32,8 @@ Every figure in this section comes from the whole run of `signoff run signoff/jo
 | quiet_lp_5ua: FLAG rises, 3 x 500 ns | 0 | 19 and 26 | 0 (ff_cold) to 144 (ss_cold) | pending |
 | ready_20ns: PD falling to READY | 20 ns | 12.06 ns | 12.04 to 12.11 ns | met (schematic heads) |
 | wake_no_flag | 0 | 1 and 3 | 0 to 4 | pending |
+| rest_lines: samples with a line asserted at rest, no strike or noise, 200 a corner (own row) | 0 | 1 | 21 (ss_cold), 9 (ff_hot) | pending |
+| rest_lines_60: the same, 60 a corner (own row) | 0 | | 0 (ss_hot), 2 (ff_cold) | pending |
 | pd_clamp_pw, pd_clamp_nw at ss_hot | 50 mV | | 13.1 mV, 10.1 mV | met (schematic heads) |
 | idd_armed, 3 samples | 2 uA | 3.33 to 3.87 uA | | pending |
 | powerup_strike | 0 | 0 | 0 | met (schematic heads) |
@@ -40,7 +42,7 @@ Every figure in this section comes from the whole run of `signoff run signoff/jo
 | detect_pw_12fc (stretch), nominal | 12 fC | 16.1 fC | 12.7 to 18.1 fC | stretch, missed |
 | quiet_white_40ua (stretch) | 0 | 189 | | stretch, missed |
 
-The noise counts are FLAG rises with a bench-side clear that gives up after about 80 pulses in a record, so a count near 80 a record means that a line stayed asserted.
+The rest rows' figures come from `signoff sim signoff/jords.toml rest` at each corner on a76be4c. With both drawn heads the counts are 1, 24 and 11 of 200 at tt, ss_cold and ff_hot, and 0 and 2 of 60 at ss_hot and ff_cold (`make rest-drawn` on f2ea5fc). Such a sample's line stays asserted, FLAG sets as RST falls, and no read-clear clears it (doc/design_notes.md, "Lines asserted at rest"). The noise counts are FLAG rises with a bench-side clear that gives up after about 80 pulses in a record, so a count near 80 a record means that a line stayed asserted.
 
 The project's own rows, from the same run: the well loads are 66.6 fF (PW) and 55.4 fF (NW) at 1.8 V. The sense gate follows the p-well with a coupling of 0.88 to 0.91 at 1 GHz, but its high-pass sits at 35 to 62 MHz against 160 MHz (head_highpass, pending). A 50 mV rise of the supply over 20 ns sets no FLAG at any corner (supply_step_quiet, met). The keeper's reference settles to 0.02 percent (bias_settled, met, extracted keeper). The powerup bench releases PD 9 us after VDD is valid, the minimum PD time, and by then both replica nodes have settled to 2 mV, at the latest 6.1 us after VDD at ss_cold (powerup_replica_settled, met). Each head's own device noise, estimated with .noise at the armed operating point and integrated from 10 MHz to 10 GHz, is 0.18 to 0.27 mV RMS at G_n and 0.20 to 0.28 mV at G_p (head_noise_n, head_noise_p, met). That is an estimate, because ngspice's devices make no noise in a transient, and the transient benches carry only the injected substrate current.
 
@@ -54,7 +56,7 @@ Each head couples its well onto the sense gate G through Cc (9 x 9 um MIM) and b
 
 The keeper makes IBN and IBP from a beta-multiplier in weak inversion, closed by a 1:1 pfet mirror. Its diode side is three nfet units of W 0.6, L 6, its other side eight units of L 6 (seven of W 3 and one lvt unit of W 1.2) over about 2 Mohm of res_high_po, and each output repeats the diode side's units twice, so IBN and IBP are about 108 nA at tt. The lvt unit carries most of that side's current, which flattens the law's slope with temperature to 25 to 30 percent over the range, and the narrow diode units lean against the resistors' process corner, so the currents stay within 90 to 141 nA (IBN) over the five corners while head_n still gets about 117 nA at ss_hot. They move 1.7 to 3.0 percent between 1.62 and 1.98 V. The start-up feeds the diode node until the loop runs and then draws only leakage, and a step of current into the diode node returns with under 1 percent of overshoot (bias_loop). doc/design_notes.md ("Bias that followed the supply", "Keeper bias over the corners") has the figures and every design tried.
 
-What is not done yet: the comparator still sums the sense current on X, so its trip depends on how long an excursion lasts, its load is only 1.4 to 1.8 times the sense's rest current, and the high-pass at G is slow. The architecture now plans a summing head designed as one (k of 3 to 5, X regenerating once it has lost at most 0.33 fC, a high-pass of 160 MHz or more, I0 rising about as T squared). benches/head_window.spice measures each head's slow-ramp and 300 ps pulse trips at G and the delay from a pulse just over the trip to the line, and benches/unit/head_rest.spice each head's own supply current. Fifteen head_n candidates and four head_p candidates on those rules were placed by their trips and the behavioural estimate, and none reached its pulse trip: the load units in triode store their channel charge on X, and the comparator's second node must swing about half a volt before the loop acts, each more charge than the budget allows (doc/design_notes.md, "Regenerative comparator on a summing node at the rail"; doc/attempts/quiet_white_25ua.md and detect_nw_30fc.md). A keeper reference on the T-squared law was drawn and signs off as a leaf, but the heads in the tree miss 20 fC at ss_cold on it, so it is kept as a patch (doc/attempts/trip_tracking.md). doc/attempts/ records each attempt at the missed rows, and doc/windows.md the detection windows measured for three candidate networks.
+What is not done yet: the comparator still sums the sense current on X, so its trip depends on how long an excursion lasts, its load is only 1.4 to 1.8 times the sense's rest current, and the high-pass at G is slow. The architecture now plans a summing head designed as one (k of 3 to 5, X regenerating once it has lost at most 0.33 fC, a high-pass of 160 MHz or more, I0 rising about as T squared). benches/head_window.spice measures each head's slow-ramp and 300 ps pulse trips at G and the delay from a pulse just over the trip to the line, and benches/unit/head_rest.spice each head's own supply current. Fifteen head_n candidates and four head_p candidates on those rules were placed by their trips and the behavioural estimate, and none reached its pulse trip: the load units in triode store their channel charge on X, and the comparator's second node must swing about half a volt before the loop acts, each more charge than the budget allows (doc/design_notes.md, "Regenerative comparator on a summing node at the rail"; doc/attempts/quiet_white_25ua.md and detect_nw_30fc.md). A keeper reference on the T-squared law was drawn and signs off as a leaf, but the heads in the tree miss 20 fC at ss_cold on it, so it is kept as a patch (doc/attempts/trip_tracking.md). X's load is also too small a margin over the sense current for the heads' mismatch, so in a few percent of samples a line rests asserted with no strike (rest_lines). Three attempts brought those counts to zero only by losing detection rows, and none was kept (doc/attempts/rest_lines.md). doc/attempts/ records each attempt at the missed rows, and doc/windows.md the detection windows measured for three candidate networks.
 
 ## Co-sizing
 
@@ -117,7 +119,7 @@ Two commands do all the set-up:
 | `make` | netlists the leaf schematics, writes the noise records, compiles the sequencer, then runs the main bench at the typical corner and prints what happened |
 | `make test` | the noise generator's, the bench measurements' and the sweep's tests (pytest) and the sequencer's self-checking Icarus testbench |
 
-`make sweep` runs the co-sizing sweep and rewrites doc/cosizing.csv and doc/cosizing.png. `make margins` runs, at the five corners on nominal devices with both drawn heads extracted (benches/margins.toml), the least detected charge on each well and the first of 1.0, 1.1, 1.2 and 1.3 times the white and low-passed records that sets FLAG (doc/margins.md). `make crossings` runs each block's shortest bench at the four crossings of the corners (doc/crossings.md), outside CI. `make layout-png` plots the leaf layouts into doc/ (it needs KLayout's Python module, found through `PYTHON_EXE` or `KLAYOUT_PYTHON`). `make signoff` runs the whole sign-off, as CI does.
+`make sweep` runs the co-sizing sweep and rewrites doc/cosizing.csv and doc/cosizing.png. `make margins` runs, at the five corners on nominal devices with both drawn heads extracted (benches/margins.toml), the least detected charge on each well and the first of 1.0, 1.1, 1.2 and 1.3 times the white and low-passed records that sets FLAG (doc/margins.md). `make rest-drawn` runs the rest rows with both drawn heads (benches/margins.toml) at each corner with the rows' samples. `make crossings` runs each block's shortest bench at the four crossings of the corners (doc/crossings.md), outside CI. `make layout-png` plots the leaf layouts into doc/ (it needs KLayout's Python module, found through `PYTHON_EXE` or `KLAYOUT_PYTHON`). `make signoff` runs the whole sign-off, as CI does.
 
 The project needs ngspice 45 (with XSPICE and the Icarus co-simulation library), xschem, Magic, Icarus Verilog, Python 3 with numpy and pytest, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/jords.toml` judges every row of the specification at every corner, and only a last line of SIGNOFF PASS is signed off. Until then the run ends SIGNOFF OPEN, and every row or part that is not met or not built stands with its reason in signoff/pending.
 
