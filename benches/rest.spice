@@ -1,4 +1,4 @@
-* rest: armed macro with no strike and no noise, lines and FLAG after a read-clear
+* rest: armed macro with no strike and no noise, lines and FLAG after a reset
 .include ../netlist/jords_core.spice
 .include wells.spice
 

@@ -355,6 +355,6 @@ The figures come from `signoff sim signoff/head_p.toml head_p_line --corner C` o
 
 In a few percent of the kit's mismatch samples one head rests with its line asserted, with no strike and no noise current at all. FLAG then sets as soon as RST falls, and every read-clear is followed by FLAG again, so such a part neither stays quiet nor reports a strike. The rest bench (benches/rest.spice, rows rest_lines and rest_lines_60) arms the macro from its operating point with a 3 ns reset and counts those samples. On the head schematics a line rests asserted in 1 of 200 samples at tt, 21 of 200 at ss_cold, 9 of 200 at ff_hot, 2 of 60 at ff_cold and none of 60 at ss_hot (`signoff sim signoff/jords.toml rest` at each corner on a76be4c), and with both drawn heads in 1 of 200 at tt, 24 of 200 at ss_cold, 11 of 200 at ff_hot, 2 of 60 at ff_cold and none of 60 at ss_hot (`make rest-drawn` on f2ea5fc). At ss_cold it is always head_n with LN low, at tt and ff_hot head_p with LP high, and at ff_cold either. No earlier bench saw it, because the locked rows run their first two to five samples, and none of those rests tripped at any corner.
 
-X rests where the load's excess over the sense's rest current puts it, and that excess is small. head_n's load is one short pfet (W 0.55, L 0.5) mirrored from the long bias diode, which gives 2.13 times the replica current at ss_hot but only 1.21 at ss_cold, because the short device loses more current at -40 C than the long feed units (L 2.2). head_p's load is five feed-sized units against four, 1.25 times at every corner. We took each head's static trip at its sense gate (the DC offset of G from R at which the line switches) from a probing deck outside the project over 100 samples a corner. head_n's mean is 7.3 mV at ss_cold and 38.6 mV at ss_hot, head_p's 8.5 mV at ff_hot, and both spread with a sigma of 5 to 6 mV, so the mean is only 1.2 and 1.6 sigma from zero at those corners. Removing the mismatch of one group at a time in the probing copy (mult of 1e8 on its devices) splits that sigma. In head_n at ss_cold the load gives 5.5 mV, the sense and replica rows 2.2 and 1.9 mV and the feeds 1.1 mV. In head_p at ff_hot the sense and replica rows give 3.0 and 2.7 mV, the loads 2.1 mV and the feeds 1.9 mV.
+X rests where the load's excess over the sense's rest current puts it, and that excess is small. head_n's load is one short pfet (W 0.55, L 0.5) mirrored from the long bias diode, which gives 2.13 times the replica current at ss_hot but only 1.21 at ss_cold (nominal devices, drain 0.4 V below VDD, from a probing deck outside the project on the schematic of a76be4c), because the short device loses more current at -40 C than the long feed units (L 2.2). head_p's load is five feed-sized units against four, 1.25 times at every corner. We took each head's static trip at its sense gate (the DC offset of G from R at which the line switches) from a probing deck outside the project over 100 samples a corner (`signoff sim` on the head schematics of a76be4c). head_n's mean is 7.3 mV at ss_cold and 38.6 mV at ss_hot, head_p's 8.5 mV at ff_hot, and both spread with a sigma of 5 to 6 mV, so the mean is only 1.2 and 1.6 sigma from zero at those corners. Removing the mismatch of one group at a time in the probing copy (mult of 1e8 on its devices) splits that sigma. In head_n at ss_cold the load gives 5.5 mV, the sense and replica rows 2.2 and 1.9 mV and the feeds 1.1 mV. In head_p at ff_hot the sense and replica rows give 3.0 and 2.7 mV, the loads 2.1 mV and the feeds 1.9 mV.
 
 The fault is not mended. A larger ratio or a better-matched load holds X at its rail in every sample, but in these summing heads each costs a detection row: the ratio at ss_cold is what head_n's ss_cold delay spends, head_p's spread comes mostly from its sense and replica rows, whose gate capacitance the n-well cannot spare, and larger load units put their channel charge on X. doc/attempts/rest_lines.md has three attempts with their rest counts beside their detection and noise figures. The best one for the rest state, a unit-matched mirror in head_n that holds its ratio at 2 at every corner, keeps head_n clear by 5.3 sigma or more and holds 20 fC at ss_hot, but misses it at ss_cold. rest_lines and rest_lines_60 stay pending.

@@ -2,7 +2,7 @@
 
 Best figure: the heads in the tree rest with a line asserted in 1 of 200 samples at tt, 21 of 200 at ss_cold, 9 of 200 at ff_hot, 2 of 60 at ff_cold and none of 60 at ss_hot on their schematics (`signoff sim signoff/jords.toml rest` at each corner on a76be4c), and in 1, 24, 11, 2 and 0 with both drawn heads (`make rest-drawn` on f2ea5fc, the same circuit). Attempt 3 brings every count to zero, but it loses detect_nw_30fc at four corners and detect_pw_20fc at ss_cold, so nothing was committed.
 
-Each attempt changes the heads' schematics in a copy of signoff/jords.toml and runs, one bench at one corner at a time with `signoff sim`, the rest bench with the rows' samples, strike_pw and strike_nw with the five samples of the locked rows, and noise_white and noise_lp with their two samples, on the tree of a76be4c. The static trip is the offset of G from R, in mV, at which the line switches at DC, from a probing deck outside the project (a bisection on a current pushed through Rb into G and out of R, so that the replica keeps its own feed) with `--samples 100`; a sample rests tripped when its static trip is below zero. The least of mean over sigma across the five corners is given for each head.
+Each attempt changes the heads' schematics in a copy of signoff/jords.toml and runs, one bench at one corner at a time with `signoff sim`, the rest bench with the rows' samples, strike_pw and strike_nw with the five samples of the locked rows, and noise_white and noise_lp with their two samples, on the tree of a76be4c, so every figure below is from the head schematics. The static trip is the offset of G from R, in mV, at which the line switches at DC, from a probing deck outside the project (a bisection on a current pushed through Rb into G and out of R, so that the replica keeps its own feed) with `--samples 100`; a sample rests tripped when its static trip is below zero. The least of mean over sigma across the five corners is given for each head.
 
 | | Tree (a76be4c) | Attempt 1 | Attempt 2 | Attempt 3 |
 |---|---|---|---|---|
